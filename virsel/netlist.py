@@ -1,0 +1,42 @@
+"""Netlists of the cells, rendered from the Jinja2 templates."""
+
+from pathlib import Path
+
+import jinja2
+
+from . import kit, sizes
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+# device: drain, gate, source, body (the plan's device table)
+HARD11T = (
+    ("M1", "BL", "WL", "d", "VSS"),
+    ("M2", "BL", "WLB", "d", "VDD"),
+    ("M3", "d", "a1", "VDD", "VDD"),
+    ("M4", "d", "a2", "x", "VSS"),
+    ("M5", "a1", "RFB", "db", "VDD"),
+    ("M6", "a1", "WLB", "db", "VDD"),
+    ("M7", "a2", "WL", "db", "VSS"),
+    ("M8", "a2", "RF", "db", "VSS"),
+    ("M9", "db", "d", "VDD", "VDD"),
+    ("M10", "db", "d", "VSS", "VSS"),
+    ("M11", "x", "WCT", "VSS", "VSS"),
+)
+
+PORTS = ("BL", "WL", "WLB", "RF", "RFB", "WCT", "VDD", "VSS")
+
+
+def environment():
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    env.filters["um"] = kit.spice_um
+    return env
+
+
+def hard11t(sizes_path="sizes/default.json"):
+    devices = sizes.load(sizes_path)
+    template = environment().get_template("hard11t.spice.j2")
+    return template.render(rows=HARD11T, devices=devices, source=Path(sizes_path).as_posix())
