@@ -40,3 +40,29 @@ def hard11t(sizes_path="sizes/default.json"):
     devices = sizes.load(sizes_path)
     template = environment().get_template("hard11t.spice.j2")
     return template.render(rows=HARD11T, devices=devices, source=Path(sizes_path).as_posix())
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m virsel.netlist", description="Render the hard11t cell netlist.")
+    parser.add_argument("--sizes", default="sizes/default.json", help="device sizes in JSON")
+    parser.add_argument("--out", required=True, help="netlist to write")
+    args = parser.parse_args(argv)
+
+    # render in full before the output is opened, so a bad sizes file leaves nothing behind
+    try:
+        text = hard11t(args.sizes)
+    except (sizes.SizeError, kit.KitError, jinja2.TemplateError) as error:
+        print(f"virsel.netlist: error: {error}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,58 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.stamp
+SIZES := sizes/default.json
+CONFIGS := signoff/hard11t.toml
+
+export PDK_ROOT ?= /opt/pdk
+
+KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
+NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/hard11t.spice.j2
+LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
+
+.PHONY: all schematic schematic-check test signoff clean
+.DELETE_ON_ERROR:
+
+all: build/hard11t.gds build/hard11t.spice schematic-check
+
+# virtual environment
+$(STAMP): pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -e '.[test]'
+	touch $@
+
+# layout
+build/hard11t.gds: $(STAMP) $(SIZES) $(LAYOUT_SOURCES)
+	@mkdir -p $(@D)
+	$(PY) -m virsel.cells.hard11t --sizes $(SIZES) --out $@
+
+# netlist
+build/hard11t.spice: $(STAMP) $(SIZES) $(NETLIST_SOURCES)
+	@mkdir -p $(@D)
+	$(PY) -m virsel.netlist --sizes $(SIZES) --out $@
+
+schematic-check: build/hard11t.spice
+	@cmp -s build/hard11t.spice signoff/hard11t.spice || { \
+	  echo "make: signoff/hard11t.spice is missing or differs from the netlist rendered from $(SIZES)." >&2; \
+	  echo "make: run 'make schematic' to rewrite it, then commit it." >&2; \
+	  exit 1; }
+
+schematic: $(STAMP)
+	$(PY) -m virsel.netlist --sizes $(SIZES) --out signoff/hard11t.spice
+
+# tests
+test: $(STAMP)
+	@$(PY) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+# sign-off
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=$$?; \
+	done; exit $$status
+
+clean:
+	rm -rf build
