@@ -1,0 +1,196 @@
+"""The virsel command."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+LENGTH = "0.13"
+PRIMS_OUT = "build/prims"
+
+
+class CommandError(Exception):
+    """A command that can't go ahead: the message says why."""
+
+
+def _text(value):
+    return f"{value:g}"
+
+
+def _model(model, polarity, what):
+    info = kit.device(model)
+    if polarity and info["type"] != polarity:
+        kind = "an nmos" if polarity == "n" else "a pmos"
+        raise kit.KitError(f"{what}: {model} is not {kind}")
+    return model
+
+
+def _fingers(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise kit.KitError(f"ng: '{text}' is not a whole number") from None
+
+
+def _sized(model, w_text, l_text, what, fingers=1):
+    """The size as the strings prims takes, after the kit's own checks."""
+    w = kit.parse_um(w_text, f"{what} w")
+    l = kit.parse_um(l_text, f"{what} l")
+    kit.check_size(model, w, l, fingers, what)
+    return _text(w), _text(l)
+
+
+# prim checks, each returning the call to make once every input is accepted
+
+def _device(args):
+    model = _model(args.model, None, "model")
+    fingers = _fingers(args.ng)
+    w, l = _sized(model, args.w, args.l, model, fingers)
+    return lambda prims: prims.device(model, w, l=l, ng=fingers)
+
+
+def _tgate(args):
+    n = _model(args.n, "n", "--n")
+    p = _model(args.p, "p", "--p")
+    w, l = _sized(n, args.w, args.l, n)
+    wp = None
+    if args.wp is not None:
+        wp, _ = _sized(p, args.wp, args.l, p)
+    else:
+        _sized(p, args.w, args.l, p)
+    return lambda prims: prims.tgate(w, l=l, n=n, p=p, wp=wp)
+
+
+def _split_inverter(args):
+    n = _model(args.n, "n", "--n")
+    p = _model(args.p, "p", "--p")
+    wn, l = _sized(n, args.wn, args.l, n)
+    wp, _ = _sized(p, args.wp, args.l, p)
+    return lambda prims: prims.split_inverter(wn, wp, l=l, n=n, p=p)
+
+
+def _stack(args):
+    model = _model(args.model, None, "model")
+    ws = []
+    for index, part in enumerate(args.ws.split(","), start=1):
+        w, l = _sized(model, part.strip(), args.l, f"{model} device {index}")
+        ws.append(w)
+    return lambda prims: prims.stack(model, ws, l=l)
+
+
+def prim(args):
+    draw = args.check(args)
+
+    # prims loads klayout, so it is imported only once the inputs are known to be good
+    try:
+        from . import prims
+    except ModuleNotFoundError as error:
+        if error.name != "virsel.prims":
+            raise
+        print("virsel: error: the primitives module virsel.prims is missing", file=sys.stderr)
+        return 1
+
+    primitive = draw(prims)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in primitive.write(folder):
+        print(path)
+    return 0
+
+
+def project_root():
+    for folder in (Path.cwd(), *Path.cwd().parents):
+        if (folder / "Makefile").is_file() and (folder / "signoff").is_dir():
+            return folder
+    raise CommandError("no project found here (a folder with a Makefile and signoff/)")
+
+
+def configurations(root):
+    return sorted(path.stem for path in (root / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def run(command, root):
+    sys.stdout.flush()
+    try:
+        return subprocess.run(command, cwd=root).returncode
+    except FileNotFoundError:
+        raise CommandError(f"'{command[0]}' is not on PATH") from None
+
+
+def signoff(args):
+    root = project_root()
+    known = configurations(root)
+    if args.cell not in known:
+        listed = ", ".join(known) if known else "none"
+        raise CommandError(f"no configuration signoff/{args.cell}.toml; configurations: {listed}")
+
+    status = run(["make", "all"], root)
+    if status != 0:
+        return status
+    return run(["signoff", "run", f"signoff/{args.cell}.toml"], root)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="virsel", description="Soft-error-hardened SRAM cells on IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    # prim
+    prim_parser = commands.add_parser("prim", help="draw one primitive into GDS and a netlist")
+    kinds = prim_parser.add_subparsers(dest="kind", required=True, metavar="PRIMITIVE")
+
+    device = kinds.add_parser("device", help="one transistor")
+    device.add_argument("--model", default=NMOS)
+    device.add_argument("--w", required=True, help="width in um")
+    device.add_argument("--l", default=LENGTH, help="length in um")
+    device.add_argument("--ng", default="1", help="number of gate fingers")
+    device.set_defaults(check=_device)
+
+    tgate = kinds.add_parser("tgate", help="an nmos and a pmos in parallel between A and B")
+    tgate.add_argument("--n", default=NMOS)
+    tgate.add_argument("--p", default=PMOS)
+    tgate.add_argument("--w", required=True, help="nmos width in um, and pmos width unless --wp")
+    tgate.add_argument("--wp", help="pmos width in um")
+    tgate.add_argument("--l", default=LENGTH, help="length in um")
+    tgate.set_defaults(check=_tgate)
+
+    split = kinds.add_parser("split_inverter", help="an nmos and a pmos with a common drain and separate gates")
+    split.add_argument("--wn", required=True, help="nmos width in um")
+    split.add_argument("--wp", required=True, help="pmos width in um")
+    split.add_argument("--l", default=LENGTH, help="length in um")
+    split.add_argument("--n", default=NMOS)
+    split.add_argument("--p", default=PMOS)
+    split.set_defaults(check=_split_inverter)
+
+    stack = kinds.add_parser("stack", help="series devices sharing diffusion")
+    stack.add_argument("--model", default=NMOS)
+    stack.add_argument("--ws", required=True, help="widths in um, comma separated")
+    stack.add_argument("--l", default=LENGTH, help="length in um")
+    stack.set_defaults(check=_stack)
+
+    for kind in (device, tgate, split, stack):
+        kind.add_argument("--out", default=PRIMS_OUT, help=f"folder to write into (default {PRIMS_OUT})")
+        kind.set_defaults(action=prim)
+
+    # signoff
+    check = commands.add_parser("signoff", help="build, then run signoff on a configuration")
+    check.add_argument("cell", help="configuration name under signoff/, for example hard11t")
+    check.set_defaults(action=signoff)
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.action(args)
+    except (kit.KitError, CommandError) as error:
+        print(f"virsel: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
