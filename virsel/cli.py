@@ -1,6 +1,7 @@
 """The virsel command."""
 
 import argparse
+import importlib
 import subprocess
 import sys
 from pathlib import Path
@@ -87,7 +88,7 @@ def prim(args):
 
     # prims loads klayout, so it is imported only once the inputs are known to be good
     try:
-        from . import prims
+        prims = importlib.import_module("virsel.prims")
     except ModuleNotFoundError as error:
         if error.name != "virsel.prims":
             raise
