@@ -1,0 +1,59 @@
+# virsel
+
+virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK, with the peers it is measured against and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench runs in batch ngspice at each corner.
+
+## The hard11t cell
+
+hard11t is the blocked-feedback 11-transistor cell of Lin, Kim and Lombardi ("A 11-Transistor Nanoscale CMOS Memory Cell for Hardening to Soft Errors", Section III), moved from 32 nm at 0.9 V to SG13G2 at 1.2 V. The data is held on node d, which is driven by a split-gate inverter (pull-up M3 gated by a1, pull-down M4 gated by a2), and an ordinary inverter makes db from d. In hold the path from db back to a1 and a2 is open, so a transient on d or db can't travel round the loop. Node a1 touches only p+ diffusion and a2 only n+ diffusion, so a strike on either can only turn off the device it gates, which leaves d floating but unchanged.
+
+The loop is closed for an access by M6 and M7. Before every access, and periodically every t_ref, the thick-oxide refresh devices M5 and M8 copy a1 and a2 from db. Their gates are driven beyond the rails (RF to VPP, RFB to VNN), so a1 and a2 reach their rails and not a threshold short of them. A write turns M11 off on the selected column, so the bitline can raise d against no pull-down.
+
+| port | runs along | use |
+| --- | --- | --- |
+| BL | column | bitline |
+| WL | row | wordline, high for an access |
+| WLB | row | complement of WL |
+| RF | column | refresh of a2, 0 to VPP |
+| RFB | column | refresh of a1, VDD to VNN |
+| WCT | column | write control, low on the selected column during a write |
+| VDD, VSS | | supplies, 1.2 V |
+
+The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout.
+
+## Peers and the tile
+
+The 6T cell (sram6t) and a DICE cell (dice12t) are drawn from the same primitives, under ordinary logic rules and with in-cell ties like the bitcell. They are struck with the same charge, so their flips can be compared with the 11T cell's, and DICE gets the same total device width. The refresh pulses come from a refresh generator (refresh_gen) at the foot of each column, and VPP and VNN from a boost block.
+
+The tile (tile8x8) is 8 rows by 8 columns of hard11t, mirrored about the shared tap strips, with a refresh generator per column and a tap ring round the periphery. Its pattern test runs 16 write and read cycles over every row and column with a strike between every two cycles.
+
+## Using it
+
+The project needs these tools on the machine:
+
+| tool | used for |
+| --- | --- |
+| signoff (/usr/local/bin/signoff) | the sign-off command, which judges what the project has built |
+| KLayout | drawing the layouts (its Python module) and the kit's DRC deck |
+| Magic and netgen | extraction and LVS |
+| ngspice | every bench |
+| IHP SG13G2 kit | models, PCells and rules, under PDK_ROOT (ihp-sg13g2, default /opt/pdk) |
+| Python 3.11 or later, with venv, and make | the build |
+
+Two commands cover normal use:
+
+    make signoff
+    make test
+
+Each one first makes a virtual environment in .venv and installs the package into it. `make signoff` builds every netlist and layout into build/ and then runs `signoff run signoff/hard11t.toml`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every item that is not met or not built yet. `make test` runs the short tests under tests/.
+
+`make` alone builds without signing off. The cell's schematic for sign-off is the committed signoff/hard11t.spice, and `make` stops with a message while it differs from the netlist rendered from the sizes. After a change to the sizes or to the netlist template, `make schematic` rewrites it, and the new file is committed with the change.
+
+The virsel command is installed in .venv/bin:
+
+    virsel prim tgate --n sg13_lv_nmos --p sg13_lv_pmos --w 0.6
+    virsel prim device --model sg13_hv_nmos --w 0.3 --l 0.45
+    virsel prim split_inverter --wn 0.6 --wp 0.9
+    virsel prim stack --ws 0.9,0.9
+    virsel signoff hard11t
+
+`virsel prim` writes one primitive's GDS and netlist under build/prims/ (or --out). Sizes are in um. A size that the kit's PCell would draw broken is refused before anything is written. For example, a width under 0.3 um must be a multiple of 10 nm. `virsel signoff hard11t` builds and then runs signoff on that configuration, and passes its output and exit status through unchanged.
