@@ -150,7 +150,10 @@ while run < 3
   reset
   tran 5p 26n 0 20p
 
-  * state after the write, the strike's effect and the read that follows it
+  * the write of 1, the strike's effect and the read that follows it
+  meas tran d_release find v(xr0.d) at=11.1n
+  meas tran a1_release find v(xr0.a1) at=11.1n
+  meas tran a1_wl_fall find v(xr0.a1) at=12.45n
   meas tran d_write find v(xr0.d) at=12.5n
   meas tran a1_write find v(xr0.a1) at=13n
   meas tran a2_write find v(xr0.a2) at=13n
@@ -173,6 +176,9 @@ while run < 3
   end
 
   echo "{$name}.flip = $&flip"
+  echo "{$name}.d_at_release_v = $&d_release"
+  echo "{$name}.a1_at_release_v = $&a1_release"
+  echo "{$name}.a1_before_wl_fall_v = $&a1_wl_fall"
   echo "{$name}.d_after_write_v = $&d_write"
   echo "{$name}.a1_after_write_v = $&a1_write"
   echo "{$name}.a2_after_write_v = $&a2_write"

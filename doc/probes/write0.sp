@@ -132,7 +132,9 @@ while run < 2
   meas tran d_wl_fall find v(xr0.d) at=12.5n
   meas tran bl_write find v(bl) at=12n
   let m3_gate_drain = v(xr0.d) - v(xr0.a1)
-  meas tran m3_stress max m3_gate_drain from=10.5n to=12.5n
+  let m3_gate_source = v(vdd) - v(xr0.a1)
+  meas tran m3_drain max m3_gate_drain from=10.5n to=12.5n
+  meas tran m3_source max m3_gate_source from=10.5n to=12.5n
   meas tran d_end find v(xr0.d) at=20.5n
   meas tran db_end find v(xr0.db) at=20.5n
   let written = (d_end lt 0.6) and (db_end gt 0.6)
@@ -143,7 +145,8 @@ while run < 2
   echo "{$name}.bl_during_write_v = $&bl_write"
   echo "{$name}.d_low_v = $&d_low"
   echo "{$name}.d_at_wl_fall_v = $&d_wl_fall"
-  echo "{$name}.m3_gate_drain_max_v = $&m3_stress"
+  echo "{$name}.m3_gate_drain_max_v = $&m3_drain"
+  echo "{$name}.m3_gate_source_max_v = $&m3_source"
   echo "{$name}.d_end_v = $&d_end"
   echo "{$name}.db_end_v = $&db_end"
   let run = run + 1

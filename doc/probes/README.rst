@@ -1,0 +1,110 @@
+Probes of the second review
+===========================
+
+These decks are short transients that we ran to check cases 1, 2 and 3 of the second review (issue 9) before the strike, write and refresh benches exist. They are probes, not benches, so no row of the configuration reads them.
+
+Setup
+-----
+
+Every deck includes the committed schematic signoff/hard11t.spice (the sizes of commit a479a8a, with M6 at 1.0 um and M9 at 1.0 um in one finger) and places it 16 times on one bitline at tt, 27 C and 1.2 V. The bitline has a kit-device precharge pmos (1.0/0.13 um) and a write driver of a 1.0 um nmos and a 1.0 um pmos. WL, WLB, RF (0 to 2.0 V), RFB (1.2 V to -1.05 V), WCT, the precharge gate and the driver gates are PWL sources with 50 ps edges. The levels are the first estimate of VPP and VNN in the plan (Refresh levels), and no refresh generator or boost block is involved.
+
+Accesses are 5 ns apart and hold the wordline high for 1.5 ns. The refresh timing follows the plan (Refresh timing):
+
+============================  ==============================================
+event                         time
+============================  ==============================================
+RF and RFB 50%                300 ps before the wordline's 50% rise
+release edge starts           100 ps after that rise, with WL at 1.2 V
+release edge                  200 ps long
+periodic refresh              the same pulse with no wordline
+WCT low for a write           0.5 ns before the wordline to 0.2 ns after it falls
+precharge off                 0.6 ns before the wordline to 0.1 ns after it falls
+============================  ==============================================
+
+The strike is a behavioural current source with the plan's double exponential written in (t - t0), Q = 20 fC, tau_rise = 20 ps and tau_fall = 200 ps, and a positive charge raises the node. It is connected to the struck cell's internal node by its flattened name (xr5.d, for example), and a dummy PWL source puts a timestep breakpoint at t0. Every run prints the charge it delivered over 3 ns. The figures lie between 19.976 and 19.980 fC, which is within 0.2% of Q.
+
+The probed cell starts from .ic at its stored data and is then written with that data and read once, so a1 and a2 have settled through a full access before the strike. The other 15 cells start from .ic at the opposite data and take part in every column refresh. We could not start cases 1 and 3 from a write that changes the state, because a write of 0 over a stored 1 fails with these sizes (see the write of 0 below). A run is a flip when d and db are on the wrong sides of 0.6 V at 3 ns after the wordline of the read that follows the strike has fallen. Each transient runs with tmax of 20 ps on one thread (``set num_threads=1``).
+
+The decks need the kit on PDK_ROOT and the kit's .spiceinit, which is copied beside them::
+
+    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+
+The figures below were printed on this machine by ngspice-45 on one core. Voltages are rounded to two decimals.
+
+Case 1: strike on the written column
+------------------------------------
+
+::
+
+    cd doc/probes && ngspice -b case1.sp
+
+Row 5 stores 0 and is unaccessed while row 0 of the same column is written with 1. A positive strike hits d of row 5 at 10.8 ns, 0.2 ns before the write's wordline rise, with WCT low on the column. The deck runs the same strike three times, in about 8 s in all. In ``case1.write`` the refresh comes before the wordline as the plan's operation table has it. In ``case1.read`` the third access is a read of row 0, so WCT stays high. In ``case1.moved`` the written column gets no refresh before the write, and one refresh 0.5 ns after WCT has returned high instead.
+
+======  ====  ==========  ===============================  ==========  ==========
+run     flip  d peak (V)  a1, a2 when WCT returns (V)      d end (V)   row 0 d (V)
+======  ====  ==========  ===============================  ==========  ==========
+write   1     1.50        0.34, -0.23                      1.20        1.20
+read    0     0.12        1.38, 1.19                       0.00        0.00 (read)
+moved   0     1.94        1.25, 1.20                       0.00        1.20
+======  ====  ==========  ===============================  ==========  ==========
+
+With the plan's timing the cell flips. db falls to 0.00 V while the refresh is on, M5 and M8 copy it into a1 and a2, and M11 is off, so nothing pulls d back. With the refresh moved after the write, d floats up to 1.94 V but is back at 0.01 V 0.1 ns after WCT has returned high (``case1.moved.d_when_wct_high_v``), and the write of row 0 still completes.
+
+Case 2: read after a write with no access between
+-------------------------------------------------
+
+::
+
+    cd doc/probes && ngspice -b case2.sp
+
+Row 0 is written with 0, read, and written with 1 at 11 ns. A negative strike on d then comes 1.0 ns before the wordline of a read. The deck runs three variants in about 10 s. In ``case2.next`` the read directly follows the write, with the strike at 15 ns. In ``case2.accessed`` one full read comes between, and the strike is at 20 ns. In ``case2.refreshed`` the read directly follows the write, and the written column is refreshed 0.5 ns after WCT has returned high instead of before the write.
+
+==========  ==================  ==========  ============================  =========  ====
+run         a1, a2 at t0 (V)    d low (V)   a1, a2 at the read's WL (V)   restore    flip
+==========  ==================  ==========  ============================  =========  ====
+next        0.82, -0.24         -0.68       1.09, 1.13                    94%        1
+accessed    0.30, -0.19         0.19        -0.08, 0.07                   7.0%       0
+refreshed   0.24, -0.11         0.38        -0.11, 0.07                   8.9%       0
+==========  ==================  ==========  ============================  =========  ====
+
+When the refresh starts its release 100 ps after the wordline rise, the write is not done yet. d is at 0.79 V and a1 at 1.00 V (``case2.next.d_at_release_v``, ``case2.next.a1_at_release_v``). As M5 turns off, only M6 is left to pull a1 down, and it gets to 0.41 V before the wordline falls (``case2.next.a1_before_wl_fall_v``). The wordline's fall then kicks a1 up to 0.82 V (``case2.next.a1_after_write_v``), where M3 has little gate drive left. M3 cannot hold d against the strike, the refresh of the read copies the high db into a1 and a2, and the cell flips. A full access or a refresh after the write brings a1 to 0.24 to 0.30 V, and the same strike then leaves the data in place. The restore error in the table is the larger distance of a1 and a2 from 0 V at the read's wordline rise, as a share of VDD.
+
+Case 3: strikes on an unaccessed cell near a refresh
+----------------------------------------------------
+
+::
+
+    cd doc/probes && ngspice -b case3.sp
+
+Row 0 is written with 1 and read, and a periodic refresh then comes at 10 ns with no wordline. Row 0 is struck with 20 fC on one node and read at 14 ns. The deck runs six strikes in about 13 s. The first four start 0.2 ns before the periodic refresh's 50% rise. ``case3.d_neg_during`` starts at that rise, and ``case3.d_neg_before_read`` strikes the same cell 0.5 ns before its own read's wordline, which is 0.2 ns before that read's refresh.
+
+=================  ======  ===========  ===========  ============  ====
+run                onset   d low (V)    db high (V)  a2 low (V)    flip
+=================  ======  ===========  ===========  ============  ====
+d_neg              9.8 ns  0.59         0.15         -0.31         0
+a2_neg             9.8 ns  1.17         0.00         -0.67         0
+db_pos             9.8 ns  1.20         0.06         -0.19         0
+db_neg             9.8 ns  1.19         0.00         -0.19         0
+d_neg_during       10 ns   0.69         0.02         -0.10         0
+d_neg_before_read  13.5 ns 0.57         0.22         -0.24         0
+=================  ======  ===========  ===========  ============  ====
+
+No strike flips the cell at tt. The worst one, on d 0.2 ns before the periodic refresh, pulls d down to 0.59 V, and db rises only to 0.15 V, so the refresh copies a low db. The strike before the cell's own read dips d slightly further (0.57 V), because d reaches its lowest point before the wordline rises and the bitline cannot help yet. No other corner was run, and at 0.59 V the margin to VDD/2 is small.
+
+Write of 0
+----------
+
+::
+
+    cd doc/probes && ngspice -b write0.sp
+
+We added this deck because the first version of the case 1 deck started row 5 from a stored 1 and could not write it with 0. Row 0 stores 1, is written with 1 and read, and is then written with 0 at 11 ns with the bitline driven to 0.07 V. ``write0.planned`` refreshes the column before the write, and ``write0.moved`` refreshes it after WCT has returned high. The deck runs in about 6 s.
+
+=======  =======  ==========  ================  ===========  ==================
+run      written  d low (V)   d at WL fall (V)  a1 low (V)   M3 gate oxide (V)
+=======  =======  ==========  ================  ===========  ==================
+planned  0        0.69        0.86              -0.48        1.68
+moved    0        0.70        0.87              -0.40        1.60
+=======  =======  ==========  ================  ===========  ==================
+
+Neither write succeeds. M1 and M2 at 0.3 um do not pull d below about 0.69 V against M3 at 0.3 um, whose gate a1 is coupled below 0 V during the write. The refresh before the write makes this slightly worse (a1 at -0.22 V at the wordline rise, against -0.13 V without it), so moving the refresh does not cure it. The last column is the largest voltage from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), which is above the 1.5 V that thin oxide is allowed in both runs. The gate-to-drain figure stays below it (1.43 and 1.35 V). The write rows (write0_delay) will show this when the write bench is built. Until the sizes change, cases 1 and 3 start from a write of the data that is already stored.
