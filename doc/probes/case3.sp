@@ -89,8 +89,8 @@ Vstrikedb strikedb xr0.db 0
 Vonset mark 0 PWL(0 0 {t0} 0 {t0+taur} 1)
 Ronset mark 0 1meg
 
-* starting states: row 0 holds what its first write stores, the other rows the opposite
-.ic v(xr0.d)=1.2 v(xr0.db)=0 v(xr0.a1)=0 v(xr0.a2)=0
+* starting states: row 0 the opposite of its first write, the other rows the same as row 0
+.ic v(xr0.d)=0 v(xr0.db)=1.2 v(xr0.a1)=1.2 v(xr0.a2)=1.2
 .ic v(xr1.d)=0 v(xr1.db)=1.2 v(xr1.a1)=1.2 v(xr1.a2)=1.2
 .ic v(xr2.d)=0 v(xr2.db)=1.2 v(xr2.a1)=1.2 v(xr2.a2)=1.2
 .ic v(xr3.d)=0 v(xr3.db)=1.2 v(xr3.a1)=1.2 v(xr3.a2)=1.2
