@@ -78,16 +78,16 @@ Case 3: strikes on an unaccessed cell near a refresh
 
 Row 0 starts at 0, is written with 1 and read, and a periodic refresh then comes at 10 ns with no wordline. Row 0 is struck with 20 fC on one node and read at 14 ns. The deck runs six strikes in about 14 s. The first four start 0.2 ns before the periodic refresh's 50% rise. ``case3.d_neg_during`` starts at that rise, and ``case3.d_neg_before_read`` strikes the same cell 0.5 ns before its own read's wordline, which is 0.2 ns before that read's refresh.
 
-=================  ======  ==============  ===========  ===========  ============  ====
-run                onset   a1 at t0 (V)    d low (V)    db high (V)  a2 low (V)    flip
-=================  ======  ==============  ===========  ===========  ============  ====
-d_neg              9.8 ns  0.29            -0.04        1.21         -0.35         1
-a2_neg             9.8 ns  0.29            1.16         0.00         -0.67         0
-db_pos             9.8 ns  0.29            1.20         0.06         -0.19         0
-db_neg             9.8 ns  0.29            1.19         0.00         -0.19         0
-d_neg_during       10 ns   0.23            0.53         0.26         -0.09         0
-d_neg_before_read  13.5 ns 0.19            0.46         0.90         -0.26         0
-=================  ======  ==============  ===========  ===========  ============  ====
+==================  ========  ===============  ============  ============  =============  ====
+run                 onset     a1 at t0 (V)     d low (V)     db high (V)   a2 low (V)     flip
+==================  ========  ===============  ============  ============  =============  ====
+d_neg               9.8 ns    0.29             -0.04         1.21          -0.35          1
+a2_neg              9.8 ns    0.29             1.16          0.00          -0.67          0
+db_pos              9.8 ns    0.29             1.20          0.06          -0.19          0
+db_neg              9.8 ns    0.29             1.19          0.00          -0.19          0
+d_neg_during        10 ns     0.23             0.53          0.26          -0.09          0
+d_neg_before_read   13.5 ns   0.19             0.46          0.90          -0.26          0
+==================  ========  ===============  ============  ============  =============  ====
 
 The negative strike on d 0.2 ns before the periodic refresh flips the unaccessed cell. With a1 at 0.29 V, M3 cannot hold d, db rises to 1.21 V, and the refresh copies it into a1 and a2 (a1 reaches 1.43 V, ``case3.d_neg.a1_high_v``). Struck 0.2 ns before its own read's refresh instead, the cell also loses much of d (0.46 V, with db up to 0.90 V) but recovers, and d is back at 1.12 V when the wordline rises. Its a1 was lower at that onset (0.19 V, after the periodic refresh at 10 ns), so this run does not isolate the help from the bitline that the case describes. The strikes on a2 and db do not flip the cell. No other corner and no stored 0 were run.
 
