@@ -243,53 +243,62 @@ def _size(model, w, l, ng=1, what="device"):
     return width, length, ng
 
 
+def _name(kind, n, p, sizes):
+    oxide = "hv" if kit.device(n)["thick"] or kit.device(p)["thick"] else "lv"
+    return f"{kind}_{oxide}_{sizes}".replace(".", "p")
+
+
 def _tap(canvas, kind, x1, x2, y):
-    """A tap strip 0.3 um high centred on y: ptap (substrate) or ntap (n-well)."""
+    """A tap strip 0.3 um high centred on y: 'p' ties the substrate, 'n' an n-well."""
     canvas.rect("Activ", x1, y - 0.15, x2, y + 0.15)
     canvas.rect("Metal1", x1, y - 0.15, x2, y + 0.15)
     if kind == "p":
         canvas.rect("pSD", x1 - 0.03, y - 0.18, x2 + 0.03, y + 0.18)
     else:
         canvas.rect("NWell", x1 - 0.24, y - 0.39, x2 + 0.24, y + 0.39)
-    count = int((x2 - x1 - 0.2 + 0.2) // 0.36)
+    count = max(int((x2 - x1 - 0.2 + 0.2) // 0.36), 1)
     start = (x1 + x2) / 2 - (count - 1) * 0.36 / 2
-    for index in range(max(count, 1)):
+    for index in range(count):
         canvas.square("Cont", start + index * 0.36, y, CONT)
 
 
-def _sd_strap(canvas, device, index, y1, y2):
-    xc = device.sd[index]
-    canvas.rect("Metal1", xc - 0.08, min(y1, device.y1), xc + 0.08, max(y2, device.y2))
-
-
-def _single(canvas, model, w, l, ng, x, y, body_name, gate_side):
-    """One device with a gate pad on gate_side and its body tap; returns the device."""
-    device = canvas.device(model, w, l, ng, x, y)
+def _tap_distance(model):
+    """From the active edge to the centre of the body tap on the far side of the device."""
     info = kit.device(model)
-    thick = info["thick"]
-    if gate_side == "top":
-        yc = device.y2 + 0.18 + 0.105
-        join = (device.y2, yc)
-    else:
-        yc = device.y1 - 0.18 - 0.105
-        join = (yc, device.y1)
-    for gate in device.gates:
-        canvas.poly(gate[0], join[0], gate[1], join[1])
-    x1, x2 = device.gates[0][0], device.gates[-1][1]
-    if len(device.gates) > 1:
-        canvas.poly(x1, yc - 0.065, x2, yc + 0.065)
-    canvas.gate_contact(device.gates[0], yc)
-    margin = 0.62 if thick else 0.31
-    tap_y = (device.y1 - 0.95 - (0.4 if thick else 0)) if gate_side == "top" else (device.y2 + 0.95 + (0.4 if thick else 0))
+    if info["type"] == "n":
+        return 0.79 + 0.15 if info["thick"] else 0.55 + 0.15
+    return 0.89 + 0.15 if info["thick"] else 0.65 + 0.15
+
+
+def _body(canvas, placed, side, name):
+    """The body tap of a device above (side +1) or below (side -1) it, with the well of a pmos."""
+    info = kit.device(placed.model)
+    edge = placed.y2 if side > 0 else placed.y1
+    tap_y = edge + side * _tap_distance(placed.model)
+    x1, x2 = placed.activ[0], max(placed.activ[1], placed.activ[0] + 0.81)
     if info["type"] == "p":
-        canvas.rect("NWell", device.activ[0] - margin, min(tap_y - 0.39, device.y1 - margin),
-                    device.activ[1] + margin, max(tap_y + 0.39, device.y2 + margin))
-    _tap(canvas, info["type"], device.activ[0], device.activ[1], tap_y)
-    side = 1 if tap_y > device.y2 else -1
-    edge = device.y2 if side > 0 else device.y1
-    canvas.rect("Metal1", device.sd[0] - 0.08, min(edge, tap_y), device.sd[0] + 0.08, max(edge, tap_y))
-    canvas.port(body_name, "Metal1", device.activ[0], tap_y - 0.15, device.activ[1], tap_y + 0.15)
-    return device, yc
+        margin = 0.62 if info["thick"] else 0.31
+        low, high = sorted((tap_y - side * 0.39, edge - side * (placed.y2 - placed.y1 + margin)))
+        canvas.rect("NWell", x1 - margin, min(low, tap_y - 0.39), x2 + margin, max(high, tap_y + 0.39))
+    _tap(canvas, "p" if info["type"] == "n" else "n", x1, x2, tap_y)
+    canvas.port(name, "Metal1", x1, tap_y - 0.15, x2, tap_y + 0.15)
+    return tap_y
+
+
+def _offset_gate(canvas, placed, side, reach):
+    """A gate pad beside the device's right contact column, joined by a poly stub on one side."""
+    gate = placed.gates[0]
+    edge = placed.y2 if side > 0 else placed.y1
+    yc = edge + side * reach
+    xc = placed.sd[-1] + 0.5
+    canvas.poly(gate[0], min(edge, yc - side * 0.065), gate[1], max(edge, yc - side * 0.065))
+    canvas.poly(gate[0], yc - 0.065, xc, yc + 0.065)
+    canvas.gate_contact((xc - 0.065, xc + 0.065), yc, metal=(0.45, 0.21))
+    return xc, yc
+
+
+def _strap(canvas, x, y1, y2):
+    canvas.rect("Metal1", x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
 
 
 def device(model, w, l="0.13", ng=1):
@@ -297,41 +306,58 @@ def device(model, w, l="0.13", ng=1):
     width, length, fingers = _size(model, w, l, ng)
     if fingers != 1:
         raise kit.KitError("device: a single primitive device has one finger; use stack for several")
+    info = kit.device(model)
     canvas = Canvas(f"{model}_w{width:g}_l{length:g}".replace(".", "p"))
-    placed, yc = _single(canvas, model, width, length, 1, 0.0, 0.0, "B", "bottom")
-    canvas.port("S", "Metal1", placed.sd[0] - 0.08, placed.y1, placed.sd[0] + 0.08, placed.y2)
-    canvas.port("D", "Metal1", placed.sd[1] - 0.08, placed.y1, placed.sd[1] + 0.08, placed.y2)
-    xc = sum(placed.gates[0]) / 2
+    placed = canvas.device(model, width, length, 1, 0.0, 0.0)
+    if info["thick"]:
+        bottom = 0.52 if info["type"] == "n" else 0.62
+        canvas.rect("ThickGateOx", -0.62, -bottom, placed.activ[1] + 1.4, placed.y2 + 0.9)
+    xc, yc = _offset_gate(canvas, placed, +1, 0.45)
+    _body(canvas, placed, -1, "B")
+    for index, name in ((0, "S"), (1, "D")):
+        x = placed.sd[index]
+        _strap(canvas, x, placed.y1, placed.y2 + 0.35)
+        canvas.port(name, "Metal1", x - 0.08, placed.y1, x + 0.08, placed.y2)
     canvas.port("G", "Metal1", xc - 0.145, yc - 0.105, xc + 0.145, yc + 0.105)
     rows = [("M1", "D", "G", "S", "B", model, width, length, 1)]
     return Prim(canvas, ("D", "G", "S", "B"), rows)
+
+
+def _pair(kind, n, p, wn, wp, length):
+    """An nmos below and a pmos above, with gate pads between them and taps outside."""
+    for model, polarity, flag in ((n, "n", "--n"), (p, "p", "--p")):
+        if kit.device(model)["type"] != polarity:
+            raise kit.KitError(f"{kind}: {flag} must be {'an nmos' if polarity == 'n' else 'a pmos'}, not {model}")
+    ln = lp = length
+    thick = kit.device(n)["thick"] or kit.device(p)["thick"]
+    canvas = Canvas(_name(kind, n, p, f"wn{wn:g}_wp{wp:g}"))
+    gap = 2.5 if thick else 1.4
+    nmos = canvas.device(n, wn, ln, 1, 0.0, 0.0)
+    pmos = canvas.device(p, wp, lp, 1, 0.0, wn + gap)
+    if thick:
+        top = pmos.y2 + _tap_distance(p) - 0.27 - 0.15
+        canvas.rect("ThickGateOx", -0.62, -_tap_distance(n) + 0.27 + 0.15, max(nmos.activ[1], pmos.activ[1]) + 1.4, top)
+    gn = _offset_gate(canvas, nmos, +1, 0.45 if not thick else 0.7)
+    gp = _offset_gate(canvas, pmos, -1, 0.45 if not thick else 0.7)
+    _body(canvas, nmos, -1, "VSS")
+    _body(canvas, pmos, +1, "VDD")
+    for name, (xc, yc) in (("GN", gn), ("GP", gp)):
+        canvas.port(name, "Metal1", xc - 0.145, yc - 0.105, xc + 0.145, yc + 0.105)
+    return canvas, nmos, pmos, ln, lp
 
 
 def tgate(w, l="0.13", n="sg13_lv_nmos", p="sg13_lv_pmos", wp=None):
     """An nmos and a pmos in parallel between A and B, with separate gates GN and GP."""
     wn, length, _ = _size(n, w, l, 1, "tgate nmos")
     wpp, _, _ = _size(p, w if wp is None else wp, l, 1, "tgate pmos")
-    if kit.device(n)["type"] != "n" or kit.device(p)["type"] != "p":
-        raise kit.KitError("tgate: --n must be an nmos and --p a pmos")
-    canvas = Canvas(f"tgate_wn{wn:g}_wp{wpp:g}".replace(".", "p"))
-    thick = kit.device(n)["thick"] or kit.device(p)["thick"]
-    gap = 3.2 if thick else 2.3
-    nmos, ync = _single(canvas, n, wn, length, 1, 0.0, 0.0, "VSS", "bottom")
-    pmos, ypc = _single(canvas, p, wpp, length, 1, 0.0, wn + gap, "VDD", "top")
-    for index, net in ((0, "A"), (1, "B")):
-        xc = nmos.sd[index]
-        canvas.rect("Metal1", xc - 0.08, nmos.y2, xc + 0.08, pmos.y1)
-    for index, net in ((0, "A"), (1, "B")):
-        xc = nmos.sd[index]
-        mid = (nmos.y2 + pmos.y1) / 2
-        canvas.port(net, "Metal1", xc - 0.08, mid - 0.1, xc + 0.08, mid + 0.1)
-    xg = sum(nmos.gates[0]) / 2
-    canvas.port("GN", "Metal1", xg - 0.145, ync - 0.105, xg + 0.145, ync + 0.105)
-    xg = sum(pmos.gates[0]) / 2
-    canvas.port("GP", "Metal1", xg - 0.145, ypc - 0.105, xg + 0.145, ypc + 0.105)
+    canvas, nmos, pmos, ln, lp = _pair("tgate", n, p, wn, wpp, length)
+    for index, name in ((0, "A"), (1, "B")):
+        x = nmos.sd[index]
+        _strap(canvas, x, nmos.y2, pmos.y1)
+        canvas.port(name, "Metal1", x - 0.08, nmos.y1, x + 0.08, nmos.y2)
     rows = [
-        ("MN", "A", "GN", "B", "VSS", n, wn, length, 1),
-        ("MP", "A", "GP", "B", "VDD", p, wpp, length, 1),
+        ("MN", "A", "GN", "B", "VSS", n, wn, ln, 1),
+        ("MP", "A", "GP", "B", "VDD", p, wpp, lp, 1),
     ]
     return Prim(canvas, ("A", "B", "GN", "GP", "VDD", "VSS"), rows)
 
@@ -340,24 +366,15 @@ def split_inverter(wn, wp, l="0.13", n="sg13_lv_nmos", p="sg13_lv_pmos"):
     """An nmos and a pmos with a common drain OUT and separate gates GN and GP."""
     widthn, length, _ = _size(n, wn, l, 1, "split_inverter nmos")
     widthp, _, _ = _size(p, wp, l, 1, "split_inverter pmos")
-    if kit.device(n)["type"] != "n" or kit.device(p)["type"] != "p":
-        raise kit.KitError("split_inverter: --n must be an nmos and --p a pmos")
-    canvas = Canvas(f"split_inverter_wn{widthn:g}_wp{widthp:g}".replace(".", "p"))
-    thick = kit.device(n)["thick"] or kit.device(p)["thick"]
-    gap = 3.2 if thick else 2.3
-    nmos, ync = _single(canvas, n, widthn, length, 1, 0.0, 0.0, "VSS", "bottom")
-    pmos, ypc = _single(canvas, p, widthp, length, 1, 0.0, widthn + gap, "VDD", "top")
-    xc = nmos.sd[1]
-    canvas.rect("Metal1", xc - 0.08, nmos.y2, xc + 0.08, pmos.y1)
-    mid = (nmos.y2 + pmos.y1) / 2
-    canvas.port("OUT", "Metal1", xc - 0.08, mid - 0.1, xc + 0.08, mid + 0.1)
-    xg = sum(nmos.gates[0]) / 2
-    canvas.port("GN", "Metal1", xg - 0.145, ync - 0.105, xg + 0.145, ync + 0.105)
-    xg = sum(pmos.gates[0]) / 2
-    canvas.port("GP", "Metal1", xg - 0.145, ypc - 0.105, xg + 0.145, ypc + 0.105)
+    canvas, nmos, pmos, ln, lp = _pair("split_inverter", n, p, widthn, widthp, length)
+    x = nmos.sd[1]
+    _strap(canvas, x, nmos.y2, pmos.y1)
+    canvas.port("OUT", "Metal1", x - 0.08, nmos.y1, x + 0.08, nmos.y2)
+    _strap(canvas, nmos.sd[0], nmos.y1, nmos.y1 - _tap_distance(n))
+    _strap(canvas, pmos.sd[0], pmos.y2, pmos.y2 + _tap_distance(p))
     rows = [
-        ("MN", "OUT", "GN", "VSS", "VSS", n, widthn, length, 1),
-        ("MP", "OUT", "GP", "VDD", "VDD", p, widthp, length, 1),
+        ("MN", "OUT", "GN", "VSS", "VSS", n, widthn, ln, 1),
+        ("MP", "OUT", "GP", "VDD", "VDD", p, widthp, lp, 1),
     ]
     return Prim(canvas, ("OUT", "GN", "GP", "VDD", "VSS"), rows)
 
@@ -374,24 +391,23 @@ def stack(model, ws, l="0.13"):
         raise kit.KitError("stack: the kit's PCell shares diffusion only between fingers of equal width, "
                            f"not {', '.join(f'{w:g}' for w in widths)}")
     count = len(widths)
-    canvas = Canvas(f"stack{count}_{model}_w{widths[0]:g}".replace(".", "p"))
     info = kit.device(model)
-    placed = canvas.device(model, widths[0] * count, length, count, 0.0, 0.0)
-    yc = placed.y1 - 0.18 - 0.105
+    canvas = Canvas(f"stack{count}_{model}_w{widths[0]:g}_l{length:g}".replace(".", "p"))
+    placed = canvas.device(model, round(widths[0] * count, 6), length, count, 0.0, 0.0)
+    if info["thick"]:
+        canvas.rect("ThickGateOx", -0.62, -_tap_distance(model) + 0.27 + 0.15, placed.activ[1] + 0.62,
+                    placed.y2 + 0.18 + 0.5 + 0.62)
+    yc = placed.y2 + 0.18 + 0.14
     for index, gate in enumerate(placed.gates):
-        canvas.poly(gate[0], yc, gate[1], placed.y1)
-        canvas.gate_contact(gate, yc)
+        canvas.poly(gate[0], placed.y2, gate[1], yc)
         xg = sum(gate) / 2
+        canvas.gate_contact(gate, yc, metal=(0.33, 0.28))
         canvas.port(f"G{index + 1}", "Metal1", xg - 0.145, yc - 0.105, xg + 0.145, yc + 0.105)
     for index, xc in enumerate(placed.sd):
+        _strap(canvas, xc, placed.y1 - _tap_distance(model) + 0.33, placed.y2)
         canvas.port(f"N{index}", "Metal1", xc - 0.08, placed.y1, xc + 0.08, placed.y2)
     body = "VDD" if info["type"] == "p" else "VSS"
-    margin = 0.62 if info["thick"] else 0.31
-    tap_y = placed.y2 + 0.95 + (0.4 if info["thick"] else 0)
-    if info["type"] == "p":
-        canvas.rect("NWell", placed.activ[0] - margin, placed.y1 - margin, placed.activ[1] + margin, tap_y + 0.39)
-    _tap(canvas, info["type"], placed.activ[0], placed.activ[1], tap_y)
-    canvas.port(body, "Metal1", placed.activ[0], tap_y - 0.15, placed.activ[1], tap_y + 0.15)
+    _body(canvas, placed, -1, body)
     rows = [
         (f"M{index + 1}", f"N{index}", f"G{index + 1}", f"N{index + 1}", body, model, widths[0], length, 1)
         for index in range(count)
