@@ -25,9 +25,9 @@ A2_LINE = (0.80, 1.00)
 A1_LINE = (3.20, 3.40)
 A1_LOW = (2.98, 3.18)
 NWELL_Y = 2.31
-TGO = (3.83, 0.42, 6.15, 3.85)
-M8_Y = 0.94
-M5_Y = 2.93
+TGO = (3.83, 0.44, 6.15, 3.83)
+M8_Y = 0.96
+M5_Y = 2.91
 
 
 class LayoutError(ValueError):
@@ -43,44 +43,78 @@ def _equal(devices, names, what):
     return widths.pop(), lengths.pop()
 
 
+# what the floorplan holds, in um
+LIMITS = {
+    "M1": (0.30, 0.90),
+    "M4, M11, M10 and M7": (0.75, 0.90),
+    "M2 and M3": (0.30, 0.50),
+    "M9 and M6": (0.40, 0.50),
+    "M8 width": (0.30, 0.70),
+    "M8 length": (0.45, 0.75),
+    "M5 width": (0.30, 0.30),
+    "M5 length": (0.40, 0.40),
+}
+THIN_L = 0.13
+
+
+def check(devices):
+    """Refuse sizes that this floorplan can't draw, before anything is drawn."""
+    for name in ("M1", "M2", "M3", "M4", "M6", "M7", "M9", "M10", "M11"):
+        if abs(devices[name]["l"] - THIN_L) > 1e-9:
+            raise LayoutError(f"{name}: the floorplan aligns the thin gates for l = {THIN_L:g} um, "
+                              f"not {devices[name]['l']:g}")
+    if devices["M9"]["fingers"] != 2:
+        raise LayoutError("M9 is drawn as two fingers beside M6; set its fingers to 2")
+    for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M10", "M11"):
+        if devices[name]["fingers"] != 1:
+            raise LayoutError(f"{name} is drawn with one finger, not {devices[name]['fingers']}")
+    _equal(devices, ("M4", "M11", "M10", "M7"), "M4, M11, M10 and M7")
+    _equal(devices, ("M2", "M3"), "M2 and M3")
+    _equal(devices, ("M9", "M6"), "M9 and M6")
+    held = {
+        "M1": devices["M1"]["w"],
+        "M4, M11, M10 and M7": devices["M4"]["w"],
+        "M2 and M3": devices["M2"]["w"],
+        "M9 and M6": devices["M6"]["w"],
+        "M8 width": devices["M8"]["w"],
+        "M8 length": devices["M8"]["l"],
+        "M5 width": devices["M5"]["w"],
+        "M5 length": devices["M5"]["l"],
+    }
+    for what, value in held.items():
+        low, high = LIMITS[what]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            span = f"{low:g} um" if low == high else f"{low:g} to {high:g} um"
+            raise LayoutError(f"{what}: {value:g} um (per finger) is outside the {span} that the floorplan holds")
+
+
 def draw(devices, name="hard11t"):
     canvas = prims.Canvas(name)
     c = canvas
 
     # device rows
+    check(devices)
     nfinger, nl = _equal(devices, ("M4", "M11", "M10", "M7"), "M4, M11, M10 and M7")
     pa_finger, pal = _equal(devices, ("M2", "M3"), "M2 and M3")
     pb_finger, pbl = _equal(devices, ("M9", "M6"), "M9 and M6")
-    if devices["M9"]["fingers"] != 2:
-        raise LayoutError("M9 is drawn as two fingers beside M6; set its fingers to 2")
-    for other, value in (("M1", devices["M1"]["fingers"]), ("M2", devices["M2"]["fingers"]),
-                         ("M3", devices["M3"]["fingers"]), ("M6", devices["M6"]["fingers"])):
-        if value != 1:
-            raise LayoutError(f"{other} is drawn with one finger, not {value}")
-    if nfinger > PMOS_TOP:
-        raise LayoutError("the nmos fingers are too wide for the cell")
 
     m1 = devices["M1"]
     access = c.device(m1["type"], m1["w"], m1["l"], 1, LEFT, NMOS_Y)
     nstack = c.device("sg13_lv_nmos", round(4 * nfinger, 6), nl, 4, access.activ[1] + 0.21, NMOS_Y)
     pair_a = c.device("sg13_lv_pmos", round(2 * pa_finger, 6), pal, 2, LEFT, PMOS_TOP - pa_finger)
     pb_x = nstack.gates[2][0] - 0.85
-    if pb_x < pair_a.activ[1] + 0.21 - 1e-9:
-        raise LayoutError("M9 and M6 overlap M2 and M3 with these lengths")
     pair_b = c.device("sg13_lv_pmos", round(3 * pb_finger, 6), pbl, 3, pb_x, PMOS_TOP - pb_finger)
     nmos_top = nstack.y2
     pmos_bottom = pair_b.y1
-    if CHANNEL_N_Y - 0.105 < nmos_top + 0.18 - 1e-9 or pmos_bottom < CHANNEL_P_Y + 0.105 + 0.18 - 1e-9:
-        raise LayoutError("the device rows leave no room for the gate contacts")
     m8, m5 = devices["M8"], devices["M5"]
     refresh_n = c.device(m8["type"], m8["w"], m8["l"], 1, TGO[0] + 0.27, M8_Y)
     refresh_p = c.device(m5["type"], m5["w"], m5["l"], 1, TGO[0] + 0.62, M5_Y)
-    if refresh_p.y2 + 0.62 > TGO[3] + 1e-9 or refresh_n.y2 + 0.62 > refresh_p.y1 - 0.62 + 1e-9:
-        raise LayoutError("M5 and M8 are too wide for the refresh column")
 
     # wells, implants and taps
     c.rect("NWell", LEFT - 0.31, NWELL_Y, TGO[2], HEIGHT + 0.39)
     c.rect("ThickGateOx", *TGO)
+    # pSD runs to the left edge, where the mirrored neighbour's joins it
+    c.rect("pSD", 0.0, pair_a.y1 - 0.30, LEFT, pair_a.y2 + 0.30)
     for y, kind in ((0.0, "p"), (HEIGHT, "n")):
         prims._tap(c, kind, 0.0, WIDTH, y)
 
