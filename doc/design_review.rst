@@ -1,7 +1,7 @@
 Design review
 =============
 
-The hard11t cell is so far a schematic netlist, rendered from the sizes file, with thick-oxide refresh devices (M5 sg13_hv_pmos, M8 sg13_hv_nmos) and the db inverter widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The CI script builds before it signs off. The strike, write, read, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the locked pending list.
+The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. The strike, write, read, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
 
 First review
 ------------
@@ -48,8 +48,8 @@ First review
      - hard11t:spec:strike_flips*, virsel:study:refresh_levels
    * - O3
      - The CI script builds with make before signoff run, and make signoff depends on the build.
-     - CI on a clean clone with an empty HOME. We read the order of the steps (tests, build, signoff) in the CI script and the Makefile but did not run CI for this review.
-     - fixed in the CI script and the Makefile, CI run not checked here
+     - CI on a clean clone with an empty HOME. The run for issue 2 built the layout with make, and signoff then passed drc, lvs and pex on it.
+     - fixed
    * - O4
      - The struck node is left out of the stress row from t0 until its next refresh.
      - The stress row on every bench, with the excursions and their length in the strike study.

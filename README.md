@@ -20,6 +20,18 @@ The loop is closed for an access by M6 and M7. Before every access, and periodic
 
 The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout.
 
+## Layout
+
+The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The thin nmos devices lie in one row above the substrate tap strip, the thin pmos devices in one row below the n-well tap strip, and M5 and M8 share one thick-oxide region at the right edge. Devices that meet at a node share diffusion as multi-finger PCells (M4, M11, M10 and M7 in one strip, M2 with M3, and M9 with M6), so the fingers within each strip must be equal, and the recipe refuses sizes that its floorplan can't hold with a message naming the devices. The gate contacts sit in the channel between the rows, and the d poly runs straight from M10 to M9.
+
+| layer | runs | nets |
+| --- | --- | --- |
+| Metal1 | along the rows | VSS and VDD rails on the tap strips, local wiring |
+| Metal2 | along the rows | WL and WLB across the cell, local wiring of d, a1, a2 and db |
+| Metal3 | along the columns | BL, WCT, RF and RFB across the cell |
+
+The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2), and a 3x3 array mirrored about the shared edges is clean in the kit's DRC (tests/test_layout.py). signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gives 30.93 um2. That row therefore stays open, as signoff/pending says.
+
 ## Peers and the tile
 
 The 6T cell (sram6t) and a DICE cell (dice12t) are drawn from the same primitives, under ordinary logic rules and with in-cell ties like the bitcell. They are struck with the same charge, so their flips can be compared with the 11T cell's, and DICE gets the same total device width. The refresh pulses come from a refresh generator (refresh_gen) at the foot of each column, and VPP and VNN from a boost block.
