@@ -41,3 +41,18 @@ def test_signoff_unknown_cell(capsys, monkeypatch):
     known = sorted(path.stem for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     listed = ", ".join(known) if known else "none"
     refused(capsys, ["signoff", "nosuch"], f"no configuration signoff/nosuch.toml; configurations: {listed}")
+
+
+def test_prim_writes_gds_and_netlist(capsys, tmp_path):
+    out = tmp_path / "prims"
+    assert cli.main(["prim", "tgate", "--w", "0.6", "--out", str(out)]) == 0
+    written = capsys.readouterr().out.split()
+    assert [Path(path).suffix for path in written] == [".gds", ".spice"]
+    assert all(Path(path).parent == out and Path(path).stat().st_size > 0 for path in written)
+
+
+@pytest.mark.parametrize("ws", ["0.9,0.6", "0.6,0.9"])
+def test_prim_stack_refuses_unequal_widths(capsys, tmp_path, ws):
+    out = tmp_path / "prims"
+    refused(capsys, ["prim", "stack", "--ws", ws, "--out", str(out)], "fingers of equal width")
+    assert not out.exists()

@@ -86,15 +86,8 @@ def _stack(args):
 def prim(args):
     draw = args.check(args)
 
-    # prims loads klayout, so it is imported only once the inputs are known to be good
-    try:
-        prims = importlib.import_module("virsel.prims")
-    except ModuleNotFoundError as error:
-        if error.name != "virsel.prims":
-            raise
-        print("virsel: error: the primitives module virsel.prims is missing", file=sys.stderr)
-        return 1
-
+    # prims loads klayout and the kit's PCells, so it is imported only once the inputs are known to be good
+    prims = importlib.import_module("virsel.prims")
     primitive = draw(prims)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)

@@ -30,7 +30,7 @@ The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The
 | Metal2 | along the rows | WL and WLB across the cell, local wiring of d, a1, a2 and db |
 | Metal3 | along the columns | BL, WCT, RF and RFB across the cell |
 
-The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2), and a 3x3 array mirrored about the shared edges is clean in the kit's DRC (tests/test_layout.py). signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gives 30.93 um2. That row therefore stays open, as signoff/pending says.
+The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2), and a 3x3 array mirrored about the shared edges is clean in the kit's DRC (tests/test_layout.py). signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 2 (`signoff run signoff/hard11t.toml`). That row therefore stays open, as signoff/pending says.
 
 ## Peers and the tile
 
