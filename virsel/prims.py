@@ -83,7 +83,7 @@ class Device:
     ng: int
     x: float
     y: float
-    mirror: bool = False
+    activ: tuple = (0.0, 0.0)
     gates: list = field(default_factory=list)  # (x1, x2) per finger
     sd: list = field(default_factory=list)  # contact column centres, left to right
     y1: float = 0.0
@@ -135,18 +135,14 @@ class Canvas:
             self._pcells[key] = cell
         return self._pcells[key]
 
-    def device(self, model, w, l, ng, x, y, mirror=False):
+    def device(self, model, w, l, ng, x, y):
         """Place a PCell with its active area's lower-left corner at (x, y)."""
         kit.check_size(model, w, l, ng)
         cell = self.pcell(model, w, l, ng)
         finger = round(w / ng, 6)
         activ = 2 * 0.34 + ng * l + (ng - 1) * 0.38
-        if mirror:
-            transform = db.Trans(db.Trans.M90, _dbu(x + activ), _dbu(y))
-        else:
-            transform = db.Trans(_dbu(x), _dbu(y))
-        self.cell.insert(db.CellInstArray(cell.cell_index(), transform))
-        placed = Device(model, w, l, ng, x, y, mirror)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(_dbu(x), _dbu(y))))
+        placed = Device(model, w, l, ng, x, y)
         placed.y1, placed.y2 = y, y + finger
         for index in range(ng + 1):
             placed.sd.append(round(x + 0.15 + index * (l + 0.38), 6))
