@@ -78,22 +78,80 @@ def test_boundary_area(drawn):
     assert (x2 - x1) * (y2 - y1) <= AREA_LIMIT
 
 
-def test_mirrored_array_is_clean(drawn, tmp_path):
-    out, _, _ = drawn
-    array = tmp_path / "hard11t_3x3.gds"
-    tile.write_array(out, 3, 3, array, "hard11t")
+# ends of the floorplan's range, the sizing that the plan's probes point to, and odd 5 nm steps
+NSTRIP = ("M4", "M11", "M10", "M7")
+
+
+def strips(m1, nstrip, pair_a, m6, m8w, m8l):
+    changes = [("M1", "w", m1), ("M2", "w", pair_a), ("M3", "w", pair_a), ("M6", "w", m6),
+               ("M9", "w", f"{2 * float(m6[:-1]):g}u"), ("M8", "w", m8w), ("M8", "l", m8l)]
+    return changes + [(name, "w", nstrip) for name in NSTRIP]
+
+
+SIZINGS = {
+    "default": [],
+    "low": strips("0.3u", "0.75u", "0.3u", "0.4u", "0.3u", "0.45u"),
+    "high": strips("0.9u", "0.9u", "0.5u", "0.5u", "0.7u", "0.75u"),
+    "probe": [("M1", "w", "0.9u"), ("M2", "w", "0.5u"), ("M3", "w", "0.5u"), ("M8", "w", "0.7u")],
+    "mixed_nmos_low": strips("0.9u", "0.75u", "0.3u", "0.5u", "0.7u", "0.45u"),
+    "mixed_nmos_high": strips("0.3u", "0.9u", "0.5u", "0.4u", "0.3u", "0.75u"),
+    "odd_steps": strips("0.605u", "0.805u", "0.405u", "0.455u", "0.505u", "0.605u"),
+}
+SIZING_PITCH = 30.0
+
+
+def kit_drc(gds, run):
     deck = Path(prims.kit_klayout()) / "tech" / "drc" / "run_drc.py"
-    run = tmp_path / "drc"
-    result = subprocess.run([sys.executable, str(deck), f"--path={array}", f"--run_dir={run}", "--no_density",
-                             "--mp=2"], capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stderr[-2000:]
-    reports = list(run.glob("*_full.lyrdb"))
+    result = subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--run_dir={run}", "--no_density",
+                             "--mp=2"], capture_output=True, text=True, timeout=900)
+    # with --mp the deck logs a table that crashed and merges the others
+    assert "generated an exception" not in result.stderr, result.stderr[-2000:]
+    assert result.returncode in (0, 1), result.stderr[-2000:]
+    reports = list(Path(run).glob("*_full.lyrdb"))
     assert len(reports) == 1, "the kit's DRC wrote no report"
     import klayout.rdb as rdb
 
     report = rdb.ReportDatabase("")
     report.load(str(reports[0]))
-    assert report.num_items() == 0, f"{report.num_items()} violations in the 3x3 array"
+    found = [(report.category_by_id(item.category_id()).name(), report.cell_by_id(item.cell_id()).name())
+             for item in report.each_item()]
+    assert (result.returncode == 1) == bool(found), f"the kit's DRC exited {result.returncode} with {len(found)} items"
+    return found
+
+
+def test_floorplan_range_is_clean(tmp_path):
+    # each layout lives only as long as its canvas
+    canvases, drawn = [], {}
+    for name, changes in SIZINGS.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        canvases.append(hard11t.draw(write_sizes(folder, changes), name=f"hard11t_{name}"))
+        drawn[name] = tile.mirror_array(canvases[-1].cell, 3, 3)
+
+    # the stack's gate pads sit on the middle of each gate
+    for name, model, length in (("stack_l0.135", "sg13_lv_nmos", "0.135"), ("stack_hv_l0.455", "sg13_hv_nmos", "0.455")):
+        canvases.append(prims.stack(model, ["0.6", "0.6"], l=length).canvas)
+        drawn[name] = canvases[-1].cell
+
+    layout = prims.db.Layout()
+    layout.dbu = prims.DBU
+    top = layout.create_cell("hard11t_sizings")
+    owner = {}
+    for index, (name, cell) in enumerate(drawn.items()):
+        copy = layout.create_cell(cell.name)
+        copy.copy_tree(cell)
+        for cell_index in [copy.cell_index(), *copy.called_cells()]:
+            owner[layout.cell(cell_index).name] = name
+        offset = int(round(index * SIZING_PITCH / prims.DBU))
+        top.insert(prims.db.CellInstArray(copy.cell_index(), prims.db.Trans(offset, 0)))
+    gds = tmp_path / "hard11t_sizings.gds"
+    top.write(str(gds))
+
+    failed = {}
+    for category, cell in kit_drc(gds, tmp_path / "drc"):
+        failed.setdefault(owner.get(cell, f"cell {cell}"), set()).add(category)
+    assert not failed, "violations: " + "; ".join(
+        f"{where}: {', '.join(sorted(categories))}" for where, categories in sorted(failed.items()))
 
 
 def write_sizes(tmp_path, changes):

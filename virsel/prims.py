@@ -1,5 +1,6 @@
 """Layout primitives over the SG13G2 SG13_dev PCells."""
 
+import math
 import os
 import sys
 from dataclasses import dataclass, field
@@ -41,6 +42,7 @@ VIA = 0.19
 PAD = 0.29  # metal around a via, 0.05 on two opposite sides
 POLY_PAD = 0.30
 MIN_AREA = 0.144  # Metal2 and above
+GRID = 0.005
 
 
 def kit_klayout():
@@ -71,6 +73,11 @@ def library():
 
 def _dbu(value):
     return int(round(value / DBU))
+
+
+def on_grid(value):
+    """value moved down onto the kit's 5 nm drawing grid"""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 6)
 
 
 @dataclass
@@ -156,7 +163,8 @@ class Canvas:
     def gate_contact(self, gate, yc, xc=None, metal=(PAD, 0.21)):
         """A poly pad with one contact at height yc on a gate (x1, x2), joined to the gate."""
         x1, x2 = gate
-        xc = (x1 + x2) / 2 if xc is None else xc
+        # the middle of a gate with an odd length in 5 nm steps lies off the grid
+        xc = on_grid((x1 + x2) / 2) if xc is None else xc
         self.square("GatPoly", xc, yc, POLY_PAD)
         self.square("Cont", xc, yc, CONT)
         self.square("Metal1", xc, yc, metal[0], metal[1])
@@ -396,8 +404,7 @@ def stack(model, ws, l="0.13"):
     yc = placed.y2 + 0.18 + 0.14
     for index, gate in enumerate(placed.gates):
         canvas.poly(gate[0], placed.y2, gate[1], yc)
-        xg = sum(gate) / 2
-        canvas.gate_contact(gate, yc, metal=(0.33, 0.28))
+        xg, _ = canvas.gate_contact(gate, yc, metal=(0.33, 0.28))
         canvas.port(f"G{index + 1}", "Metal1", xg - 0.145, yc - 0.105, xg + 0.145, yc + 0.105)
     for index, xc in enumerate(placed.sd):
         _strap(canvas, xc, placed.y1 - _tap_distance(model) + 0.33, placed.y2)

@@ -234,8 +234,7 @@ def draw(devices, name="hard11t"):
     # RF and RFB
     gate = refresh_n.gates[0]
     c.poly(gate[0], refresh_n.y2, gate[1], CHANNEL_N_Y)
-    x_g = sum(gate) / 2
-    c.gate_contact(gate, CHANNEL_N_Y)
+    x_g, _ = c.gate_contact(gate, CHANNEL_N_Y)
     x_rf = refresh_n.sd[0]
     c.rect("Metal1", x_rf - 0.145, CHANNEL_N_Y - 0.105, x_g + 0.145, CHANNEL_N_Y + 0.105)
     c.stack13(x_rf, CHANNEL_N_Y)
@@ -244,8 +243,7 @@ def draw(devices, name="hard11t"):
     gate = refresh_p.gates[0]
     y_rfb = 3.56
     c.poly(gate[0], refresh_p.y2, gate[1], y_rfb)
-    x_g = sum(gate) / 2
-    c.gate_contact(gate, y_rfb)
+    x_g, _ = c.gate_contact(gate, y_rfb)
     c.rect("Metal1", 4.60, y_rfb - 0.105, x_g + 0.145, y_rfb + 0.105)
     c.stack13(x_g, y_rfb, m2=(0.5, prims.PAD))
     c.rect("Metal3", x_g - 0.1, 0.0, x_g + 0.1, HEIGHT)
