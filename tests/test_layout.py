@@ -78,24 +78,24 @@ def test_boundary_area(drawn):
     assert (x2 - x1) * (y2 - y1) <= AREA_LIMIT
 
 
-# ends of the floorplan's range, the sizing that the plan's probes point to, and odd 5 nm steps
 NSTRIP = ("M4", "M11", "M10", "M7")
 
 
-def strips(m1, nstrip, pair_a, m6, m8w, m8l):
+def sizing(m1, nstrip, pair_a, m6, m8w, m8l):
     changes = [("M1", "w", m1), ("M2", "w", pair_a), ("M3", "w", pair_a), ("M6", "w", m6),
                ("M9", "w", f"{2 * float(m6[:-1]):g}u"), ("M8", "w", m8w), ("M8", "l", m8l)]
     return changes + [(name, "w", nstrip) for name in NSTRIP]
 
 
+# ends of the floorplan's range, the sizing that the plan's probes point to, and odd 5 nm steps
 SIZINGS = {
     "default": [],
-    "low": strips("0.3u", "0.75u", "0.3u", "0.4u", "0.3u", "0.45u"),
-    "high": strips("0.9u", "0.9u", "0.5u", "0.5u", "0.7u", "0.75u"),
+    "low": sizing("0.3u", "0.75u", "0.3u", "0.4u", "0.3u", "0.45u"),
+    "high": sizing("0.9u", "0.9u", "0.5u", "0.5u", "0.7u", "0.75u"),
     "probe": [("M1", "w", "0.9u"), ("M2", "w", "0.5u"), ("M3", "w", "0.5u"), ("M8", "w", "0.7u")],
-    "mixed_nmos_low": strips("0.9u", "0.75u", "0.3u", "0.5u", "0.7u", "0.45u"),
-    "mixed_nmos_high": strips("0.3u", "0.9u", "0.5u", "0.4u", "0.3u", "0.75u"),
-    "odd_steps": strips("0.605u", "0.805u", "0.405u", "0.455u", "0.505u", "0.605u"),
+    "mixed_nmos_low": sizing("0.9u", "0.75u", "0.3u", "0.5u", "0.7u", "0.45u"),
+    "mixed_nmos_high": sizing("0.3u", "0.9u", "0.5u", "0.4u", "0.3u", "0.75u"),
+    "odd_steps": sizing("0.605u", "0.805u", "0.405u", "0.455u", "0.505u", "0.605u"),
 }
 SIZING_PITCH = 30.0
 
@@ -128,7 +128,7 @@ def test_floorplan_range_is_clean(tmp_path):
         canvases.append(hard11t.draw(write_sizes(folder, changes), name=f"hard11t_{name}"))
         drawn[name] = tile.mirror_array(canvases[-1].cell, 3, 3)
 
-    # the stack's gate pads sit on the middle of each gate
+    # odd gate lengths put the middle of a stack's gates off the grid
     for name, model, length in (("stack_l0.135", "sg13_lv_nmos", "0.135"), ("stack_hv_l0.455", "sg13_hv_nmos", "0.455")):
         canvases.append(prims.stack(model, ["0.6", "0.6"], l=length).canvas)
         drawn[name] = canvases[-1].cell

@@ -1,7 +1,5 @@
 """Arrays of a cell, mirrored about its shared edges."""
 
-from pathlib import Path
-
 from . import kit, prims
 
 db = prims.db
@@ -47,14 +45,3 @@ def mirror_array(cell, rows, cols, name=None):
             top.insert(db.CellInstArray(cell.cell_index(), transform))
     return top
 
-
-def write_array(gds, rows, cols, out, cell_name=None):
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name) if cell_name else layout.top_cell()
-    if cell is None:
-        raise kit.KitError(f"{gds}: no cell {cell_name}")
-    top = mirror_array(cell, rows, cols)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(out))
-    return out

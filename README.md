@@ -45,7 +45,7 @@ The floorplan holds these sizes, and the recipe refuses any other with a message
 | M8 (sg13_hv_nmos) | 0.30 to 0.70 | 0.45 to 0.75 |
 | M5 (sg13_hv_pmos) | 0.30 | 0.40 |
 
-Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 2 (`signoff run signoff/hard11t.toml`). That row therefore stays open, as signoff/pending says.
+Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 11 (`signoff run signoff/hard11t.toml`). A one-off run of signoff's drc and lvs on one cell of each sizing above, from a configuration that is not committed, gave the same area for each, and every one passed both. That row therefore stays open, as signoff/pending says.
 
 ## Planned cells
 
