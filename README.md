@@ -32,7 +32,7 @@ The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The
 | Metal2 | along the rows | WL and WLB across the cell, local wiring of d, a1, a2 and db |
 | Metal3 | along the columns | BL, WCT, RF and RFB across the cell |
 
-The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2) at every size that the floorplan holds.
+The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2) at every size that the floorplan holds. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 11 (`signoff run signoff/hard11t.toml`). That row therefore stays open, as signoff/pending says.
 
 The floorplan holds these sizes, and the recipe refuses any other with a message naming the devices. Every thin device is 0.13 um long.
 
@@ -45,7 +45,7 @@ The floorplan holds these sizes, and the recipe refuses any other with a message
 | M8 (sg13_hv_nmos) | 0.30 to 0.70 | 0.45 to 0.75 |
 | M5 (sg13_hv_pmos) | 0.30 | 0.40 |
 
-Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 11 (`signoff run signoff/hard11t.toml`). A one-off run of signoff's drc and lvs on one cell of each sizing above, from a configuration that is not committed, gave the same area for each, and every one passed both. That row therefore stays open, as signoff/pending says.
+Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. A one-off run of signoff's drc and lvs on one cell of each of these sizings, from a configuration that is not committed, passed both for every one and gave the same area of 30.93 um2.
 
 ## Planned cells
 
