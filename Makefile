@@ -10,11 +10,13 @@ export PDK_ROOT ?= /opt/pdk
 KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
 NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/hard11t.spice.j2
 LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
+BENCHES := write read
+BENCH_SOURCES := virsel/benches.py virsel/netlist.py $(wildcard virsel/templates/*.j2)
 
-.PHONY: all schematic schematic-check test signoff clean
+.PHONY: all schematic schematic-check benches benches-check klvs test signoff clean
 .DELETE_ON_ERROR:
 
-all: build/hard11t.gds build/hard11t.spice schematic-check
+all: build/hard11t.gds build/hard11t.spice schematic-check benches-check
 
 # virtual environment
 $(STAMP): pyproject.toml
@@ -41,6 +43,27 @@ schematic-check: build/hard11t.spice
 
 schematic: $(STAMP)
 	$(PY) -m virsel.netlist --sizes $(SIZES) --out signoff/hard11t.spice
+
+# benches
+build/benches/.stamp: $(STAMP) $(BENCH_SOURCES)
+	@mkdir -p $(@D)
+	$(PY) -m virsel.benches --out $(@D) $(BENCHES)
+	touch $@
+
+benches-check: build/benches/.stamp
+	@for bench in $(BENCHES); do \
+	  cmp -s build/benches/$$bench.sp benches/$$bench.sp || { \
+	    echo "make: benches/$$bench.sp is missing or differs from the deck rendered by virsel.benches." >&2; \
+	    echo "make: run 'make benches' to rewrite it, then commit it." >&2; \
+	    exit 1; }; \
+	done
+
+benches: $(STAMP)
+	$(PY) -m virsel.benches --out benches $(BENCHES)
+
+# kit LVS
+klvs: $(STAMP) build/hard11t.gds
+	$(PY) -m virsel.klvs --all
 
 # tests
 test: $(STAMP)

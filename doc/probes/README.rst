@@ -108,3 +108,14 @@ moved    0        0.63        0.79              -0.30        1.496
 =======  =======  ==========  ================  ===========  ==================
 
 Neither write succeeds. M1 and M2 at 0.3 um do not pull d below about 0.61 V against M3 at 0.3 um, whose gate a1 is coupled below 0 V during the write. The refresh before the write makes this slightly worse (a1 at -0.17 V at the wordline rise, against -0.05 V without it), so moving the refresh does not cure it. The last column is the largest voltage from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), which is above the 1.5 V that thin oxide is allowed with the refresh before the write and just below it without. The gate-to-drain figure is 1.36 and 1.25 V. The write rows (write0_delay) will show this when the write bench is built. Until the sizes change, cases 1 and 3 start from a write of the data that is already stored.
+
+The cell was sized for the write bench in issue 12 (M1 at 0.9 um, M2 and M3 at 0.5 um, as the sizing record explains). We ran this deck again on the new schematic, on one core at tt, and both writes now complete.
+
+=======  =======  ==========  ================  ===========  ==================
+run      written  d low (V)   d at WL fall (V)  a1 low (V)   M3 gate oxide (V)
+=======  =======  ==========  ================  ===========  ==================
+planned  1        -0.03       -0.05             -0.41        1.61
+moved    1        -0.03       -0.05             -0.33        1.53
+=======  =======  ==========  ================  ===========  ==================
+
+a1 is still coupled below 0 V during the write, so M3's gate-to-source voltage stays above 1.5 V in both runs. That belongs to the stress row, which is not built yet. The tables of cases 1 to 3 above were not rerun on the new sizes.

@@ -1,0 +1,169 @@
+"""The benches' own measurement rules, run in ngspice on drawn waveforms."""
+
+import shutil
+import subprocess
+
+import pytest
+
+from virsel import netlist, sim
+
+VDD = 1.2
+
+CASE = """measure case
+.param vdd=1.2
+Vvdd vdd 0 1.2
+.subckt fake vss
+Vd d vss PWL({{ d }})
+Vdb db vss PWL({{ db }})
+Rd d vss 1meg
+Rdb db vss 1meg
+.ends fake
+Xc 0 fake
+{%- for name, wave in sources.items() %}
+V{{ name }} {{ name }} 0 PWL({{ wave }})
+{%- endfor %}
+
+.control
+set num_threads=1
+tran 1p 9n 0 5p
+let half = v(vdd)[0] / 2
+{{ body }}
+.endc
+.end
+"""
+
+# wordline 50% at 1.0 ns and 5.0 ns, WCT back up 50% at 3.5 ns, so the data checks are at 5.5 and 7.0 ns
+WORDLINE = "0 0 0.99n 0 1.01n 1.2 4.99n 1.2 5.01n 0"
+WCT = "0 1.2 0.49n 1.2 0.51n 0 3.49n 0 3.51n 1.2"
+
+
+def falls_at(time, *changes):
+    """d from 1 to 0 with its 50% point at time (ns), then toggled at each of changes."""
+    wave = f"0 1.2 {time - 0.01}n 1.2 {time + 0.01}n 0"
+    level = 0
+    for change in changes:
+        wave += f" {change - 0.01}n {level} {change + 0.01}n {VDD - level:g}"
+        level = VDD - level
+    return wave
+
+
+def mirror(wave):
+    points = wave.split()
+    return " ".join(point if index % 2 == 0 else f"{VDD - float(point):g}" for index, point in enumerate(points))
+
+
+def run_case(tmp_path, body, names, d, db, sources=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    template = netlist.environment().from_string(
+        '{% import "measure.j2" as measure %}' + CASE.replace("{{ body }}", body))
+    deck = template.render(d=d, db=db, sources=sources or {"wl": WORDLINE, "wct": WCT})
+    (tmp_path / "case.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    sim.check_log(log, tmp_path)
+    return sim.parse_figures(log, names)
+
+
+WRITE0 = '{{ measure.write_delay("t", "xc", 0, "wl", "wct", 0.5, 2.0) }}\necho "t_ps = $&t_ps"'
+WINDOW = 4000.0
+
+
+@pytest.mark.parametrize("crossing, changes, expected", [
+    (1.2, (), 200.0),
+    (4.99, (), 3990.0),
+    (5.01, (), WINDOW),
+    (1.2, (6.9,), WINDOW),
+    (1.2, (7.1,), 200.0),
+    (1.2, (5.4, 5.6), WINDOW),
+    (1.2, (5.6, 5.8), 200.0),
+], ids=["written", "just inside window", "just past window", "lost before check", "lost after check",
+        "lost at wct check", "lost between checks"])
+def test_write_delay_window_rule(tmp_path, crossing, changes, expected):
+    d = falls_at(crossing, *changes)
+    figures = run_case(tmp_path, WRITE0, ["t_ps"], d, mirror(d))
+    assert figures["t_ps"] == pytest.approx(expected, abs=2.0)
+
+
+def test_write_delay_needs_the_old_data_first(tmp_path):
+    d = falls_at(0.8)
+    figures = run_case(tmp_path, WRITE0, ["t_ps"], d, mirror(d))
+    assert figures["t_ps"] == pytest.approx(WINDOW, abs=2.0)
+
+
+def test_write_of_one_crosses_the_other_way(tmp_path):
+    body = '{{ measure.write_delay("t", "xc", 1, "wl", "wct", 0.5, 2.0) }}\necho "t_ps = $&t_ps"'
+    falling = falls_at(1.3)
+    figures = run_case(tmp_path, body, ["t_ps"], mirror(falling), falling)
+    assert figures["t_ps"] == pytest.approx(300.0, abs=2.0)
+
+    # a cell that falls during a write of 1 has not been written
+    figures = run_case(tmp_path, body, ["t_ps"], falling, mirror(falling))
+    assert figures["t_ps"] == pytest.approx(WINDOW, abs=2.0)
+
+
+HOLD = ('let at = 8e-9\n{{ measure.stored("kept", "xc", 0, "at") }}\n'
+        '{{ measure.count_lost("lost", ["kept", "kept"]) }}\necho "lost = $&lost"')
+
+
+@pytest.mark.parametrize("level, lost", [(0.59, 0), (0.61, 2)])
+def test_halfselect_count_at_half_vdd(tmp_path, level, lost):
+    d = f"0 0 6n 0 6.1n {level}"
+    figures = run_case(tmp_path, HOLD, ["lost"], d, mirror(d))
+    assert figures["lost"] == lost
+
+
+def test_halfselect_count_adds_each_cell(tmp_path):
+    body = ('let at = 8e-9\n{{ measure.stored("zero", "xc", 0, "at") }}\n{{ measure.stored("one", "xc", 1, "at") }}\n'
+            '{{ measure.count_lost("lost", ["zero", "one"]) }}\necho "lost = $&lost"')
+    # d stays low: the cell storing 0 is kept and the one storing 1 is counted
+    figures = run_case(tmp_path, body, ["lost"], "0 0", "0 1.2")
+    assert figures["lost"] == 1
+    figures = run_case(tmp_path, body, ["lost"], "0 1.2", "0 0")
+    assert figures["lost"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(150.0, 90.0), (90.0, 150.0)])
+def test_read_swing_takes_the_least(tmp_path, first, second):
+    body = (f'let a = {first}\nlet b = {second}\n{{{{ measure.least("low", "a", "b") }}}}\n'
+            f'{{{{ measure.greatest("high", "a", "b") }}}}\necho "low = $&low"\necho "high = $&high"')
+    figures = run_case(tmp_path, body, ["low", "high"], "0 0", "0 1.2")
+    assert figures["low"] == 90.0
+    assert figures["high"] == 150.0
+
+
+def test_bitline_sample_is_one_ns_after_the_wordline(tmp_path):
+    sources = {"wl": WORDLINE, "bl": "0 1.2 1.5n 1.2 2.5n 0.2"}
+    body = '{{ measure.bitline_at("r", "bl", "wl", 0.5, 1.0) }}\necho "v = $&r_v"'
+    figures = run_case(tmp_path, body, ["v"], "0 0", "0 1.2", sources)
+    assert figures["v"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_missing_node_fails(tmp_path):
+    body = WRITE0.replace('"xc"', '"xnone"')
+    d = falls_at(1.2)
+    with pytest.raises(sim.SimError, match="error"):
+        run_case(tmp_path, body, ["t_ps"], d, mirror(d))
+
+
+@pytest.mark.parametrize("text", [
+    "t_ps = nan\n",
+    "t_ps = \n",
+    "nothing here\n",
+    "t_ps = 12\nt_ps = 13\n",
+    "t_ps = 1.2.3\n",
+], ids=["nan", "empty", "missing", "twice", "garbled"])
+def test_figure_parser_refuses(text):
+    with pytest.raises(sim.SimError):
+        sim.parse_figures(text, ["t_ps"])
+
+
+def test_log_check_refuses_a_failed_measure():
+    with pytest.raises(sim.SimError):
+        sim.check_log(" meas tran t_start find t_diff at=1e-09 failed!\n", "case")
+    sim.check_log("t_ps = 83.5\n", "case")
+
+
+def test_figure_parser_reads_measure_lines():
+    text = "x_v  =  2.915226e-01 at=  6.125000e-09\ny_ps = 83.5\n"
+    assert sim.parse_figures(text, ["x_v", "y_ps"]) == {"x_v": 0.2915226, "y_ps": 83.5}

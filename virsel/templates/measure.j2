@@ -1,0 +1,68 @@
+{#- ngspice control fragments shared by the benches; every vector name starts with the figure's prefix -#}
+
+{% macro wordline(prefix, wl, start) -%}
+meas tran {{ prefix }}_rise when v({{ wl }})=$&half rise=1 from={{ start }}n
+meas tran {{ prefix }}_fall when v({{ wl }})=$&half fall=1 from=$&{{ prefix }}_rise
+{%- endmacro %}
+
+{% macro stored(prefix, cell, value, at) -%}
+{#- 1 when the cell holds value at the time held in vector at -#}
+meas tran {{ prefix }}_d find v({{ cell }}.d) at=$&{{ at }}
+meas tran {{ prefix }}_db find v({{ cell }}.db) at=$&{{ at }}
+{%- if value == 0 %}
+let {{ prefix }} = ({{ prefix }}_d lt half) & ({{ prefix }}_db gt half)
+{%- else %}
+let {{ prefix }} = ({{ prefix }}_d gt half) & ({{ prefix }}_db lt half)
+{%- endif %}
+{%- endmacro %}
+
+{% macro write_delay(prefix, cell, value, wl, wct, start, check) -%}
+{#- wordline 50% rise to the crossing of d and db, or the wordline's high time when the
+    cell did not start from the other value, did not cross, or did not hold the value
+    at check ns after WCT's rise and after the wordline's fall -#}
+{{ wordline(prefix, wl, start) }}
+meas tran {{ prefix }}_wct when v({{ wct }})=$&half rise=1 from=$&{{ prefix }}_rise
+{%- if value == 0 %}
+let {{ prefix }}_diff = v({{ cell }}.db) - v({{ cell }}.d)
+{%- else %}
+let {{ prefix }}_diff = v({{ cell }}.d) - v({{ cell }}.db)
+{%- endif %}
+meas tran {{ prefix }}_start find {{ prefix }}_diff at=$&{{ prefix }}_rise
+let {{ prefix }}_new = (time gt {{ prefix }}_rise) & (time le {{ prefix }}_fall) & ({{ prefix }}_diff gt 0)
+let {{ prefix }}_first = vecmin({{ prefix }}_new * time + (1 - {{ prefix }}_new) * {{ prefix }}_fall)
+let {{ prefix }}_check_wct = {{ prefix }}_wct + {{ check }}e-9
+let {{ prefix }}_check_wl = {{ prefix }}_fall + {{ check }}e-9
+{{ stored(prefix ~ "_held_wct", cell, value, prefix ~ "_check_wct") }}
+{{ stored(prefix ~ "_held_wl", cell, value, prefix ~ "_check_wl") }}
+let {{ prefix }}_ps = ({{ prefix }}_fall - {{ prefix }}_rise) * 1e12
+if ({{ prefix }}_start lt 0) & ({{ prefix }}_first lt {{ prefix }}_fall) & {{ prefix }}_held_wct & {{ prefix }}_held_wl
+  meas tran {{ prefix }}_cross when {{ prefix }}_diff=0 rise=1 from=$&{{ prefix }}_rise
+  let {{ prefix }}_ps = ({{ prefix }}_cross - {{ prefix }}_rise) * 1e12
+end
+{%- endmacro %}
+
+{% macro bitline_at(prefix, bl, wl, start, sample) -%}
+{#- bitline level sample ns after the wordline's 50% rise -#}
+{{ wordline(prefix, wl, start) }}
+let {{ prefix }}_sample = {{ prefix }}_rise + {{ sample }}e-9
+meas tran {{ prefix }}_v find v({{ bl }}) at=$&{{ prefix }}_sample
+{%- endmacro %}
+
+{% macro least(result, first, second) -%}
+let {{ result }} = {{ first }}
+if {{ second }} lt {{ result }}
+  let {{ result }} = {{ second }}
+end
+{%- endmacro %}
+
+{% macro greatest(result, first, second) -%}
+let {{ result }} = {{ first }}
+if {{ second }} gt {{ result }}
+  let {{ result }} = {{ second }}
+end
+{%- endmacro %}
+
+{% macro count_lost(result, kept) -%}
+{#- cells of the list kept whose flag says they no longer hold their data -#}
+let {{ result }} = {{ kept | length }}{% for flag in kept %} - {{ flag }}{% endfor %}
+{%- endmacro %}
