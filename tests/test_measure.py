@@ -167,3 +167,24 @@ def test_log_check_refuses_a_failed_measure():
 def test_figure_parser_reads_measure_lines():
     text = "x_v  =  2.915226e-01 at=  6.125000e-09\ny_ps = 83.5\n"
     assert sim.parse_figures(text, ["x_v", "y_ps"]) == {"x_v": 0.2915226, "y_ps": 83.5}
+
+
+def test_refresh_timing_of_a_read(tmp_path):
+    # RF 50% at 0.7 ns, wordline 50% at 1.0 ns and 90% at 1.008 ns, RF through 90% falling at 1.21 ns
+    sources = {"wl": WORDLINE, "rf": "0 0 0.65n 0 0.75n 2.0 1.2n 2.0 1.3n 0"}
+    body = ('{{ measure.refresh_before("r", "wl", "rf", 0.5) }}\n'
+            'echo "lead = $&r_lead_ps"\necho "hold = $&r_hold_ps"')
+    figures = run_case(tmp_path, body, ["lead", "hold"], "0 0", "0 1.2", sources)
+    assert figures["lead"] == pytest.approx(300.0, abs=1.0)
+    assert figures["hold"] == pytest.approx(1210.0 - 1008.0, abs=1.0)
+
+
+def test_refresh_timing_after_a_write(tmp_path):
+    # WCT up at 3.5 ns, RF 50% at 4.1 ns and 90% at 4.14 ns, wordline down at 5.0 ns, RF released at 5.21 ns
+    sources = {"wl": WORDLINE, "wct": WCT, "rf": "0 0 4.05n 0 4.15n 2.0 5.2n 2.0 5.3n 0"}
+    body = ('{{ measure.refresh_after_write("w", "wl", "rf", "wct", 0.5) }}\n'
+            'echo "after = $&w_after_ps"\necho "fall = $&w_wl_ps"\necho "release = $&w_release_ps"')
+    figures = run_case(tmp_path, body, ["after", "fall", "release"], "0 0", "0 1.2", sources)
+    assert figures["after"] == pytest.approx(600.0, abs=1.0)
+    assert figures["fall"] == pytest.approx(5000.0 - 4140.0, abs=1.0)
+    assert figures["release"] == pytest.approx(210.0, abs=1.0)

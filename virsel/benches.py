@@ -32,6 +32,15 @@ READ_CHECK = 1.0
 READ_SAMPLE = 1.0
 
 
+# figures that each bench prints
+FIGURES = {
+    "write": ["t_write0_ps", "t_write1_ps", "halfselect_errors", "halfselect_rise0_v", "halfselect_drop1_v",
+              "stim_lead_ps", "stim_hold_ps", "stim_after_write_ps", "stim_after_write_wl_ps",
+              "stim_release_after_fall_ps"],
+    "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps"],
+}
+
+
 class BenchError(Exception):
     pass
 

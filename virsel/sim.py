@@ -116,3 +116,47 @@ def sweep(deck, names, corners, netlist="signoff/hard11t.spice", folder="build/s
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, corners))
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from . import benches, kit, netlist, sizes
+
+    parser = argparse.ArgumentParser(prog="python -m virsel.sim",
+                                     description="Run a bench on the schematic of a sizing at the given corners.")
+    parser.add_argument("bench", help="bench name (" + ", ".join(benches.FIGURES) + ")")
+    parser.add_argument("--sizes", default="sizes/default.json", help="device sizes in JSON")
+    parser.add_argument("--corners", default="all", help="comma-separated corners, or all")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--out", help="run folder (default build/sim/BENCH-SIZES)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench not in benches.FIGURES:
+            raise SimError(f"no bench named {args.bench}; the benches are {', '.join(benches.FIGURES)}")
+        corners = list(CORNERS) if args.corners == "all" else args.corners.split(",")
+        unknown = [corner for corner in corners if corner not in CORNERS]
+        if unknown:
+            raise SimError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(CORNERS)}")
+        folder = Path(args.out or f"build/sim/{args.bench}-{Path(args.sizes).stem}")
+        folder.mkdir(parents=True, exist_ok=True)
+        cell = folder / "hard11t.spice"
+        cell.write_text(netlist.hard11t(args.sizes))
+        deck = folder / f"{args.bench}.sp"
+        deck.write_text(benches.render(args.bench))
+        runs = sweep(deck, benches.FIGURES[args.bench], corners, netlist=cell, folder=folder, workers=args.workers)
+    except (SimError, sizes.SizeError, kit.KitError, benches.BenchError) as error:
+        print(f"virsel.sim: error: {error}", file=sys.stderr)
+        return 2
+
+    names = benches.FIGURES[args.bench]
+    print("corner " + " ".join(names))
+    for result in runs:
+        print(result.corner + " " + " ".join(f"{result.figures[name]:g}" for name in names))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

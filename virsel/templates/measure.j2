@@ -66,3 +66,34 @@ end
 {#- cells of the list kept whose flag says they no longer hold their data -#}
 let {{ result }} = {{ kept | length }}{% for flag in kept %} - {{ flag }}{% endfor %}
 {%- endmacro %}
+
+{% macro refresh_before(prefix, wl, rf, start) -%}
+{#- the refresh of a read or half-select as the bench drives it: RF 50% ahead of the
+    wordline's 50% rise (lead), and the wordline at 90% to RF's fall through 90% (hold) -#}
+let {{ prefix }}_level = vecmax(v({{ rf }}))
+let {{ prefix }}_rf_half = {{ prefix }}_level / 2
+let {{ prefix }}_rf_high = 0.9 * {{ prefix }}_level
+let {{ prefix }}_wl_high = 0.9 * v(vdd)[0]
+meas tran {{ prefix }}_rf_on when v({{ rf }})=$&{{ prefix }}_rf_half rise=1 from={{ start }}n
+meas tran {{ prefix }}_wl_on when v({{ wl }})=$&half rise=1 from={{ start }}n
+meas tran {{ prefix }}_wl_up when v({{ wl }})=$&{{ prefix }}_wl_high rise=1 from={{ start }}n
+meas tran {{ prefix }}_rf_off when v({{ rf }})=$&{{ prefix }}_rf_high fall=1 from={{ start }}n
+let {{ prefix }}_lead_ps = ({{ prefix }}_wl_on - {{ prefix }}_rf_on) * 1e12
+let {{ prefix }}_hold_ps = ({{ prefix }}_rf_off - {{ prefix }}_wl_up) * 1e12
+{%- endmacro %}
+
+{% macro refresh_after_write(prefix, wl, rf, wct, start) -%}
+{#- the written column's refresh: WCT 50% rise to RF 50% rise, RF at 90% to the wordline's
+    50% fall, and that fall to RF's release through 90% -#}
+let {{ prefix }}_level = vecmax(v({{ rf }}))
+let {{ prefix }}_rf_half = {{ prefix }}_level / 2
+let {{ prefix }}_rf_high = 0.9 * {{ prefix }}_level
+meas tran {{ prefix }}_wct_up when v({{ wct }})=$&half rise=1 from={{ start }}n
+meas tran {{ prefix }}_rf_on when v({{ rf }})=$&{{ prefix }}_rf_half rise=1 from=$&{{ prefix }}_wct_up
+meas tran {{ prefix }}_rf_up when v({{ rf }})=$&{{ prefix }}_rf_high rise=1 from=$&{{ prefix }}_wct_up
+meas tran {{ prefix }}_wl_off when v({{ wl }})=$&half fall=1 from=$&{{ prefix }}_wct_up
+meas tran {{ prefix }}_rf_off when v({{ rf }})=$&{{ prefix }}_rf_high fall=1 from=$&{{ prefix }}_rf_up
+let {{ prefix }}_after_ps = ({{ prefix }}_rf_on - {{ prefix }}_wct_up) * 1e12
+let {{ prefix }}_wl_ps = ({{ prefix }}_wl_off - {{ prefix }}_rf_up) * 1e12
+let {{ prefix }}_release_ps = ({{ prefix }}_rf_off - {{ prefix }}_wl_off) * 1e12
+{%- endmacro %}
