@@ -1,7 +1,7 @@
 Design review
 =============
 
-The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds, which is where the sizer will search. The strike, write, read, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
+The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds, which is where the sizer will search. The write and read benches run on 16-cell columns at every corner and on 40 mismatch samples. The strike, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
      - hard11t:spec:restore_error*, hard11t:spec:strike_flips*
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
-     - The wct_stuck_on fault at every corner, and the half-select row.
-     - hard11t:faults:wct_stuck_on, virsel:fault:wct_stuck_on, hard11t:spec:halfselect_errors*, hard11t:spec:write1_delay*
+     - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run cited on the datasheet's first page.
+     - fixed
    * - R5
      - On a strike bench the struck node is left out of the stress row while a junction holds it beyond the rail.
      - The stress row on every bench, with the excursions in the strike study.
@@ -218,6 +218,6 @@ After the plan took the fixes above, one reviewer read its revised parts against
 Other findings of the probes
 ----------------------------
 
-- A write of 0 over a stored 1 fails at tt. d does not fall below 0.61 V against M3 (``write0.planned.written = 0``, write0.sp), and it fails as well when the refresh comes after the write (``write0.moved.written = 0``). The write of 0 needs new sizes of M1, M2 and M3, and the write rows will show it when the write bench runs. Open under hard11t:spec:write0_delay*.
-- During that write a1 falls to -0.39 V, which puts 1.59 V from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), beyond the 1.5 V of thin oxide. Open under hard11t:spec:device_stress*.
+- A write of 0 over a stored 1 failed at tt with the first sizes. d did not fall below 0.61 V against M3 (``write0.planned.written = 0``, write0.sp), and it failed as well when the refresh came after the write (``write0.moved.written = 0``). With M1 at 0.9 um and M2 and M3 at 0.5 um both writes complete, and the write rows hold at every corner (the sizing record gives the trials).
+- During that write a1 falls to -0.39 V, which puts 1.59 V from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), beyond the 1.5 V of thin oxide. With the new sizes it is 1.61 V. Open under hard11t:spec:device_stress*.
 - After a write and one access, a1 of a cell storing 1 holds 0.29 V in hold (``case3.d_neg.a1_at_onset_v``), and with a write of the data already stored it holds 0.08 V (the case 3 deck as committed in 06e54bb, run on the schematic of 484c484). A bench that starts from .ic, or from a write that does not change the data, therefore starts from a better state than the array reaches. Every strike case should start from a write that changes the data.

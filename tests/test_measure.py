@@ -188,3 +188,10 @@ def test_refresh_timing_after_a_write(tmp_path):
     assert figures["after"] == pytest.approx(600.0, abs=1.0)
     assert figures["fall"] == pytest.approx(5000.0 - 4140.0, abs=1.0)
     assert figures["release"] == pytest.approx(210.0, abs=1.0)
+
+
+@pytest.mark.parametrize("wct", ["0 1.2", "0 1.2 0.49n 1.2 0.51n 0"], ids=["stuck high", "never back up"])
+def test_write_delay_without_a_wct_rise(tmp_path, wct):
+    d = falls_at(1.2)
+    figures = run_case(tmp_path, WRITE0, ["t_ps"], d, mirror(d), {"wl": WORDLINE, "wct": wct})
+    assert figures["t_ps"] == pytest.approx(200.0, abs=2.0)

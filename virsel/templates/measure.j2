@@ -1,5 +1,17 @@
 {#- ngspice control fragments shared by the benches; every vector name starts with the figure's prefix -#}
 
+{% macro rise_after(result, signal, level, after, otherwise) -%}
+{#- the first time after the time in after at which signal is above level: its rising
+    crossing when it was below level at that time, else the first point above level, and
+    otherwise when it never gets there, so the result always exists -#}
+let {{ result }}_above = (time gt {{ after }}) & ({{ signal }} gt {{ level }})
+let {{ result }} = vecmin({{ result }}_above * time + (1 - {{ result }}_above) * {{ otherwise }})
+meas tran {{ result }}_from find {{ signal }} at=$&{{ after }}
+if ({{ result }} lt {{ otherwise }}) & ({{ result }}_from lt {{ level }})
+  meas tran {{ result }} when {{ signal }}=$&{{ level }} rise=1 from=$&{{ after }}
+end
+{%- endmacro %}
+
 {% macro wordline(prefix, wl, start) -%}
 meas tran {{ prefix }}_rise when v({{ wl }})=$&half rise=1 from={{ start }}n
 meas tran {{ prefix }}_fall when v({{ wl }})=$&half fall=1 from=$&{{ prefix }}_rise
@@ -21,7 +33,7 @@ let {{ prefix }} = ({{ prefix }}_d gt half) & ({{ prefix }}_db lt half)
     cell did not start from the other value, did not cross, or did not hold the value
     at check ns after WCT's rise and after the wordline's fall -#}
 {{ wordline(prefix, wl, start) }}
-meas tran {{ prefix }}_wct when v({{ wct }})=$&half rise=1 from=$&{{ prefix }}_rise
+{{ rise_after(prefix ~ "_wct", "v(" ~ wct ~ ")", "half", prefix ~ "_rise", prefix ~ "_fall") }}
 {%- if value == 0 %}
 let {{ prefix }}_diff = v({{ cell }}.db) - v({{ cell }}.d)
 {%- else %}
@@ -88,7 +100,10 @@ let {{ prefix }}_hold_ps = ({{ prefix }}_rf_off - {{ prefix }}_wl_up) * 1e12
 let {{ prefix }}_level = vecmax(v({{ rf }}))
 let {{ prefix }}_rf_half = {{ prefix }}_level / 2
 let {{ prefix }}_rf_high = 0.9 * {{ prefix }}_level
-meas tran {{ prefix }}_wct_up when v({{ wct }})=$&half rise=1 from={{ start }}n
+let {{ prefix }}_start = {{ start }}e-9
+meas tran {{ prefix }}_wl_rise when v({{ wl }})=$&half rise=1 from={{ start }}n
+meas tran {{ prefix }}_wl_fall when v({{ wl }})=$&half fall=1 from=$&{{ prefix }}_wl_rise
+{{ rise_after(prefix ~ "_wct_up", "v(" ~ wct ~ ")", "half", prefix ~ "_wl_rise", prefix ~ "_wl_fall") }}
 meas tran {{ prefix }}_rf_on when v({{ rf }})=$&{{ prefix }}_rf_half rise=1 from=$&{{ prefix }}_wct_up
 meas tran {{ prefix }}_rf_up when v({{ rf }})=$&{{ prefix }}_rf_high rise=1 from=$&{{ prefix }}_wct_up
 meas tran {{ prefix }}_wl_off when v({{ wl }})=$&half fall=1 from=$&{{ prefix }}_wct_up

@@ -1,0 +1,117 @@
+Sizing of the access devices and the split inverter
+===================================================
+
+The first sizes of the cell were guesses, with M1, M2 and M3 all at the kit's 0.3 um. A write of 0 then stalls, because M1 and M2 in parallel can't pull d below about 0.61 V against M3, whose gate a1 sits at 0 V or below in a cell storing 1. This record gives the sizes that the write and read benches were run with, and the trials that led to them.
+
+Chosen sizes
+------------
+
+Every thin device is 0.13 um long, and M5 and M8 keep their thick-oxide sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - width (um)
+     - reason
+   * - M1
+     - sg13_lv_nmos
+     - 0.9
+     - the write of 0 at the cold slow corners
+   * - M2, M3
+     - sg13_lv_pmos
+     - 0.5
+     - M3 holds a stored 1 against a negative strike on d
+   * - M4, M11
+     - sg13_lv_nmos
+     - 0.9
+     - half-select stability, at the top of the floorplan's range
+   * - M10, M7
+     - sg13_lv_nmos
+     - 0.9
+     - M10 sized with M9 for the strike current, M7 equal to M4 by the floorplan
+   * - M9
+     - sg13_lv_pmos
+     - 1.0 in two fingers
+     - sized with M10 for the strike current
+   * - M6
+     - sg13_lv_pmos
+     - 0.5
+     - equal to M9's fingers by the floorplan
+   * - M5
+     - sg13_hv_pmos
+     - 0.3 (0.40 long)
+     - refresh of a1, unchanged
+   * - M8
+     - sg13_hv_nmos
+     - 0.3 (0.45 long)
+     - refresh of a2, unchanged
+
+M3 is the device that a write of 0 must overcome, so a wider M3 makes the write harder. We kept it at 0.5 um because the plan's probes found that a negative strike on d 0.2 ns before a periodic refresh flips an unaccessed cell storing 1 with M3 at 0.3 um and not at 0.5 um. The strike benches will check that choice. M2 and M3 share diffusion in the layout, so they are equal.
+
+Read stability against a bitline held at VDD is set by M4 and M11 in series against M1 and M2. That is the half-selected cell of every write, and a cell whose WCT is stuck high. M4 and M11 are already at the 0.9 um top of the floorplan's range, and M1 and M2 were never narrowed for it.
+
+Trials
+------
+
+Each sizing was run on its schematic with both benches at all 11 corners of the specification, with the command below (for example ``--sizes sizes/trials/m1_0p6.json``) at commit e375350. These are one-off runs on the schematic, not sign-off runs. The sizes files are in sizes/ and sizes/trials/.
+
+::
+
+    .venv/bin/python -m virsel.sim write --sizes sizes/default.json --corners all --workers 8
+
+The table gives the worst figure over the corners, and the corner where it occurred. A write delay of about 1,700 ps is the wordline's high time, which the bench prints when the data did not cross or was not held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - M1 (um)
+     - M2, M3 (um)
+     - t_write0_ps
+     - t_write1_ps
+     - halfselect_errors
+     - least swing_mv
+     - read errors
+   * - issue11.json
+     - 0.3
+     - 0.3
+     - 1,694 (sf_cold)
+     - 1,706 (fs_cold)
+     - 1 at 10 corners
+     - -1.0 (ff_hot)
+     - at 10 corners
+   * - m1_0p6.json
+     - 0.6
+     - 0.5
+     - 243 (sf_cold)
+     - 1,700 (ss_cold)
+     - 1 at 3 corners
+     - -0.4 (sf_hot)
+     - at 3 corners
+   * - m2m3_0p3.json
+     - 0.9
+     - 0.3
+     - 84 (ss_hot)
+     - 134 (ss_cold)
+     - 0
+     - 1,198 (ff_hot)
+     - 0
+   * - default.json (chosen)
+     - 0.9
+     - 0.5
+     - 104 (ss_hot)
+     - 114 (ss_cold)
+     - 0
+     - 1,198 (ff_hot)
+     - 0
+
+With the sizes of issue 11 the write of 0 from the bench's starting state fails at every corner but fs_hot. The columns whose first write is a 0 then keep their 1, so their later write of 1, their half-selected cell and their reads all count as failures. The measured write of 0 in the third cycle still completes at most corners (212 ps at tt), because a1 of that cell has been lifted off 0 V by the refresh releases of the cycles before it. A cell whose a1 stands at exactly 0 V is the harder case, and the bench's first write, which starts from that state, is where it shows.
+
+With M1 at 0.6 um the same first write of 0 fails at ss_cold, sf_cold and sf_hot, which agrees with the plan's probes. With M1 at 0.9 um every row holds at every corner, with M2 and M3 at either 0.3 or 0.5 um. A half-selected cell storing 0 lifts d to at most 0.36 V (ff_hot), and a read of 0 lifts it to at most 0.34 V, against a switching point of the db inverter near 0.59 V at tt.
+
+Sign-off figures
+----------------
+
+signoff runs both benches on the extracted cell at every corner and on 40 mismatch samples at tt. Those figures are on the datasheet's first page, each with the run that made it.

@@ -1,6 +1,6 @@
 # virsel
 
-virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist and a layout, which passed signoff's DRC and LVS in the CI run for issue 11, and no bench has been built yet.
+virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist, a layout and two benches, one for writes and one for reads, each on 16-cell columns. The strike, leakage and refresh benches are not built yet.
 
 ## The hard11t cell
 
@@ -20,7 +20,7 @@ The written column is the exception. While its WCT is low every cell of that col
 | WCT | column | write control, low on the selected column during a write |
 | VDD, VSS | | supplies, 1.2 V |
 
-The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout.
+The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout. M1 is 0.9 um wide, M2 and M3 0.5 um, and M4, M11, M10 and M7 0.9 um, which the sizing record (doc/sizing.rst) explains.
 
 ## Layout
 
@@ -47,6 +47,34 @@ The floorplan holds these sizes, and the recipe refuses any other with a message
 
 Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. A one-off run of signoff's drc and lvs on one cell of each of these sizings, from a configuration that is not committed, passed both for every one and gave the same area of 30.93 um2.
 
+## Benches
+
+The benches are ngspice decks under benches/, rendered by `python -m virsel.benches` from the templates in virsel/templates and committed with the generator. `make` stops with a message while a committed deck differs from the rendered one, and `make benches` rewrites them. Each deck places columns of 16 hard11t cells on their bitlines. Row 0 is accessed, and rows 1 to 15 hold the opposite data of row 0's target value with their wordlines low. Every column has a precharge pmos (1.0/0.13 um) and a write driver of a 2 um nmos and a 4 um pmos, and WL, WLB and WCT come from PWL stimuli through buffers of kit devices. RF and RFB are PWL sources at the contract's levels (RF from 0 to 2.0 V, RFB from 1.2 to -1.05 V), because the refresh generator is not drawn yet. Every transient runs with a tmax of 20 ps on one thread.
+
+Each deck starts its cells from .ic at the opposite of their first write, and the first cycle writes row 0 of every column, so every measured access follows a write that changed the data and a full access. The cycles are 2.7 ns apart. Times below are at the stimulus and are measured from the start of the cycle, and the buffers add about 100 ps to the wordline and WCT.
+
+| event | write, written column | write, half-selected column | read |
+| --- | --- | --- | --- |
+| precharge off | 0.05 ns | stays on | 0.25 ns |
+| WCT falls, then the driver is on | 0.10 ns, 0.15 ns | stays high | stays high |
+| RF and RFB at 50% | 1.70 ns (WCT's rise + 0.70 ns) | 0.05 ns | 0.05 ns |
+| wordline rises | 0.35 ns | 0.35 ns | 0.35 ns |
+| WCT rises, driver off | 1.00 ns | | |
+| wordline falls | 2.05 ns | 2.05 ns | 1.55 ns |
+| release edge (200 ps) starts | 2.25 ns | 0.55 ns | 0.55 ns |
+| precharge back on | 2.15 ns | | 1.65 ns |
+
+The write bench has four columns. In the third cycle column w0 is written with 0 over a 1 and column w1 with 1 over a 0, while columns h0 and h1 hold 0 and 1 in row 0 and are half-selected. The read bench has two columns, r0 holding 0 and r1 holding 1, which are read twice after their write. The decks also print the refresh timing that their own stimuli give (the stim_ figures), which lay between 38 and 109 ps for the hold (wordline at 90% to the first release edge) and between 572 and 615 ps for the refresh after a write (WCT to RF at 50%), over the corners in the schematic runs of the sizing record.
+
+| figure | definition |
+| --- | --- |
+| write.t_write0_ps, write.t_write1_ps | the wordline's 50% rise to the crossing of d and db. The figure is the wordline's high time (about 1.7 ns) when the cell did not start from the other value, did not cross before the wordline fell, or did not hold the data 2 ns after WCT's rise and 2 ns after the wordline's fall. |
+| write.halfselect_errors | half-selected cells of h0 and h1 that no longer hold their data 2 ns after the wordline's fall |
+| read.swing_mv | V(BL) of r1 minus V(BL) of r0, 1 ns after the wordline's 50% rise, the lesser of the two reads |
+| read.errors | reads whose swing is not positive, and read cells that no longer hold their data 1 ns after the wordline's fall |
+
+A cell holds its data when d and db are on the right sides of VDD/2. The decks compute every figure with vector operations and measures that always find their event, so a failed write gives a long delay and never voids the run. `python -m virsel.sim write --sizes FILE --corners all` runs a bench on the schematic of a sizing, one ngspice per run folder under build/sim/, and prints its figures per corner.
+
 ## Planned cells
 
 Only hard11t is drawn so far. The cells below are planned, and signoff/pending lists each of them as not built yet.
@@ -70,7 +98,7 @@ The project needs these tools on the machine:
 | signoff (/usr/local/bin/signoff) | the sign-off command, which judges what the project has built |
 | KLayout | drawing the layouts (its Python module) and the kit's DRC deck |
 | Magic and netgen | extraction and LVS |
-| ngspice | the probes under doc/probes, and the benches when they are built |
+| ngspice | the benches and the probes under doc/probes |
 | IHP SG13G2 kit | models, PCells and rules, under PDK_ROOT (ihp-sg13g2, default /opt/pdk) |
 | Python 3.11 or later, with venv, and make | the build |
 
@@ -81,7 +109,7 @@ Two commands cover normal use:
 
 Each one first makes a virtual environment in .venv and installs the package into it. `make signoff` builds every netlist and layout into build/ and then runs `signoff run signoff/hard11t.toml`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every item that is not met or not built yet. `make test` runs the short tests under tests/.
 
-`make` alone builds without signing off. The cell's schematic for sign-off is the committed signoff/hard11t.spice, and `make` stops with a message while it differs from the netlist rendered from the sizes. After a change to the sizes or to the netlist template, `make schematic` rewrites it, and the new file is committed with the change.
+`make klvs` runs the kit's own KLayout LVS (run_lvs.py) on every drawn layout, beside signoff's Magic and netgen, and fails unless the kit reports that the netlists match. The kit's reader takes only M cards for devices, so the check writes the schematic into its run folder with the kit's devices as M cards. `make` alone builds without signing off. The cell's schematic for sign-off is the committed signoff/hard11t.spice, and `make` stops with a message while it differs from the netlist rendered from the sizes. After a change to the sizes or to the netlist template, `make schematic` rewrites it, and the new file is committed with the change.
 
 The virsel command is installed in .venv/bin:
 
