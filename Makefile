@@ -13,7 +13,7 @@ LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
 BENCHES := write read
 BENCH_SOURCES := virsel/benches.py virsel/netlist.py $(wildcard virsel/templates/*.j2)
 
-.PHONY: all schematic schematic-check benches benches-check klvs test signoff clean
+.PHONY: all schematic schematic-check benches benches-check klvs datasheet test signoff clean
 .DELETE_ON_ERROR:
 
 all: build/hard11t.gds build/hard11t.spice schematic-check benches-check
@@ -64,6 +64,10 @@ benches: $(STAMP)
 # kit LVS
 klvs: $(STAMP) build/hard11t.gds
 	$(PY) -m virsel.klvs --all
+
+# datasheet from the last sign-off run
+datasheet: $(STAMP)
+	$(PY) -m virsel.datasheet --report build/signoff/hard11t --out doc/datasheet.rst
 
 # tests
 test: $(STAMP)

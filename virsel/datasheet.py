@@ -2,7 +2,9 @@
 
 import argparse
 import csv
+import fnmatch
 import hashlib
+import io
 import json
 import math
 import os
@@ -59,7 +61,7 @@ DEVICE_USES = {
 DESCRIPTIONS = {
     "write0_delay": "write of 0 over a stored 1 on a 16-cell bitline, wordline 50% rise to the crossing of d and db",
     "write1_delay": "write of 1 over a stored 0 on a 16-cell bitline, wordline 50% rise to the crossing of d and db",
-    "read_swing": "bitline of a cell read as 1 less that of a cell read as 0, 1 ns after the wordline's 50% rise",
+    "read_swing": "difference between the bitlines of a column reading 1 and a column reading 0, 1 ns after the wordline's 50% rise",
     "leakage": "standby leakage per cell with the bitline high and the cell storing 0, tt at 27 C",
     "leakage_85c": "standby leakage per cell with the bitline high and the cell storing 0, tt at 85 C",
     "area": "cell area as signoff measures it, the bounding box of every shape",
@@ -82,9 +84,9 @@ hard11t is the blocked-feedback 11-transistor cell of Lin, Kim and Lombardi ("A 
 Nanoscale CMOS Memory Cell for Hardening to Soft Errors", Section III), moved from 32 nm at
 0.9 V to IHP SG13G2 at 1.2 V. The data is held on node d by a split-gate inverter whose gates
 a1 and a2 are cut off from db in hold, so a transient on d or db can't travel round the loop.
-The loop is closed for an access by M6 and M7, and before every wordline rise, and periodically,
-the thick-oxide devices M5 and M8 copy a1 and a2 from db with their gates driven beyond the
-rails (RF to VPP, RFB to VNN).
+The loop is closed by M6 and M7 for an access, and the thick-oxide devices M5 and M8 refresh
+a1 and a2 from db before every wordline rise and periodically, with their gates driven beyond
+the rails (RF to VPP, RFB to VNN).
 
 Ports
 -----
@@ -201,11 +203,18 @@ def _text(value):
 
 # configuration
 
-def _toml(path):
+def _read(path, what):
     if not path.is_file():
-        raise DatasheetError(f"{path}: no such configuration file")
+        raise DatasheetError(f"{path}: no such {what}")
     try:
-        return tomllib.loads(path.read_text())
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path}: not UTF-8 text") from None
+
+
+def _toml(path):
+    try:
+        return tomllib.loads(_read(path, "configuration file"))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: not valid TOML ({error})") from None
 
@@ -217,10 +226,19 @@ def load_config(path):
     included = config.get("include", [])
     if isinstance(included, str):
         included = [included]
-    parts = [config] + [_toml(Path(name)) for name in included]
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise DatasheetError(f"{path}: include is not a file name or a list of them")
+    parts = [(path, config)] + [(Path(name), _toml(Path(name))) for name in included]
 
     rows, corners, benches, cells = [], [], set(), {}
-    for part in parts:
+    for source, part in parts:
+        for key in ("spec", "corner", "bench", "cell"):
+            tables = part.get(key, [])
+            if not isinstance(tables, list) or not all(isinstance(table, dict) and isinstance(table.get("name"), str) for table in tables):
+                raise DatasheetError(f"{source}: a [[{key}]] has no name")
+        for row in part.get("spec", []):
+            if not isinstance(row.get("figure"), str):
+                raise DatasheetError(f"{source}: row {row['name']} has no figure")
         rows += part.get("spec", [])
         corners += part.get("corner", [])
         benches |= {bench["name"] for bench in part.get("bench", [])}
@@ -237,23 +255,14 @@ def load_config(path):
     return {"rows": rows, "corners": corners, "benches": benches, "cell": cells[NAME]}
 
 
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
+def limit_text(row, unit=True):
+    """The limit as the page gives it, or without the unit as signoff writes it in table.md."""
+    suffix = f" {row['unit']}" if unit and row.get("unit") else ""
     parts = []
     if "min" in row:
-        parts.append(f"at least {_text(row['min'])}{unit}")
+        parts.append(f"at least {_text(row['min'])}{suffix}")
     if "max" in row:
-        parts.append(f"at most {_text(row['max'])}{unit}")
-    return ", ".join(parts)
-
-
-def _table_limit(row):
-    """The limit as signoff writes it in table.md, without the unit."""
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {_text(row['min'])}")
-    if "max" in row:
-        parts.append(f"at most {_text(row['max'])}")
+        parts.append(f"at most {_text(row['max'])}{suffix}")
     return ", ".join(parts)
 
 
@@ -275,14 +284,10 @@ def description(row, by_name):
 # signoff's output
 
 def read_report(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such report")
     try:
-        report = json.loads(path.read_text())
+        report = json.loads(_read(path, "report"))
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
-    except UnicodeDecodeError:
-        raise DatasheetError(f"{path}: not valid JSON (not UTF-8 text)") from None
     if not isinstance(report, dict):
         raise DatasheetError(f"{path}: expected a JSON object")
 
@@ -307,9 +312,7 @@ def read_report(path):
 
 
 def read_table(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such table")
-    lines = path.read_text().splitlines()
+    lines = _read(path, "table").splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
 
@@ -340,10 +343,10 @@ def read_table(path):
 
 
 def read_values(path, by_name):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such values file")
-    with path.open(newline="") as stream:
-        lines = list(csv.reader(stream))
+    try:
+        lines = list(csv.reader(io.StringIO(_read(path, "values file"), newline="")))
+    except csv.Error as error:
+        raise DatasheetError(f"{path}: not valid CSV ({error})") from None
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: no header {','.join(VALUES_HEADER)} on line 1")
 
@@ -395,9 +398,9 @@ def tree_state(root, out, inputs):
     changed = [name for name in changed if name != page]
 
     # an input that git does not hold at all is not in the commit either
-    for name in sorted(inputs):
+    for name in sorted({os.path.normpath(name) for name in inputs}):
         if _git("ls-files", "--others", "--exclude-standard", "--", name).strip():
-            changed.append(f"{name} (untracked)")
+            changed.append(f"{Path(name).as_posix()} (untracked)")
     return commit, sorted(set(changed))
 
 
@@ -479,15 +482,15 @@ def measured(config, report, table, values, paths):
         raise DatasheetError(f"{paths['table']}: line {table[unknown[0]]['line']}: row '{unknown[0]}' is not in the configuration")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
 
-    rows, missed = [], []
+    rows, unmeasured, stretch, missed = [], [], [], []
     for label, row in by_row.items():
         name = row["name"]
         entry = table.get(label)
         if entry is None:
             raise DatasheetError(f"{paths['table']}: row {name} of the configuration has no entry")
         where = f"{paths['table']}: line {entry['line']}"
-        if entry["Limit"] != _table_limit(row):
-            raise DatasheetError(f"{where}: limit '{entry['Limit']}' of {name} is not the configuration's '{_table_limit(row)}'")
+        if entry["Limit"] != limit_text(row, unit=False):
+            raise DatasheetError(f"{where}: limit '{entry['Limit']}' of {name} is not the configuration's '{limit_text(row, unit=False)}'")
         if entry["Unit"] != row.get("unit", ""):
             raise DatasheetError(f"{where}: unit '{entry['Unit']}' of {name} is not the configuration's '{row.get('unit', '')}'")
 
@@ -496,6 +499,7 @@ def measured(config, report, table, values, paths):
         if not done:
             if figure is not None or name in values or any(entry[key] for key in ("Worst", "Where", "Least", "Greatest")):
                 raise DatasheetError(f"{where}: {name} is not measured in table.md but has a value in the report, values.csv or table.md")
+            (stretch if row.get("stretch") else unmeasured).append(name)
             continue
 
         if not isinstance(figure, (int, float)) or isinstance(figure, bool):
@@ -519,10 +523,11 @@ def measured(config, report, table, values, paths):
         if item is not None and (item["status"] == "pass") != met:
             raise DatasheetError(f"{name}: table.md says {entry['Status']} and the report says {item['status']}")
         if not met:
-            missed.append((name, item is not None and bool(item.get("pending"))))
+            missed.append(name)
 
         unit = f" {row['unit']}" if row.get("unit") else ""
         rows.append({
+            "line": entry["line"],
             "name": name,
             "about": description(row, by_name),
             "limit": limit_text(row),
@@ -533,7 +538,7 @@ def measured(config, report, table, values, paths):
 
     if not rows:
         raise DatasheetError(f"{paths['table']}: no row was measured in this run")
-    return rows, len(by_row) - len(rows), missed
+    return rows, unmeasured, stretch, missed
 
 
 def _netlists(values, rows):
@@ -543,19 +548,46 @@ def _netlists(values, rows):
     return f"The values were measured on the netlists signoff names {_listing(sources)}."
 
 
-def _open_rows(count, missed):
-    if count == 0:
-        text = "Every row of the specification was measured in this run."
-    elif count == 1:
-        text = f"The one row that this run did not measure is listed, with what it is waiting for, in {PENDING}."
-    else:
-        text = f"The {count} rows that this run did not measure are listed, with what each is waiting for, in {PENDING}."
-    unlisted = [name for name, listed in missed if not listed]
-    if unlisted:
-        return f"{text} The missed rows {_listing(unlisted)} are not carried there."
+def read_pending(path):
+    patterns = []
+    for line in _read(Path(path), "pending list").splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            patterns.append(line.split()[0])
+    return patterns
+
+
+def _rows(count, kind=""):
+    return f"one {kind}row" if count == 1 else f"{count} {kind}rows"
+
+
+def _open_rows(unmeasured, missed, patterns):
+    """The sentence on the rows that are not met, checked against the pending list."""
+    if not unmeasured and not missed:
+        return "Every row of the specification was measured and met in this run."
+    parts = []
+    if unmeasured:
+        parts.append(f"the {_rows(len(unmeasured))} that this run did not measure")
     if missed:
-        return f"{text} So is every missed row, with its reason."
-    return text
+        parts.append(f"the {_rows(len(missed), 'missed ')}")
+    subject = " and ".join(parts)
+    subject = subject[0].upper() + subject[1:]
+    plural = len(unmeasured) + len(missed) > 1
+
+    unlisted = [name for name in unmeasured + missed
+                if not any(fnmatch.fnmatchcase(f"{NAME}:spec:{name}", pattern) for pattern in patterns)]
+    if unlisted:
+        return f"{subject} {'belong' if plural else 'belongs'} in {PENDING}, which does not carry {_listing(unlisted)} yet."
+    if plural:
+        return f"{subject} are listed, with the reason for each, in {PENDING}."
+    return f"{subject} is listed, with its reason, in {PENDING}."
+
+
+def _stretch_rows(names):
+    if not names:
+        return ""
+    if len(names) == 1:
+        return f" The stretch row {names[0]}, which does not count toward the verdict, was not measured either."
+    return f" The stretch rows {_listing(names)}, which do not count toward the verdict, were not measured either."
 
 
 # page
@@ -575,16 +607,18 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
     if ports != [port for port, _, _ in PORTS]:
         raise DatasheetError(f"{config_path}: ports of {NAME} are '{' '.join(ports)}', not those the page describes")
     devices = load_devices(sizes_path, config["cell"].get("schematic", ""))
-    rows, open_count, missed = measured(config, report, table, values, paths)
+    rows, unmeasured, stretch, missed = measured(config, report, table, values, paths)
+    patterns = read_pending(PENDING)
 
     check_inputs(report, paths["report"])
     commit, changed = tree_state(root, out, report["inputs"])
     if changed and not draft:
         raise DatasheetError(f"the tree has uncommitted changes ({_listing(changed)}), so the run can't be tied to commit {commit[:12]}; commit them or give --draft")
 
-    return PAGE.render(
+    rows.sort(key=lambda row: row.pop("line"))
+    page = PAGE.render(
         report_dir=report_dir.as_posix(),
-        title=f"{NAME} datasheet",
+        title=f"{NAME}, a soft-error-hardened SRAM cell for SG13G2",
         draft=_listing(changed) if changed else "",
         commit=commit,
         ports=PORTS,
@@ -595,9 +629,10 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         not_run=_listing(str(name) for name in report["not_run"]),
         netlists=_netlists(values, rows),
         rows=rows,
-        open_rows=_open_rows(open_count, missed),
+        open_rows=_open_rows(unmeasured, missed, patterns) + _stretch_rows(stretch),
         corners=[{key: _text(value) if isinstance(value, float) else value for key, value in corner.items()} for corner in config["corners"]],
     )
+    return "".join(line.rstrip() + "\n" for line in page.splitlines())
 
 
 def main(argv=None):
@@ -612,16 +647,21 @@ def main(argv=None):
     # everything is read and checked before the page is opened, so a bad input leaves nothing behind
     try:
         text = build(args.report, args.out, args.config, args.sizes, args.draft)
-    except DatasheetError as error:
+    except (DatasheetError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"virsel.datasheet: error: {message}", file=sys.stderr)
         return 2
 
     out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(f".{out.name}.partial")
-    partial.write_text(text)
-    partial.replace(out)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        partial.replace(out)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        print(f"virsel.datasheet: error: can't write {out}: {error.strerror}", file=sys.stderr)
+        return 2
     return 0
 
 
