@@ -109,7 +109,7 @@ Two commands cover normal use:
 
 Each one first makes a virtual environment in .venv and installs the package into it. `make signoff` builds every netlist and layout into build/ and then runs `signoff run signoff/hard11t.toml`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every item that is not met or not built yet. `make test` runs the short tests under tests/.
 
-`make klvs` runs the kit's own KLayout LVS (run_lvs.py) on every drawn layout, beside signoff's Magic and netgen, and fails unless the kit reports that the netlists match. The kit's reader takes only M cards for devices, so the check writes the schematic into its run folder with the kit's devices as M cards. `make` alone builds without signing off. The cell's schematic for sign-off is the committed signoff/hard11t.spice, and `make` stops with a message while it differs from the netlist rendered from the sizes. After a change to the sizes or to the netlist template, `make schematic` rewrites it, and the new file is committed with the change.
+`make klvs` runs the kit's own KLayout LVS (run_lvs.py) on every drawn layout, beside signoff's Magic and netgen, and fails unless the kit reports that the netlists match. The kit's reader takes only M cards for devices, so the check writes the schematic into its run folder with the kit's devices as M cards. `make datasheet` renders the datasheet's first page (doc/datasheet.rst) from the last sign-off run in build/signoff/hard11t, and refuses when the run's inputs differ from the tree or the tree has uncommitted changes. `make` alone builds without signing off. The cell's schematic for sign-off is the committed signoff/hard11t.spice, and `make` stops with a message while it differs from the netlist rendered from the sizes. After a change to the sizes or to the netlist template, `make schematic` rewrites it, and the new file is committed with the change.
 
 The virsel command is installed in .venv/bin:
 
