@@ -19,6 +19,13 @@ Rd d vss 1meg
 Rdb db vss 1meg
 .ends fake
 Xc 0 fake
+{%- for name, (d, db) in cells.items() %}
+.subckt fake_{{ name }} vss
+Vd d vss PWL({{ d }})
+Vdb db vss PWL({{ db }})
+.ends fake_{{ name }}
+X{{ name }} 0 fake_{{ name }}
+{%- endfor %}
 {%- for name, wave in sources.items() %}
 V{{ name }} {{ name }} 0 PWL({{ wave }})
 {%- endfor %}
@@ -52,12 +59,12 @@ def mirror(wave):
     return " ".join(point if index % 2 == 0 else f"{VDD - float(point):g}" for index, point in enumerate(points))
 
 
-def run_case(tmp_path, body, names, d, db, sources=None):
+def run_case(tmp_path, body, names, d, db, sources=None, cells=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     template = netlist.environment().from_string(
         '{% import "measure.j2" as measure %}' + CASE.replace("{{ body }}", body))
-    deck = template.render(d=d, db=db, sources=sources or {"wl": WORDLINE, "wct": WCT})
+    deck = template.render(d=d, db=db, sources=sources or {"wl": WORDLINE, "wct": WCT}, cells=cells or {})
     (tmp_path / "case.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -195,3 +202,19 @@ def test_write_delay_without_a_wct_rise(tmp_path, wct):
     d = falls_at(1.2)
     figures = run_case(tmp_path, WRITE0, ["t_ps"], d, mirror(d), {"wl": WORDLINE, "wct": wct})
     assert figures["t_ps"] == pytest.approx(200.0, abs=2.0)
+
+
+@pytest.mark.parametrize("lost", [[], ["a_1"], ["b_2"], ["a_1", "b_2"]])
+def test_unaccessed_cells_are_each_counted(tmp_path, lost):
+    # rows 1 and 2 of column a hold 1, of column b hold 0; a lost cell ends on the other side
+    columns = [{"name": "a", "others": 1}, {"name": "b", "others": 0}]
+    cells = {}
+    for column in columns:
+        for row in (1, 2):
+            name = f"{column['name']}_{row}"
+            value = column["others"] if name not in lost else 1 - column["others"]
+            cells[name] = ("0 1.2", "0 0") if value else ("0 0", "0 1.2")
+    body = ('let at = 8e-9\n{{ measure.unaccessed("gone", columns, 3, "at") }}\necho "gone = $&gone"')
+    template_body = body.replace("columns", str(columns).replace("'", '"'))
+    figures = run_case(tmp_path, template_body, ["gone"], "0 0", "0 1.2", cells=cells)
+    assert figures["gone"] == len(lost)

@@ -36,8 +36,8 @@ READ_SAMPLE = 1.0
 FIGURES = {
     "write": ["t_write0_ps", "t_write1_ps", "halfselect_errors", "halfselect_rise0_v", "halfselect_drop1_v",
               "stim_lead_ps", "stim_hold_ps", "stim_after_write_ps", "stim_after_write_wl_ps",
-              "stim_release_after_fall_ps"],
-    "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps"],
+              "stim_release_after_fall_ps", "unaccessed_errors"],
+    "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps", "unaccessed_errors"],
 }
 
 

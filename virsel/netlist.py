@@ -31,6 +31,7 @@ def environment():
         loader=jinja2.FileSystemLoader(str(TEMPLATES)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
+        extensions=["jinja2.ext.do"],
     )
     env.filters["um"] = kit.spice_um
     return env

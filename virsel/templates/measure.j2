@@ -112,3 +112,16 @@ let {{ prefix }}_after_ps = ({{ prefix }}_rf_on - {{ prefix }}_wct_up) * 1e12
 let {{ prefix }}_wl_ps = ({{ prefix }}_wl_off - {{ prefix }}_rf_up) * 1e12
 let {{ prefix }}_release_ps = ({{ prefix }}_rf_off - {{ prefix }}_wl_off) * 1e12
 {%- endmacro %}
+
+{% macro unaccessed(result, columns, rows, at) -%}
+{#- rows 1 up of every column, each checked against the data it started with -#}
+{%- set kept = [] %}
+{%- for column in columns %}
+{%- for row in range(1, rows) %}
+{%- set flag = result ~ "_" ~ column.name ~ "_" ~ row %}
+{{ stored(flag, "x" ~ column.name ~ "_" ~ row, column.others, at) }}
+{%- do kept.append(flag) %}
+{%- endfor %}
+{%- endfor %}
+{{ count_lost(result, kept) }}
+{%- endmacro %}

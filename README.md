@@ -72,6 +72,7 @@ The write bench has four columns. In the third cycle column w0 is written with 0
 | write.halfselect_errors | half-selected cells of h0 and h1 that no longer hold their data 2 ns after the wordline's fall |
 | read.swing_mv | V(BL) of r1 minus V(BL) of r0, 1 ns after the wordline's 50% rise, the lesser of the two reads |
 | read.errors | reads whose swing is not positive, and read cells that no longer hold their data 1 ns after the wordline's fall |
+| write.unaccessed_errors, read.unaccessed_errors | cells of rows 1 to 15, in every column of the bench, that no longer hold their data 0.1 ns before the end of the run (own rows write_unaccessed_errors and read_unaccessed_errors) |
 
 A cell holds its data when d and db are on the right sides of VDD/2. The decks compute every figure with vector operations and measures that always find their event, so a failed write gives a long delay and never voids the run. `python -m virsel.sim write --sizes FILE --corners all` runs a bench on the schematic of a sizing, one ngspice per run folder under build/sim/, and prints its figures per corner.
 
