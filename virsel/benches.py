@@ -31,6 +31,9 @@ WRITE_CHECK = 2.0
 READ_CHECK = 1.0
 READ_SAMPLE = 1.0
 
+# run past the last check, which the buffers delay by about 0.1 ns (ns)
+TAIL = 0.5
+
 
 # figures that each bench prints
 FIGURES = {
@@ -119,7 +122,7 @@ def write_bench():
     ]
     cycles = sequence(["write", "read", "write"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[2],
-            "stop": cycles[2].wl_fall + WRITE_CHECK + 0.2}
+            "stop": cycles[2].wl_fall + WRITE_CHECK + TAIL}
 
 
 def read_bench():
@@ -129,7 +132,7 @@ def read_bench():
     ]
     cycles = sequence(["write", "read", "read"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[1:],
-            "stop": cycles[2].wl_fall + READ_CHECK + 0.2}
+            "stop": cycles[2].wl_fall + READ_CHECK + TAIL}
 
 
 def sequence(kinds, first=0.2):
