@@ -2,12 +2,16 @@
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from virsel import netlist, sim
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parents[1]
+WRITE_DECK = ROOT / "benches" / "write.sp"
+SCHEMATIC = ROOT / "signoff" / "hard11t.spice"
 
 CASE = """measure case
 .param vdd=1.2
@@ -218,3 +222,27 @@ def test_unaccessed_cells_are_each_counted(tmp_path, lost):
     template_body = body.replace("columns", str(columns).replace("'", '"'))
     figures = run_case(tmp_path, template_body, ["gone"], "0 0", "0 1.2", cells=cells)
     assert figures["gone"] == len(lost)
+
+
+def test_deck_copy_takes_the_corner_and_netlist(tmp_path):
+    path = sim.prepare(WRITE_DECK, SCHEMATIC, "sf_hot", tmp_path / "run")
+    text = path.read_text()
+    assert ".lib cornerMOSlv.lib mos_sf" in text and ".lib cornerMOShv.lib mos_sf" in text
+    assert ".temp 125" in text
+    assert "../signoff/hard11t.spice" not in text
+
+
+@pytest.mark.parametrize("cut", [".include ../signoff/hard11t.spice", ".lib cornerMOShv.lib mos_tt",
+                                 ".param vdd=1.2 vpp=2.0 vnn=-1.05"])
+def test_deck_copy_refuses_a_deck_without_its_set_up(tmp_path, cut):
+    text = WRITE_DECK.read_text()
+    assert cut in text
+    deck = tmp_path / "write.sp"
+    deck.write_text(text.replace(cut, "* removed"))
+    with pytest.raises(sim.SimError, match="needs the two kit"):
+        sim.prepare(deck, SCHEMATIC, "tt", tmp_path / "run")
+
+
+def test_deck_copy_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(sim.SimError, match="unknown corner nokit"):
+        sim.prepare(WRITE_DECK, SCHEMATIC, "nokit", tmp_path / "run")

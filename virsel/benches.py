@@ -51,7 +51,6 @@ class BenchError(Exception):
 @dataclass
 class Column:
     name: str
-    target: int
     others: int
     roles: list = field(default_factory=list)
 
@@ -115,10 +114,10 @@ class Waveform:
 
 def write_bench():
     columns = [
-        Column("w0", target=0, others=1, roles=["write1", "read", "write0"]),
-        Column("w1", target=1, others=0, roles=["write0", "read", "write1"]),
-        Column("h0", target=0, others=1, roles=["write0", "read", "half"]),
-        Column("h1", target=1, others=0, roles=["write1", "read", "half"]),
+        Column("w0", others=1, roles=["write1", "read", "write0"]),
+        Column("w1", others=0, roles=["write0", "read", "write1"]),
+        Column("h0", others=1, roles=["write0", "read", "half"]),
+        Column("h1", others=0, roles=["write1", "read", "half"]),
     ]
     cycles = sequence(["write", "read", "write"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[2],
@@ -127,8 +126,8 @@ def write_bench():
 
 def read_bench():
     columns = [
-        Column("r0", target=0, others=1, roles=["write0", "read", "read"]),
-        Column("r1", target=1, others=0, roles=["write1", "read", "read"]),
+        Column("r0", others=1, roles=["write0", "read", "read"]),
+        Column("r1", others=0, roles=["write1", "read", "read"]),
     ]
     cycles = sequence(["write", "read", "read"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[1:],
@@ -203,7 +202,7 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
     return wordline, lines
 
 
-def render(name, sizes_path="sizes/default.json"):
+def render(name):
     benches = {"write": write_bench, "read": read_bench}
     if name not in benches:
         raise BenchError(f"no bench named {name}; the benches are {', '.join(benches)}")

@@ -8,8 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-
 # the corners of the specification
 CORNERS = {
     "tt": ("tt", 27), "tt_cold": ("tt", -40), "tt_hot": ("tt", 125),
@@ -75,14 +73,21 @@ def prepare(deck, netlist, corner, folder):
     process, temp = CORNERS[corner]
     text = Path(deck).read_text()
     lines = []
+    found = {"libs": 0, "include": 0, "vdd": 0}
     for line in text.splitlines():
         if line.startswith(".lib cornerMOSlv.lib") or line.startswith(".lib cornerMOShv.lib"):
             line = f"{line.rsplit(' ', 1)[0]} mos_{process}"
+            found["libs"] += 1
         elif line.startswith(".include ") and line.endswith("hard11t.spice"):
             line = f".include {Path(netlist).resolve()}"
+            found["include"] += 1
         lines.append(line)
         if line.startswith(".param vdd="):
             lines.append(f".temp {temp}")
+            found["vdd"] += 1
+    if found != {"libs": 2, "include": 1, "vdd": 1}:
+        raise SimError(f"{deck} needs the two kit .lib lines, one .include of hard11t.spice and one "
+                       f".param vdd= line, and has {found['libs']}, {found['include']} and {found['vdd']}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
     init = kit_root() / "libs.tech/ngspice/.spiceinit"
