@@ -5,6 +5,9 @@ from pathlib import Path
 
 import jinja2
 
+from . import kit
+from . import sizes as sizing
+from . import strike
 from .netlist import environment
 
 ROWS = 16
@@ -34,6 +37,23 @@ READ_SAMPLE = 1.0
 # run past the last check, which the buffers delay by about 0.1 ns (ns)
 TAIL = 0.5
 
+# strike bench (ns): wordline buffer delay at tt, flip check after the wordline's fall, and the
+# time after a hold strike at which its two transients are compared
+WL_DELAY = 0.08
+FLIP_CHECK = 3.0
+HOLD_COMPARE = 2.0
+
+# strike bench: largest step once the hold strikes have ended (ns)
+HOLD_TMAX = 1.0
+
+# strike bench: a1 and a2 move fast as the measured wordline rises, so the solver steps through
+# that edge at this spacing, from the edge's start at the buffer input until it is up at the cell (ns)
+RISE_SPACING = 0.005
+RISE_WINDOW = (-0.025, 0.2)
+
+# kit device diffusion length at ng=1 (z1 of sg13_lv_nmos and sg13_lv_pmos, um)
+DIFFUSION = 0.34
+
 
 # figures that each bench prints
 FIGURES = {
@@ -41,6 +61,10 @@ FIGURES = {
               "stim_lead_ps", "stim_hold_ps", "stim_after_write_ps", "stim_after_write_wl_ps",
               "stim_release_after_fall_ps", "unaccessed_errors"],
     "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps", "unaccessed_errors"],
+    "strike": ["flips", "flips_low", "flips_high", "restore_pct", "restore_pct_low", "restore_pct_high",
+               "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv",
+               "stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps", "stim_hold_after_ns",
+               "stim_lead_ps", "stim_hold_ps"],
 }
 
 
@@ -67,6 +91,7 @@ class Column:
 class Cycle:
     kind: str
     start: float
+    row: int = 0
 
     @property
     def wl_rise(self):
@@ -109,7 +134,7 @@ class Waveform:
         self.level = level
 
     def spice(self):
-        return " ".join(f"{time:.4g}n {level}" for time, level in self.points)
+        return " ".join(f"{kit.spice_ns(time)}n {level}" for time, level in self.points)
 
 
 def write_bench():
@@ -134,6 +159,165 @@ def read_bench():
             "stop": cycles[2].wl_fall + READ_CHECK + TAIL}
 
 
+@dataclass
+class StrikeColumn:
+    name: str
+    case: strike.Case
+    end: str
+    group: str
+    t0: float
+
+    @property
+    def start(self):
+        """The struck cell starts from the opposite of its write."""
+        return 1 - self.case.state
+
+    @property
+    def others(self):
+        return 1 - self.case.state
+
+    @property
+    def roles(self):
+        return [f"write{self.case.state}", "read", "read"]
+
+
+def strike_bench(cases=None, ends=tuple(strike.WINDOW), full=False):
+    """Columns struck in one run: each is written, sees a read of another row, and is read.
+
+    The read group is struck just before its own read, the hold group 5 ns after the other
+    row's refresh and read a full t_ref later. Each column has one case at one window end."""
+    cases = strike.main_cases() if cases is None else list(cases)
+    if not cases:
+        raise BenchError("a strike bench needs at least one case")
+    for end in ends:
+        if end not in strike.WINDOW:
+            raise BenchError(f"no window end {end!r}; the ends are {', '.join(strike.WINDOW)}")
+    if len(set(cases)) != len(cases):
+        raise BenchError("a strike case is listed twice")
+
+    read_cycles = sequence(["write", "read", "read"])
+    read_cycles[1].row = 1
+    refresh_release = read_cycles[1].wl_rise + HOLD + RELEASE_EDGE / 2
+    hold_t0 = refresh_release + strike.HOLD_AFTER_REFRESH
+    # the hold read's refresh starts a full t_ref after the strike
+    hold_read = hold_t0 + strike.T_REF - (WL_RISE - LEAD)
+    hold_cycles = sequence(["write", "read"])
+    hold_cycles[1].row = 1
+    hold_cycles.append(Cycle("read", hold_read))
+
+    groups = {"read": {"cycles": read_cycles, "columns": []}, "hold": {"cycles": hold_cycles, "columns": []}}
+    for end in ends:
+        for case in cases:
+            group = "hold" if case.onset == strike.HOLD else "read"
+            if group == "hold":
+                t0 = hold_t0
+            else:
+                t0 = read_cycles[2].wl_rise + WL_DELAY - case.onset
+            index = sum(len(g["columns"]) for g in groups.values())
+            groups[group]["columns"].append(StrikeColumn(f"c{index}", case, end, group, round(t0, 4)))
+    groups = {name: group for name, group in groups.items() if group["columns"]}
+
+    stops = {}
+    for name, group in groups.items():
+        measured = group["cycles"][2]
+        group["measured"] = measured
+        group["stop"] = measured.wl_fall + FLIP_CHECK + TAIL
+        group["next_refresh"] = measured.wl_rise - LEAD
+        stops[name] = group["stop"]
+    first_stop = stops.get("read", 0.0)
+    if "hold" in groups:
+        groups["hold"]["compare"] = hold_t0 + HOLD_COMPARE
+        first_stop = max(first_stop, hold_t0 + HOLD_COMPARE + TAIL)
+    return {"groups": groups, "ends": list(ends), "full": full, "first_stop": first_stop,
+            "hold_t0": hold_t0, "hold_after": hold_t0 - refresh_release}
+
+
+def strike_marks(rises=(), strikes=(), edges=(), spacing=0.025, fine=()):
+    """Breakpoints so that the solver steps through the rise of each strike in rises, the rise
+    and fall of each in strikes, every stimulus edge in edges (start and end, ns), and each
+    window in fine at RISE_SPACING."""
+    rise = (0.0, 0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.12, 0.16)
+    fall = (0.22, 0.3, 0.4, 0.52, 0.66, 0.82, 1.0, 1.2, 1.5)
+    marks = {round(time + offset, 4) for time in rises for offset in rise}
+    marks |= {round(time + offset, 4) for time in strikes for offset in rise + fall}
+    for windows, step_size in ((edges, spacing), (fine, RISE_SPACING)):
+        for start, end in windows:
+            steps = max(1, round((end - start) / step_size))
+            marks |= {round(start + (end - start) * step / steps, 4) for step in range(steps + 1)}
+    points = [(0.0, 0)]
+    for time in sorted(marks):
+        if time > points[-1][0]:
+            points.append((time, 1 - points[-1][1]))
+    return " ".join(f"{kit.spice_ns(time)}n {level}m" if level else f"{kit.spice_ns(time)}n 0" for time, level in points)
+
+
+def edges(waves):
+    """Start and end of every ramp of the given waveforms."""
+    found = set()
+    for wave in waves:
+        for (start, before), (end, after) in zip(wave.points, wave.points[1:]):
+            if before != after:
+                found.add((round(start, 4), round(end, 4)))
+    return sorted(found)
+
+
+def access_load(sizes_path="sizes/default.json"):
+    """Widths and diffusion of M1 and M2, the part of a cell that loads the bitline."""
+    devices = sizing.load(sizes_path)
+    load = {}
+    for name in ("M1", "M2"):
+        device = devices[name]
+        if device["fingers"] != 1:
+            raise BenchError(f"the access load assumes one finger for {name}")
+        load[name] = {"type": device["type"], "w": device["w"], "l": device["l"]}
+    return load
+
+
+def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path="sizes/default.json",
+                  tmax=0.02, hold_tmax=HOLD_TMAX):
+    plan = strike_bench(cases, ends, full)
+    sources = {}
+
+    def source(kind, wave):
+        """One PWL source for each distinct waveform."""
+        text = wave.spice()
+        key = (kind, text)
+        if key not in sources:
+            sources[key] = f"{kind}{len(sources)}"
+        return sources[key]
+
+    hold_waves = []
+    for group_name, group in plan["groups"].items():
+        group["rows"] = {}
+        group["lines"] = {}
+        for end in plan["ends"]:
+            columns = [column for column in group["columns"] if column.end == end]
+            if not columns:
+                continue
+            wordlines, lines = stimuli(columns, group["cycles"],
+                                       vpp="{vpp_" + end + "}", vnn="{vnn_" + end + "}")
+            for row, wave in wordlines.items():
+                group["rows"][row] = wave
+            for column in columns:
+                group["lines"][column.name] = {kind: source(kind, wave) for kind, wave in lines[column.name].items()}
+            if group_name == "hold":
+                hold_waves += list(wordlines.values()) + [wave for line in lines.values() for wave in line.values()]
+        group["wct"] = sorted({group["lines"][column.name]["wct"] for column in group["columns"]})
+        if len(group["wct"]) != 1:
+            raise BenchError(f"the columns of the {group_name} group need one WCT waveform")
+
+    waves = {name: text for (kind, text), name in sources.items()}
+    times = {name: [column.t0 for column in group["columns"]] for name, group in plan["groups"].items()}
+    rises = {name: [(group["measured"].wl_rise + RISE_WINDOW[0], group["measured"].wl_rise + RISE_WINDOW[1])]
+             for name, group in plan["groups"].items()}
+    marks = {"read": strike_marks(rises=times.get("read", []), fine=rises.get("read", [])),
+             "hold": strike_marks(strikes=times.get("hold", []), edges=edges(hold_waves), fine=rises.get("hold", []))}
+    template = environment().get_template("strike.sp.j2")
+    return template.render(rows=ROWS, waves=waves, marks=marks, load=access_load(sizes_path),
+                           diffusion=DIFFUSION, window=strike.WINDOW, flip_check=FLIP_CHECK,
+                           tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, **plan)
+
+
 def sequence(kinds, first=0.2):
     cycles = []
     start = first
@@ -146,7 +330,7 @@ def sequence(kinds, first=0.2):
 
 def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
     """Row and column stimuli for a list of cycles, one role per column and cycle."""
-    wordline = Waveform(0)
+    wordlines = {cycle.row: Waveform(0) for cycle in cycles}
     lines = {}
     for column in columns:
         if len(column.roles) != len(cycles):
@@ -161,8 +345,8 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
         if cycle.kind == "read" and kinds != {"read"}:
             raise BenchError(f"cycle {index} is a read, so every column must read")
 
-        wordline.move(cycle.wl_rise, vdd)
-        wordline.move(cycle.wl_fall, 0)
+        wordlines[cycle.row].move(cycle.wl_rise, vdd)
+        wordlines[cycle.row].move(cycle.wl_fall, 0)
         for column in columns:
             role = column.roles[index]
             wave = lines[column.name]
@@ -199,17 +383,19 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
                 wave["rfb"].move(release, vdd, RELEASE_EDGE)
                 wave["preb"].move(cycle.wl_fall + PRECHARGE_BACK, 0)
 
-    return wordline, lines
+    return wordlines, lines
 
 
 def render(name):
     benches = {"write": write_bench, "read": read_bench}
+    if name == "strike":
+        return render_strike()
     if name not in benches:
-        raise BenchError(f"no bench named {name}; the benches are {', '.join(benches)}")
+        raise BenchError(f"no bench named {name}; the benches are {', '.join(FIGURES)}")
     plan = benches[name]()
-    wordline, lines = stimuli(plan["columns"], plan["cycles"])
+    wordlines, lines = stimuli(plan["columns"], plan["cycles"])
     template = environment().get_template(f"{name}.sp.j2")
-    return template.render(rows=ROWS, wordline=wordline, lines=lines, **plan,
+    return template.render(rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
                            write_check=WRITE_CHECK, read_check=READ_CHECK, read_sample=READ_SAMPLE)
 
 
@@ -219,13 +405,13 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m virsel.benches", description="Render the testbench decks.")
     parser.add_argument("--out", default="benches", help="folder for the decks")
-    parser.add_argument("names", nargs="*", default=["write", "read"], help="benches to render")
+    parser.add_argument("names", nargs="*", default=list(FIGURES), help="benches to render")
     args = parser.parse_args(argv)
 
     # render every deck before writing any
     try:
         decks = {name: render(name) for name in args.names}
-    except (BenchError, jinja2.TemplateError) as error:
+    except (BenchError, strike.StrikeError, sizing.SizeError, jinja2.TemplateError) as error:
         print(f"virsel.benches: error: {error}", file=sys.stderr)
         return 2
 

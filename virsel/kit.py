@@ -70,6 +70,12 @@ def check_size(model, w, l, fingers=1, what="device"):
     return w, l
 
 
+def spice_ns(value):
+    """A time in ns to 0.1 ps, without trailing zeros: 108.525 -> '108.525'."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
 def spice_um(value):
     """0.6 -> '0.6u'."""
     return f"{value:g}u"

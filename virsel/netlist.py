@@ -34,6 +34,7 @@ def environment():
         extensions=["jinja2.ext.do"],
     )
     env.filters["um"] = kit.spice_um
+    env.filters["ns"] = kit.spice_ns
     return env
 
 

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,8 +23,25 @@ ERROR = re.compile(r"^\s*(Error\b|.*\bfailed!\s*$|.*\bfatal error\b)", re.IGNORE
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "hard11t.limits.toml"
+
+
 class SimError(Exception):
     pass
+
+
+def corner_parameters(corner, limits=LIMITS):
+    """The .param values that the specification gives a corner, such as the strike charge."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise SimError(f"no limits file {limits}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{limits}: {error}") from None
+    for entry in table.get("corner", []):
+        if entry.get("name") == corner:
+            return dict(entry.get("params", {}))
+    raise SimError(f"{limits} has no corner {corner}")
 
 
 def kit_root():
@@ -81,10 +99,14 @@ def prepare(deck, netlist, corner, folder):
         elif line.startswith(".include ") and line.endswith("hard11t.spice"):
             line = f".include {Path(netlist).resolve()}"
             found["include"] += 1
-        lines.append(line)
         if line.startswith(".param vdd="):
+            # the specification's parameters come first, as signoff places them
+            lines.extend(f".param {name}={value!r}" for name, value in corner_parameters(corner).items())
+            lines.append(line)
             lines.append(f".temp {temp}")
             found["vdd"] += 1
+            continue
+        lines.append(line)
     if found != {"libs": 2, "include": 1, "vdd": 1}:
         raise SimError(f"{deck} needs the two kit .lib lines, one .include of hard11t.spice and one "
                        f".param vdd= line, and has {found['libs']}, {found['include']} and {found['vdd']}")
