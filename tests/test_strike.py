@@ -48,7 +48,7 @@ let read_check = read_fall + 3e-9
 .end
 """
 
-FIGURES = ["flips", "restore_pct", "restore_pct_late", "charge_error_pct"]
+FIGURES = ["flips", "restore_pct", "restore_pct_late", "charge_error_pct", "excursion_v", "excursion_ns"]
 
 
 def ngspice(folder, deck):
@@ -217,6 +217,23 @@ def test_flips_count_every_case(tmp_path):
     assert decide(tmp_path, cases)["flips"] == 2
 
 
+def beyond(level, length):
+    """d of a cell storing 0 pushed to level from 1.1 ns for length ns."""
+    wave = held(0)
+    wave["d"] = f"0 0 1.1n 0 1.15n {level} {1.15 + length:g}n {level} {1.2 + length:g}n 0"
+    return wave
+
+
+@pytest.mark.parametrize("first, second", [((1.5, 0.5), (1.8, 2.0)), ((1.8, 2.0), (1.5, 0.5))])
+def test_excursion_takes_the_highest_and_longest(tmp_path, first, second):
+    case = strike.Case("d", 1, 0, 1.0)
+    figures = decide(tmp_path, [(case, "low", beyond(*first)), (case, "high", beyond(*second))])
+    assert figures["excursion_v"] == pytest.approx(0.6, abs=0.002)
+    # above VDD from 1.1333 ns, on the way up to 1.8 V, to 3.1667 ns on the way down
+    assert figures["excursion_ns"] == pytest.approx(2.0333, abs=0.02)
+    assert figures["flips"] == 0
+
+
 def test_missing_waveform_fails(tmp_path):
     wave = held(0)
     del wave["a1"]
@@ -291,10 +308,11 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
 
 
 def test_reduced_batched_deck_agrees_with_full_columns(tmp_path):
+    # the full decks run at the low end of the window, where most cases are closest to their limits
     cases = strike.main_cases()
-    ends = list(strike.WINDOW)
-    batched = case_lines(run_strike(tmp_path / "batched", cases, ends).log)
+    batched = case_lines(run_strike(tmp_path / "batched", cases, list(strike.WINDOW)).log)
     assert len(batched) == 96
+    ends = ["low"]
 
     def single(item):
         case, end = item

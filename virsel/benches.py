@@ -41,14 +41,14 @@ TAIL = 0.5
 # time after a hold strike at which its two transients are compared
 WL_DELAY = 0.08
 FLIP_CHECK = 3.0
-HOLD_COMPARE = 2.0
+HOLD_COMPARE = 1.5
 
 # strike bench: largest step once the hold strikes have ended (ns)
 HOLD_TMAX = 1.0
 
 # strike bench: a1 and a2 move fast as the measured wordline rises, so the solver steps through
 # that edge at this spacing, from the edge's start at the buffer input until it is up at the cell (ns)
-RISE_SPACING = 0.005
+RISE_SPACING = 0.01
 RISE_WINDOW = (-0.025, 0.2)
 
 # kit device diffusion length at ng=1 (z1 of sg13_lv_nmos and sg13_lv_pmos, um)
@@ -232,7 +232,7 @@ def strike_bench(cases=None, ends=tuple(strike.WINDOW), full=False):
             "hold_t0": hold_t0, "hold_after": hold_t0 - refresh_release}
 
 
-def strike_marks(rises=(), strikes=(), edges=(), spacing=0.025, fine=()):
+def strike_marks(rises=(), strikes=(), edges=(), spacing=0.05, fine=()):
     """Breakpoints so that the solver steps through the rise of each strike in rises, the rise
     and fall of each in strikes, every stimulus edge in edges (start and end, ns), and each
     window in fine at RISE_SPACING."""
@@ -386,10 +386,11 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
     return wordlines, lines
 
 
-def render(name):
+def render(name, sizes_path="sizes/default.json"):
+    """A bench's deck; the strike bench takes the widths of its access loads from the sizes."""
     benches = {"write": write_bench, "read": read_bench}
     if name == "strike":
-        return render_strike()
+        return render_strike(sizes_path=sizes_path)
     if name not in benches:
         raise BenchError(f"no bench named {name}; the benches are {', '.join(FIGURES)}")
     plan = benches[name]()

@@ -172,7 +172,7 @@ def main(argv=None):
         cell = folder / "hard11t.spice"
         cell.write_text(netlist.hard11t(args.sizes))
         deck = folder / f"{args.bench}.sp"
-        deck.write_text(benches.render(args.bench))
+        deck.write_text(benches.render(args.bench, args.sizes))
         runs = sweep(deck, benches.FIGURES[args.bench], corners, netlist=cell, folder=folder, workers=args.workers)
     except (SimError, sizes.SizeError, kit.KitError, benches.BenchError) as error:
         print(f"virsel.sim: error: {error}", file=sys.stderr)

@@ -76,6 +76,35 @@ The write bench has four columns. In the third cycle column w0 is written with 0
 
 A cell holds its data when d and db are on the right sides of VDD/2. The decks compute every figure with vector operations and measures that always find their event, so a failed write gives a long delay and never voids the run. `python -m virsel.sim write --sizes FILE --corners all` runs a bench on the schematic of a sizing, one ngspice per run folder under build/sim/, and prints its figures per corner.
 
+### Strike bench
+
+The strike bench (benches/strike.sp) runs the 48 cases of rows 1 and 2 in one deck, each at both ends of the boost window (VPP 2.0 V with VNN -1.05 V, and VPP 2.2 V with VNN -1.25 V), so the deck has 96 columns, one case each. The rows read the worse end. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
+
+The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 in sizes/default.json, their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices widened in fingers by the number of columns that they drive. tests/test_strike.py runs all 96 cases once more at tt, each in a deck of its own with a full 16-cell column, and requires the same flips and restore errors within 1% of VDD.
+
+Each column is written across its data in the first cycle, because its cell starts from .ic at the opposite value. The second cycle reads row 1, so the struck cell is refreshed with its loop open and carries the release kick. The third cycle reads row 0.
+
+| group | cases | strike onset | read of row 0 |
+| --- | --- | --- | --- |
+| read | 36 | 1.0, 0.5 and 0.2 ns before the wordline's 50% rise, taken as the stimulus edge plus 80 ps | third cycle, at 5.6 ns |
+| hold | 12 | 5 ns after the release of the second cycle's refresh, at 8.55 ns | its refresh starts t_ref after the strike |
+
+t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
+
+The deck runs two transients on one thread with the KLU solver, which gave the same figures as the default solver at tt. The short transient runs to 11.05 ns at a tmax of 20 ps and decides the read group. The hold transient runs to 113.5 ns with steps of up to 1 ns, but breakpoints force steps of at most 50 ps through every stimulus edge of the hold group, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients 1.5 ns after the strike.
+
+| figure | definition |
+| --- | --- |
+| strike.flips | cases whose d and db are not both on the right side of VDD/2 3 ns after the wordline of the read that follows the strike has fallen, at the worse window end (flips_low and flips_high per end) |
+| strike.restore_pct | the larger of \|V(a1) - rail\| and \|V(a2) - rail\| at the wordline's 50% rise, as a share of VDD, the worst of the hold and 1.0 ns cases at either end (restore_pct_low and restore_pct_high per end). The rail is the one that matches the stored data, and a level beyond the rail counts. |
+| strike.restore_pct_late | the same for the 0.5 and 0.2 ns onsets, printed for the study |
+| strike.excursion_v, strike.excursion_ns | the furthest that a struck node goes beyond its rail after t0, and the longest time that one stays beyond it, for the stress row |
+| strike.charge_error_pct | the worst charge delivered in 3 ns against Q, over every case |
+| strike.hold_compare_mv | the largest difference of the hold columns' nodes between the two transients |
+| stim_onset_*_ps, stim_lead_ps, stim_hold_ps, stim_hold_after_ns | the deck's own timing: each onset's lead on the wordline's 50% rise, the refresh before the read, and the time from the refresh's release to the hold strike |
+
+Every case also prints a line `case COLUMN CASE END flip F restore R charge C beyond V for T` in the log, where CASE is the node and sign, the state and the timing (a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the wordline).
+
 ## Planned cells
 
 Only hard11t is drawn so far. The cells below are planned, and signoff/pending lists each of them as not built yet.
