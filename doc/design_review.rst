@@ -1,7 +1,7 @@
 Design review
 =============
 
-The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds, which is where the sizer will search. The write and read benches run on 16-cell columns at every corner and on 40 mismatch samples. The strike, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
+The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds, which is where the sizer will search. The write and read benches run on 16-cell columns at every corner and on 40 mismatch samples, and the strike bench runs the 48 main cases at both ends of the boost window on the same corners and samples. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
 
 First review
 ------------
@@ -24,27 +24,27 @@ First review
      - virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level*, hard11t:spec:boost_startup*, virsel:study:refresh_levels
    * - R3
      - Row 2 takes the 24 cases whose charge is delivered by the wordline rise, the late onsets count in row 1, and M9 and M10 are sized for the strike current.
-     - The strike bench, for both restore figures and the flips of the late onsets. The sizes are in the netlist, but no project run has struck them yet.
-     - hard11t:spec:restore_error*, hard11t:spec:strike_flips*
+     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run cited on the datasheet's first page the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried.
+     - open, under hard11t:spec:restore_error* and hard11t:spec:strike_flips*
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
      - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run cited on the datasheet's first page.
      - fixed
    * - R5
      - On a strike bench the struck node is left out of the stress row while a junction holds it beyond the rail.
-     - The stress row on every bench, with the excursions in the strike study.
+     - The strike bench prints strike.excursion_v and strike.excursion_ns, the furthest and the longest that a struck node stays beyond its rail after its strike. The stress row itself has no bench yet.
      - hard11t:spec:device_stress*
    * - R6
      - tmax is 20 ps, the strike bench is compared once at 5 ps, and the budget counts the fault reruns.
-     - The CI time of each configuration in the closing note of each issue that changes it. The CI script already prints the time of every step, but the strike bench and the tile pattern, which hold most of the budget, are not built.
-     - hard11t:spec:strike_flips*, tile8x8:spec:pattern_errors*
+     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults. The tile pattern is not built.
+     - tile8x8:spec:pattern_errors*
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
-     - The hold cases of the strike bench, and strike.hold_flip_ns against t_ref in the strike study.
+     - The 12 hold cases of the strike bench are struck 5 ns after another row's refresh and wait 100 ns, the refresh interval that the bench takes until the strike study sets t_ref, for their read. strike.hold_flip_ns and the strike study are not built.
      - hard11t:spec:strike_flips*, virsel:cell:refresh_gen
    * - O2
      - The refresh overlaps the wordline rise, M9 and M10 are sized for the strike current, and the late onsets count in row 1.
-     - The 0.5 and 0.2 ns onsets of the strike bench, and the refresh study's comparison of the two releases.
+     - The 0.5 and 0.2 ns onsets of the strike bench count in row 1, with the refresh asserted 0.3 ns before the wordline (stim_lead_ps) and held past it. A negative strike on a2 of a stored 0 at 0.2 ns still flips the cell. The refresh study's comparison of the two releases is not built.
      - hard11t:spec:strike_flips*, virsel:study:refresh_levels
    * - O3
      - The CI script builds with make before signoff run, and make signoff depends on the build.
@@ -52,12 +52,12 @@ First review
      - fixed
    * - O4
      - The struck node is left out of the stress row from t0 until its next refresh.
-     - The stress row on every bench, with the excursions and their length in the strike study.
+     - The strike bench prints each struck node's excursion beyond its rail and its length (strike.excursion_v, strike.excursion_ns), from t0 to the end of the transient that decides the case. The stress row has no bench yet.
      - hard11t:spec:device_stress*
    * - O5
      - The strike is written in (t - t0), and a test checks its charge against Q within 1%.
-     - The strike bench's charge test. The probes of the second review use the same form and deliver 19.976 to 19.980 fC for onsets from 9.8 to 20 ns, but they are not that test.
-     - hard11t:spec:strike_flips*
+     - The strike source is written in (t - t0) (virsel/templates/strike.j2). tests/test_strike.py::test_delivered_charge_matches_q_early_and_late delivers Q within 1% at 0.3 ns and 60 ns into a run at a tmax of 20 ps, and within 0.2% with the hold transient's breakpoints and a tmax of 1 ns. Every run of the strike bench prints strike.charge_error_pct, the worst case against Q.
+     - fixed
 
 Second review
 -------------
@@ -206,8 +206,8 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - Recounted, the strike campaign holds the 48 main cases at 11 corners, both window ends and 40 samples, the 192 cases of the new sets, the 6T peer and the m8_narrow faults. Each case needs its own write and read, so it costs at least 5 ns of a 16-cell column, which ran at 0.23 s per ns. That is about 150 core-minutes, against about 110 for all simulation on 2 cores within the hour.
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
-     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench.
-     - not built yet, under hard11t:spec:strike_flips* and hard11t:spec:strike_flips_mc*
+     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases in one deck on reduced columns, with a larger step in its hold transient and the KLU solver (the README's Strike bench), and tests/test_strike.py::test_reduced_batched_deck_agrees_with_full_columns checks it against one full 16-cell column per case at tt.
+     - strike bench built; the strikex bench is not built yet, under hard11t:spec:strike_flips*
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.
      - medium

@@ -39,7 +39,7 @@ TAIL = 0.5
 
 # strike bench (ns): wordline buffer delay at tt, flip check after the wordline's fall, and the
 # time after a hold strike at which its two transients are compared
-WL_DELAY = 0.08
+WL_DELAY = 0.093
 FLIP_CHECK = 3.0
 HOLD_COMPARE = 1.5
 

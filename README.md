@@ -80,13 +80,13 @@ A cell holds its data when d and db are on the right sides of VDD/2. The decks c
 
 The strike bench (benches/strike.sp) runs the 48 cases of rows 1 and 2 in one deck, each at both ends of the boost window (VPP 2.0 V with VNN -1.05 V, and VPP 2.2 V with VNN -1.25 V), so the deck has 96 columns, one case each. The rows read the worse end. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
 
-The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 in sizes/default.json, their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices widened in fingers by the number of columns that they drive. tests/test_strike.py runs all 96 cases once more at tt, each in a deck of its own with a full 16-cell column, and requires the same flips and restore errors within 1% of VDD.
+The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 in sizes/default.json, their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py runs all 96 cases once more at tt, each in a deck of its own with a full 16-cell column, and requires the same flips and restore errors within 1% of VDD.
 
 Each column is written across its data in the first cycle, because its cell starts from .ic at the opposite value. The second cycle reads row 1, so the struck cell is refreshed with its loop open and carries the release kick. The third cycle reads row 0.
 
 | group | cases | strike onset | read of row 0 |
 | --- | --- | --- | --- |
-| read | 36 | 1.0, 0.5 and 0.2 ns before the wordline's 50% rise, taken as the stimulus edge plus 80 ps | third cycle, at 5.6 ns |
+| read | 36 | 1.0, 0.5 and 0.2 ns before the wordline's 50% rise, taken as the stimulus edge plus the buffers' 93 ps at tt | third cycle, at 5.6 ns |
 | hold | 12 | 5 ns after the release of the second cycle's refresh, at 8.55 ns | its refresh starts t_ref after the strike |
 
 t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
