@@ -1,7 +1,7 @@
-Sizing of the access devices and the split inverter
-===================================================
+Sizing of the 11T cell
+======================
 
-The first sizes of the cell were guesses, with M1, M2 and M3 all at the kit's 0.3 um. A write of 0 then stalls, because M1 and M2 in parallel can't pull d below about 0.61 V against M3, whose gate a1 sits at 0 V or below in a cell storing 1. This record gives the sizes that the write and read benches were run with, and the trials that led to them.
+The first sizes of the cell were guesses, with M1, M2 and M3 all at the kit's 0.3 um. A write of 0 then stalls, because M1 and M2 in parallel can't pull d below about 0.61 V against M3, whose gate a1 sits at 0 V or below in a cell storing 1. This record gives the sizes that the benches were run with, and the trials that led to them. The write and read benches set the access devices and the split inverter, and the strike bench set M8 (Strike cases below).
 
 Chosen sizes
 ------------
@@ -45,8 +45,8 @@ Every thin device is 0.13 um long, and M5 and M8 keep their thick-oxide sizes.
      - refresh of a1, unchanged
    * - M8
      - sg13_hv_nmos
-     - 0.3 (0.45 long)
-     - refresh of a2, unchanged
+     - 0.7 (0.45 long)
+     - refresh of a2 against a strike's tail, at the top of the floorplan's range
 
 M3 is the device that a write of 0 must overcome, so a wider M3 makes the write harder. We kept it at 0.5 um because the plan's probes found that a negative strike on d 0.2 ns before a periodic refresh flips an unaccessed cell storing 1 with M3 at 0.3 um and not at 0.5 um. The strike benches will check that choice. M2 and M3 share diffusion in the layout, so they are equal.
 
