@@ -111,7 +111,80 @@ With the sizes of issue 11 the write of 0 from the bench's starting state fails 
 
 With M1 at 0.6 um the same first write of 0 fails at ss_cold, sf_cold and sf_hot, which agrees with the plan's probes. With M1 at 0.9 um every row holds at every corner, with M2 and M3 at either 0.3 or 0.5 um. A half-selected cell storing 0 lifts d to at most 0.36 V (ff_hot), and a read of 0 lifts it to at most 0.34 V, against a switching point of the db inverter near 0.59 V at tt.
 
+Strike cases
+------------
+
+The strike bench (the README's Strike bench) runs the 48 cases of rows 1 and 2 at both ends of the boost window. Every sizing below was run on its schematic at all 11 corners with the command below at commit eddc05c, for example with ``--sizes sizes/trials/m8_0p3.json``. These are one-off runs, not sign-off runs. The table counts the corners at which some case flipped at each end of the window, and gives the worst restore error of the 24 cases of row 2 and the worst of its a2 cases, each with its corner and window end. The per-case lines are in each run's log under build/sim/trial-NAME.
+
+::
+
+    .venv/bin/python -m virsel.sim strike --sizes sizes/default.json --corners all --workers 8
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - change from the chosen sizes
+     - corners with a flip (low end, high end)
+     - cases that flipped
+     - worst restore_pct
+     - worst of the a2 cases
+   * - m8_0p3.json
+     - M8 0.3 um (the sizes of issue 12)
+     - 11, 11
+     - a2n_s0_0p2
+     - 27.4 (a1p_s1_1, ss_cold, low)
+     - 13.4 (a2n_s0_1, ss_hot, low)
+   * - default.json (chosen)
+     - none, M8 0.7 um
+     - 10, 9
+     - a2n_s0_0p2
+     - 27.4 (a1p_s1_1, ss_cold, low)
+     - 11.9 (a2n_s1_1, ss_cold, low)
+   * - m2m3_0p3_m8_0p7.json
+     - M2 and M3 0.3 um
+     - 10, 7
+     - a2n_s0_0p2, dn_s1_0p5
+     - 26.3 (a1p_s1_1, ss_cold, low)
+     - 11.2 (a2n_s1_1, ss_cold, low)
+   * - m1_0p6_m8_0p7.json
+     - M1 0.6 um
+     - 10, 5
+     - every case storing 0
+     - 105.8 (dn_s0_1, ss_cold, low)
+     - 105.7 (a2n_s0_1, ss_cold, low)
+   * - m4m11_1p8.json
+     - M4 and M11 1.8 um in two fingers, outside the floorplan
+     - 5, 2
+     - a2n_s0_0p2
+     - 27.3 (a1p_s1_1, ss_cold, low)
+     - 11.9 (a2n_s1_1, ss_cold, low)
+   * - m7_1p8.json
+     - M7 1.8 um in two fingers, outside the floorplan
+     - 10, 6
+     - a2n_s0_0p2
+     - 27.4 (a1p_s1_1, ss_cold, low)
+     - 11.9 (a2n_s1_1, ss_cold, low)
+   * - m8_1p4.json
+     - M8 1.4 um, outside the floorplan
+     - 8, 3
+     - a2n_s0_0p2
+     - 27.3 (a1p_s1_1, ss_cold, low)
+     - 11.9 (a2n_s1_1, ss_cold, low)
+   * - m5_0p9.json
+     - M5 0.9 um, outside the floorplan
+     - 10, 7
+     - a2n_s0_0p2
+     - 18.6 (a1p_s1_1, ss_cold, low)
+     - 8.1 (a2n_s1_1, ss_cold, low)
+
+A case is named by its node and sign, its stored state and its timing, so a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the read's wordline. We set M8 to 0.7 um, the top of the floorplan's range, as the plan's probes suggested. It brings the a2 cases of row 2 from 13.4% to 11.9% and removes the flip at ff_cold, and it leaves the write and read rows to the sign-off run. With M1 at 0.6 um the first write of 0 fails at the cold corners, as in the trials above, so every column that should store 0 counts as flipped.
+
+Two cases stay open. In a2n_s0_0p2 the refresh is already on when the strike starts, but M8 can't hold a2 against the strike's peak of about 86 uA, and a2 is near 0 V when the wordline rises. The strike still carries about 41 uA then. M4 is off, so the precharged bitline lifts d through M1 and M2 faster than M7 and M8 restore a2, d passes the switching point of the db inverter, and the read completes the upset. Wider M8, M7, or M4 and M11 only reduce the corners where it flips, even beyond the floorplan. Narrowing M1 or M2 trades it for a failed write of 0 and for the near-refresh strike on d that the plan's probes flipped with M3 at 0.3 um.
+
+In a1p_s1_1 the strike drives a1 of a stored 1 to about 2.0 V, where the p+ junctions of M5 and M6 clamp it. M5, which the floorplan fixes at 0.3/0.40 um, then pulls a1 towards 0 V with its gate at VNN, but its conduction near 0 V is weak, and the strike's tail still flows. a1 stands 0.26 V above 0 V at the wordline's rise at tt with VNN at -1.05 V (21.8%), and 0.15 V with VNN at -1.25 V. A one-off run with the lead moved from 0.3 to 0.5 ns, in a local copy of virsel/benches.py that was not committed, took the a1 case at tt from 22.1 to 21.4% at the low end, because an earlier refresh also starts closer to the strike. An M5 three times as wide still leaves 18.6% at ss_cold. The levers left are a wider M5 in a new floorplan, a deeper VNN than the window allows, and the refresh study's timing.
+
 Sign-off figures
 ----------------
 
-signoff runs both benches on the extracted cell at every corner and on 40 mismatch samples at tt. Those figures are on the datasheet's first page, each with the run that made it.
+signoff runs the write, read and strike benches on the extracted cell at every corner and on 40 mismatch samples at tt. Those figures are on the datasheet's first page, each with the run that made it.
