@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "sizes"
 def test_default_loads():
     devices = sizes.load(ROOT / "sizes" / "default.json")
     assert list(devices) == list(sizes.HARD11T)
-    assert devices["M8"] == {"type": "sg13_hv_nmos", "w": 0.3, "l": 0.45, "fingers": 1}
+    assert devices["M8"] == {"type": "sg13_hv_nmos", "w": 0.7, "l": 0.45, "fingers": 1}
 
 
 @pytest.mark.parametrize("case, message", [
