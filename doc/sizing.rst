@@ -178,11 +178,11 @@ The strike bench (the README's Strike bench) runs the 48 cases of rows 1 and 2 a
      - 18.6 (a1p_s1_1, ss_cold, low)
      - 8.1 (a2n_s1_1, ss_cold, low)
 
-A case is named by its node and sign, its stored state and its timing, so a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the read's wordline. We set M8 to 0.7 um, the top of the floorplan's range, as the plan's probes suggested. It brings the a2 cases of row 2 from 13.4% to 11.9% and removes the flip at ff_cold, and it leaves the write and read rows to the sign-off run. With M1 at 0.6 um the first write of 0 fails at the cold corners, as in the trials above, so every column that should store 0 counts as flipped.
+A case is named by its node and sign, its stored state and its timing, so a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the read's wordline. We set M8 to 0.7 um, the top of the floorplan's range, as the plan's probes suggested. It brings the a2 cases of row 2 from 13.4% to 11.9% and removes the flip at ff_cold. These trials did not run the write and read benches, and those rows passed with M8 at 0.7 um in the sign-off run at f421c85. With M1 at 0.6 um the first write of 0 fails at the cold corners, as in the trials above, so every column that should store 0 counts as flipped.
 
-Two cases stay open. In a2n_s0_0p2 the refresh is already on when the strike starts, but M8 can't hold a2 against the strike's peak of about 86 uA, and a2 is near 0 V when the wordline rises. The strike still carries about 41 uA then. M4 is off, so the precharged bitline lifts d through M1 and M2 faster than M7 and M8 restore a2, d passes the switching point of the db inverter, and the read completes the upset. Wider M8, M7, or M4 and M11 only reduce the corners where it flips, even beyond the floorplan. Narrowing M1 or M2 trades it for a failed write of 0 and for the near-refresh strike on d that the plan's probes flipped with M3 at 0.3 um.
+Two cases stay open. In a2n_s0_0p2 the refresh is already on when the strike starts. The strike's formula gives a peak of about 86 uA, 50 ps after onset, and still about 41 uA when the wordline rises. In a one-off run of this case alone at tt with its waveforms saved, on the bench before its first commit, M8 could not hold a2, which stood near 0 V as the wordline rose. M4 was then off, so the precharged bitline lifts d through M1 and M2 faster than M7 and M8 restore a2, d passes the switching point of the db inverter, and the read completes the upset. Wider M8, M7, or M4 and M11 only reduce the corners where it flips, even beyond the floorplan. Narrowing M1 or M2 trades it for a failed write of 0 and for the near-refresh strike on d that the plan's probes flipped with M3 at 0.3 um.
 
-In a1p_s1_1 the strike drives a1 of a stored 1 to about 2.0 V, where the p+ junctions of M5 and M6 clamp it. M5, which the floorplan fixes at 0.3/0.40 um, then pulls a1 towards 0 V with its gate at VNN, but its conduction near 0 V is weak, and the strike's tail still flows. a1 stands 0.26 V above 0 V at the wordline's rise at tt with VNN at -1.05 V (21.8%), and 0.15 V with VNN at -1.25 V. A one-off run with the lead moved from 0.3 to 0.5 ns, in a local copy of virsel/benches.py that was not committed, took the a1 case at tt from 22.1 to 21.4% at the low end, because an earlier refresh also starts closer to the strike. An M5 three times as wide still leaves 18.6% at ss_cold. The levers left are a wider M5 in a new floorplan, a deeper VNN than the window allows, and the refresh study's timing.
+In a1p_s1_1 the strike drives a1 of a stored 1 to about 2.0 V, where the p+ junctions of M5 and M6 clamp it (0.81 V beyond the 1.2 V rail in the case line of the trial run of default.json at tt). M5, which the floorplan fixes at 0.3/0.40 um, then pulls a1 towards 0 V with its gate at VNN, but its conduction near 0 V is weak, and the strike's tail still flows. In the trial run of default.json at tt, a1 stands 0.26 V above 0 V at the wordline's rise with VNN at -1.05 V (21.8%), and 0.15 V with VNN at -1.25 V (12.8%). A one-off run with the lead moved from 0.3 to 0.5 ns, in a local copy of virsel/benches.py that was not committed and on the bench before its first commit, took the a1 case at tt from 22.1 to 21.4% at the low end, because an earlier refresh also starts closer to the strike. An M5 three times as wide still leaves 18.6% at ss_cold. The levers left are a wider M5 in a new floorplan, a deeper VNN than the window allows, and the refresh study's timing.
 
 Sign-off figures
 ----------------
