@@ -15,7 +15,8 @@ ROWS = 16
 # stimulus edges (ns)
 EDGE = 0.05
 ASSERT_EDGE = 0.1
-RELEASE_EDGE = 0.2
+# release edges are slow, because a fast one kicks a1 of unaccessed cells past 1.5 V across M3
+RELEASE_EDGE = 0.5
 
 # cycle timing from the cycle's start (ns)
 WL_RISE = 0.35
@@ -27,7 +28,7 @@ AFTER_WRITE_WL = 0.25
 RELEASE_AFTER_FALL = 0.2
 READ_WIDTH = 1.2
 PRECHARGE_BACK = 0.1
-CYCLE = 2.7
+CYCLE = 2.8
 
 # data checks (ns after the wordline's fall)
 WRITE_CHECK = 2.0
@@ -58,6 +59,7 @@ DIFFUSION = 0.34
 # figures that each bench prints
 FIGURES = {
     "write": ["t_write0_ps", "t_write1_ps", "halfselect_errors", "halfselect_rise0_v", "halfselect_drop1_v",
+              "halfselect_float_errors",
               "stim_lead_ps", "stim_hold_ps", "stim_after_write_ps", "stim_after_write_wl_ps",
               "stim_release_after_fall_ps", "unaccessed_errors"],
     "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps", "unaccessed_errors"],
@@ -143,6 +145,8 @@ def write_bench():
         Column("w1", others=0, roles=["write0", "read", "write1"]),
         Column("h0", others=1, roles=["write0", "read", "half"]),
         Column("h1", others=0, roles=["write1", "read", "half"]),
+        Column("f0", others=1, roles=["write0", "read", "float"]),
+        Column("f1", others=0, roles=["write1", "read", "float"]),
     ]
     cycles = sequence(["write", "read", "write"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[2],
@@ -350,19 +354,20 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
         for column in columns:
             role = column.roles[index]
             wave = lines[column.name]
-            if role not in ("write0", "write1", "read", "half"):
+            if role not in ("write0", "write1", "read", "half", "float"):
                 raise BenchError(f"unknown role {role} of column {column.name}")
 
             # refresh before the wordline, released once it is up
-            if role in ("read", "half"):
+            if role in ("read", "half", "float"):
                 wave["rf"].move(cycle.wl_rise - LEAD, vpp, ASSERT_EDGE)
                 wave["rfb"].move(cycle.wl_rise - LEAD, vnn, ASSERT_EDGE)
                 release = cycle.wl_rise + HOLD + RELEASE_EDGE / 2
                 wave["rf"].move(release, 0, RELEASE_EDGE)
                 wave["rfb"].move(release, vdd, RELEASE_EDGE)
 
-            # bitline floats for a read
-            if role == "read":
+            # bitline floats for a read and for a half-selected column of a write; a held
+            # bitline (role half) is the read-stability margin of the own row halfselect_errors
+            if role in ("read", "float"):
                 wave["preb"].move(cycle.wl_rise - 0.1, vdd)
                 wave["preb"].move(cycle.wl_fall + PRECHARGE_BACK, 0)
 

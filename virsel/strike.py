@@ -19,7 +19,7 @@ HOLD_AFTER_REFRESH = 5.0
 T_REF = 100.0
 
 # ends of the boost window (V)
-WINDOW = {"low": {"vpp": 2.0, "vnn": -1.05}, "high": {"vpp": 2.2, "vnn": -1.25}}
+WINDOW = {"low": {"vpp": 2.4, "vnn": -1.5}, "high": {"vpp": 2.6, "vnn": -1.7}}
 
 
 class StrikeError(ValueError):

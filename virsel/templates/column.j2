@@ -5,7 +5,8 @@
 .lib cornerMOShv.lib mos_tt
 .include ../signoff/hard11t.spice
 
-.param vdd=1.2 vpp=2.0 vnn=-1.05
+* VPP and VNN at the low ends of the boost window, its guaranteed worst levels
+.param vdd=1.2 vpp=2.4 vnn=-1.5
 {%- endmacro %}
 
 {% macro buffer() -%}
