@@ -233,7 +233,7 @@ def test_deck_copy_takes_the_corner_and_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("cut", [".include ../signoff/hard11t.spice", ".lib cornerMOShv.lib mos_tt",
-                                 ".param vdd=1.2 vpp=2.0 vnn=-1.05"])
+                                 ".param vdd=1.2 vpp=2.4 vnn=-1.5"])
 def test_deck_copy_refuses_a_deck_without_its_set_up(tmp_path, cut):
     text = WRITE_DECK.read_text()
     assert cut in text
