@@ -1,3 +1,7 @@
+import errno
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -56,3 +60,121 @@ def test_prim_stack_refuses_unequal_widths(capsys, tmp_path, ws):
     out = tmp_path / "prims"
     refused(capsys, ["prim", "stack", "--ws", ws, "--out", str(out)], "fingers of equal width")
     assert not out.exists()
+
+
+# planned commands
+
+@pytest.mark.parametrize("argv", [
+    ["strike"],
+    ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "slow"],
+    ["size"],
+    ["size", "hard11t", "--trials", "60", "--seed", "7", "--out", "sizes/lowleak.json"],
+    ["array"],
+    ["array", "--rows", "8", "--cols", "8", "--with", "refresh_gen"],
+    ["strike", "--help"],
+])
+def test_planned_command(capsys, monkeypatch, tmp_path, argv):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"virsel: {argv[0]} is planned and not built yet\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_planned_command_exit_status(tmp_path):
+    argv = ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "slow"]
+    result = subprocess.run([sys.executable, "-m", "virsel.cli", *argv], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr == "virsel: strike is planned and not built yet\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_help_lists_planned_commands(capsys):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["--help"])
+    assert exit.value.code == 0
+    listing = capsys.readouterr().out
+    for name in ("prim", "signoff", "strike", "size", "array"):
+        assert f"    {name} " in listing
+    assert listing.count("planned, not built yet") == 3
+
+
+# --out
+
+def test_prim_out_under_a_file(capsys, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("not a folder\n")
+    out = blocker / "prims"
+    err = refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], f"{blocker} is a file, not a folder")
+    assert str(out) in err
+    assert blocker.read_text() == "not a folder\n"
+    assert sorted(tmp_path.iterdir()) == [blocker]
+
+
+def test_prim_out_is_a_file(capsys, tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("not a folder\n")
+    refused(capsys, ["prim", "device", "--w", "0.6", "--out", str(blocker)], f"{blocker} is a file, not a folder")
+    assert blocker.read_text() == "not a folder\n"
+
+
+@pytest.mark.skipif(hasattr(os, "geteuid") and os.geteuid() == 0,
+                    reason="root writes into a folder whatever its mode, so chmod can't make one read-only")
+def test_prim_out_read_only(capsys, tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    try:
+        out = locked / "prims"
+        refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], f"no permission to write in {locked}")
+        assert list(locked.iterdir()) == []
+    finally:
+        locked.chmod(0o755)
+
+
+def test_prim_out_denied(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(cli.os, "access", lambda path, mode: False)
+    out = tmp_path / "prims"
+    refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], f"--out {out}: no permission to write in {tmp_path}")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_prim_write_fails_leaves_nothing(capsys, monkeypatch, tmp_path):
+    out = tmp_path / "new" / "prims"
+    write_text = Path.write_text
+
+    # the netlist goes after the GDS, so this fails halfway through the primitive
+    def full_disk(path, *args, **kwargs):
+        if path.suffix == ".spice":
+            raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path))
+        return write_text(path, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", full_disk)
+    refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], f"--out {out}: can't write the primitive there")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_prim_write_fails_keeps_existing_folder(capsys, monkeypatch, tmp_path):
+    out = tmp_path / "prims"
+    out.mkdir()
+    (out / "older.spice").write_text("* kept\n")
+
+    def full_disk(path, *args, **kwargs):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path))
+
+    monkeypatch.setattr(Path, "write_text", full_disk)
+    refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], "No space left on device")
+    assert [path.name for path in out.iterdir()] == ["older.spice"]
+
+
+def test_prim_out_new_nested_folder(capsys, tmp_path):
+    out = tmp_path / "a" / "b" / "prims"
+    assert cli.main(["prim", "split_inverter", "--wn", "0.6", "--wp", "0.9", "--out", str(out)]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    written = [Path(path) for path in captured.out.split()]
+    assert sorted(out.iterdir()) == sorted(written)
+    assert [path.suffix for path in written] == [".gds", ".spice"]
+    assert all(path.stat().st_size > 0 for path in written)

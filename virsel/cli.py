@@ -2,8 +2,12 @@
 
 import argparse
 import importlib
+import os
+import shutil
 import subprocess
 import sys
+import tempfile
+from itertools import takewhile
 from pathlib import Path
 
 from . import kit
@@ -12,6 +16,12 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 LENGTH = "0.13"
 PRIMS_OUT = "build/prims"
+
+PLANNED = {
+    "strike": "strike one node of a cell in both states at the named corners",
+    "size": "size a cell for least leakage with every binding row held",
+    "array": "build the tile's GDS and netlist",
+}
 
 
 class CommandError(Exception):
@@ -83,15 +93,67 @@ def _stack(args):
     return lambda prims: prims.stack(model, ws, l=l)
 
 
+def _missing(folder):
+    """The folders of the path that don't exist yet, deepest first."""
+    try:
+        return list(takewhile(lambda place: not place.exists(), (folder, *folder.parents)))
+    except OSError as error:
+        raise CommandError(f"--out {folder}: can't look there ({error.strerror})") from None
+
+
+def _check_out(folder):
+    chain = (folder, *folder.parents)
+    missing = _missing(folder)
+    if len(missing) == len(chain):
+        raise CommandError(f"--out {folder}: none of its folders exist")
+    place = chain[len(missing)]
+    if place.is_file():
+        raise CommandError(f"--out {folder}: {place} is a file, not a folder")
+    if not place.is_dir():
+        raise CommandError(f"--out {folder}: {place} is not a folder")
+    if not os.access(place, os.W_OK | os.X_OK):
+        raise CommandError(f"--out {folder}: no permission to write in {place}")
+
+
+def _write(primitive, folder):
+    made = _missing(folder)
+    placed = []
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # stage both files beside their final place, so a failed write never leaves a GDS without its netlist
+        staging = Path(tempfile.mkdtemp(prefix=".virsel-", dir=folder))
+        try:
+            for path in primitive.write(staging):
+                target = folder / path.name
+                os.replace(path, target)
+                placed.append(target)
+        finally:
+            shutil.rmtree(staging, ignore_errors=True)
+
+    # KLayout reports a GDS it can't write as a RuntimeError, not an OSError
+    except (OSError, RuntimeError) as error:
+        for path in placed:
+            path.unlink(missing_ok=True)
+        for place in made:
+            try:
+                place.rmdir()
+            except OSError:
+                break
+        reason = getattr(error, "strerror", None) or str(error)
+        raise CommandError(f"--out {folder}: can't write the primitive there ({reason})") from None
+    return placed
+
+
 def prim(args):
     draw = args.check(args)
+    folder = Path(args.out)
+    _check_out(folder)
 
     # prims loads klayout and the kit's PCells, so it is imported only once the inputs are known to be good
     prims = importlib.import_module("virsel.prims")
     primitive = draw(prims)
-    folder = Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in primitive.write(folder):
+    for path in _write(primitive, folder):
         print(path)
     return 0
 
@@ -174,10 +236,21 @@ def parser():
     check.add_argument("cell", help="configuration name under signoff/, for example hard11t")
     check.set_defaults(action=signoff)
 
+    # planned commands, listed for --help and answered in main
+    for name, purpose in PLANNED.items():
+        commands.add_parser(name, add_help=False, help=f"planned, not built yet: {purpose}")
+
     return top
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # answered ahead of argparse, so that whatever follows the name gets the same message
+    if argv and argv[0] in PLANNED:
+        print(f"virsel: {argv[0]} is planned and not built yet", file=sys.stderr)
+        return 2
+
     args = parser().parse_args(argv)
     try:
         return args.action(args)
