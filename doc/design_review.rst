@@ -1,7 +1,100 @@
 Design review
 =============
 
-The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers, M10 0.9 um). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds, which is where the sizer will search. The write and read benches run on 16-cell columns at every corner and on 40 mismatch samples, and the strike bench runs the 48 main cases at both ends of the boost window on the same corners and samples. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
+The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds. The write and read benches run on 16-cell columns, and the strike bench runs the 48 main cases at both ends of the boost window. signoff runs all three on the extracted cell at every corner and on 40 mismatch samples.
+
+With the first boost window and sizes, the sign-off run on the datasheet's first page left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. On the schematic it flips no strike case and keeps the restore error under 10% at every corner, but its sign-off run has not been made yet. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet either, so most fixes below are still open items. Each open item is named by its row in the pending list.
+
+Redesign
+--------
+
+The review after the strike bench traced both unmet rows to the refresh levels and sizes (S1 and S2 below), and the review of the redesign at limits then moved the deep end of VNN and slowed the release edges (L1 and L2). The table compares the two designs. M1, M2, M3, M6 and M9 keep their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - item
+     - first design
+     - redesign
+   * - VPP window
+     - 2.0 to 2.2 V
+     - 2.4 to 2.6 V
+   * - VNN window
+     - -1.25 to -1.05 V
+     - -1.7 to -1.5 V
+   * - M8 (sg13_hv_nmos), w/l
+     - 0.7/0.45 um
+     - 1.0/0.45 um
+   * - M5 (sg13_hv_pmos), w/l
+     - 0.3/0.40 um
+     - 0.6/0.40 um
+   * - M4, M11, M7 and M10, w
+     - 0.9 um
+     - 1.2 um
+   * - bitline of a half-selected column during a write
+     - held at VDD by its precharge
+     - precharged, then floating
+   * - release edges of RF and RFB in the benches, cycle
+     - 0.2 ns, 2.7 ns
+     - 0.5 ns, 2.8 ns
+   * - boost reservoirs
+     - about 4.2 pF on each rail
+     - about 10 pF on VPP and 7 pF on VNN
+   * - sizes file
+     - sizes/default.json
+     - sizes/trials/redesign.json
+
+The benches take the new window and edges from 0ea5655. The write and read benches run at its low end (VPP 2.4 V, VNN -1.5 V), which are the boost block's guaranteed worst levels, and the strike bench runs at both ends. The write bench has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1, whose bitlines stay held as a read-stability margin. sizes/default.json, from which make builds the netlist and the layout, keeps the first sizes until the floorplan is redrawn, because the present one holds M8 only up to 0.7 um, M5 only at 0.3 um and the nmos row only up to 0.9 um. Until then a sign-off run of the tree still takes the first sizes.
+
+We ran the three benches on the schematic of the redesign's sizes at all 11 corners, at commit 0ea5655, with the command below and the same with write and read in place of strike. These are runs of virsel.sim, not sign-off runs, and they have no mismatch samples.
+
+::
+
+    .venv/bin/python -m virsel.sim strike --sizes sizes/trials/redesign.json --corners all --workers 4
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - figure
+     - worst
+     - where
+   * - strike.flips (flips_low and flips_high)
+     - 0
+     - every corner at both ends
+   * - strike.restore_pct
+     - 7.23 %
+     - ff_hot, low end (6.23 % at ff_cold, the best corner, and at most 6.71 % at the high end)
+   * - strike.restore_pct_late
+     - 79.5 %
+     - fs_hot (55.2 % at ff_cold, the best corner), study only
+   * - strike.excursion_v
+     - 0.89 V
+     - ss_cold (0.71 V at ff_hot, the least)
+   * - strike.charge_error_pct
+     - 0.089 %
+     - every corner
+   * - write.t_write0_ps
+     - 103.3 ps
+     - ss_hot
+   * - write.t_write1_ps
+     - 128.1 ps
+     - ss_cold
+   * - write.halfselect_errors, write.halfselect_float_errors
+     - 0
+     - every corner
+   * - write.unaccessed_errors
+     - 0
+     - every corner
+   * - read.swing_mv
+     - 1197.8 mV
+     - ff_hot
+   * - read.errors, read.unaccessed_errors
+     - 0
+     - every corner
+
+The redesign's sign-off run, on the extracted cell at 11 corners and 40 mismatch samples, is what judges rows 1 and 2 and the m8_narrow faults. Until it is made, every row that these runs cover stays open under its pending row.
 
 First review
 ------------
@@ -19,24 +112,24 @@ First review
      - refresh.lead_ps and refresh.hold_ps from the refresh bench at every corner, a bench with the release moved before the wordline, and the stress row.
      - hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold*, hard11t:spec:device_stress*, virsel:cell:refresh_gen
    * - R2
-     - VPP and VNN come from a shared boost block that holds them in a window (VPP from 2.0 to 2.2 V, VNN from -1.25 to -1.05 V) with a reservoir of about 4.2 pF on each, and the refresh devices are thick-oxide.
-     - The thick-oxide M5 and M8 are checked by tests/test_netlist.py::test_devices against the device table, and a thin M5 is refused by tests/test_sizes.py::test_load_refuses (thin_m5). Both passed when we ran tests/test_netlist.py and tests/test_sizes.py for this review (12 passed). The levels need the boost bench with 16 column loads and the refresh study.
+     - VPP and VNN come from a shared boost block that holds them in a window, and the refresh devices are thick-oxide. The window is VPP from 2.4 to 2.6 V and VNN from -1.7 to -1.5 V, with reservoirs of about 10 pF on VPP and 7 pF on VNN (S1, S2, L1 and V3). It was first VPP from 2.0 to 2.2 V and VNN from -1.25 to -1.05 V, with about 4.2 pF on each rail.
+     - The thick-oxide M5 and M8 are checked by tests/test_netlist.py::test_devices against the device table, and a thin M5 is refused by tests/test_sizes.py::test_load_refuses (thin_m5). Both passed when we ran tests/test_netlist.py and tests/test_sizes.py for this review (12 passed), before the redesign. The benches take the window's ends as ideal sources from 0ea5655. The levels need the boost bench with 16 column loads and the refresh study.
      - virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level*, hard11t:spec:boost_startup*, virsel:study:refresh_levels
    * - R3
      - Row 2 takes the 24 cases whose charge is delivered by the wordline rise, the late onsets count in row 1, and M9 and M10 are sized for the strike current.
-     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run cited on the datasheet's first page the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried.
-     - open, under hard11t:spec:restore_error* and hard11t:spec:strike_flips*
+     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run cited on the datasheet's first page, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
+     - open, under hard11t:spec:restore_error* and hard11t:spec:strike_flips* until the redesign's sign-off run
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
-     - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run cited on the datasheet's first page.
-     - fixed
+     - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run cited on the datasheet's first page, with the first window and sizes. Since S3 a half-selected column floats during a write, and halfselect_errors keeps its held bitline as a read-stability margin, which is also the condition that catches this fault. In the redesign's schematic write run at 0ea5655 halfselect_errors was 0 at every corner, and the fault has not been run on the redesign.
+     - fixed with the first sizes, and run again in the redesign's sign-off run
    * - R5
      - On a strike bench the struck node is left out of the stress row while a junction holds it beyond the rail.
-     - The strike bench prints strike.excursion_v and strike.excursion_ns, the furthest and the longest that a struck node stays beyond its rail after its strike. The stress row itself has no bench yet.
+     - The strike bench prints strike.excursion_v and strike.excursion_ns, the furthest and the longest that a struck node stays beyond its rail after its strike (0.71 to 0.89 V over the corners in the redesign's schematic run at 0ea5655). The stress row itself has no bench yet.
      - hard11t:spec:device_stress*
    * - R6
      - tmax is 20 ps, the strike bench is compared once at 5 ps, and the budget counts the fault reruns.
-     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults. The tile pattern is not built.
+     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults, and S4 finds that the strikex bench does not fit beside it. The tile pattern is not built.
      - tile8x8:spec:pattern_errors*
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
@@ -44,8 +137,8 @@ First review
      - hard11t:spec:strike_flips*, virsel:cell:refresh_gen
    * - O2
      - The refresh overlaps the wordline rise, M9 and M10 are sized for the strike current, and the late onsets count in row 1.
-     - The 0.5 and 0.2 ns onsets of the strike bench count in row 1, with the refresh asserted 0.3 ns before the wordline (stim_lead_ps) and held past it. A negative strike on a2 of a stored 0 at 0.2 ns still flips the cell. The refresh study's comparison of the two releases is not built.
-     - hard11t:spec:strike_flips*, virsel:study:refresh_levels
+     - The 0.5 and 0.2 ns onsets of the strike bench count in row 1, with the refresh asserted 0.3 ns before the wordline (stim_lead_ps) and held past it. With the first window and sizes a negative strike on a2 of a stored 0 at 0.2 ns still flipped the cell in the sign-off run cited on the datasheet's first page. With the redesign's it did not flip on the schematic at 0ea5655 (S2). The refresh study's comparison of the two releases is not built.
+     - hard11t:spec:strike_flips* until the redesign's sign-off run, virsel:study:refresh_levels
    * - O3
      - The CI script builds with make before signoff run, and make signoff depends on the build.
      - CI on a clean clone with an empty HOME. The run for issue 2 built the layout with make, and signoff then passed drc, lvs and pex on it.
@@ -62,7 +155,7 @@ First review
 Second review
 -------------
 
-The second review (issue 9) found six cases by reading the plan. We probed cases 1 to 3 at tt, 27 C and 1.2 V on a 16-cell column with PWL refresh pulses. The decks, their commands and all their figures are described in Probes of the second review, and each figure below is given with the line its deck prints. Cases 4 to 6 concern parts that are not built, so they are given a rule and no probe.
+The second review (issue 9) found six cases by reading the plan. We probed cases 1 to 3 at tt, 27 C and 1.2 V on a 16-cell column with PWL refresh pulses at the first estimate of the levels (RF to 2.0 V, RFB to -1.05 V) and the sizes of that time. They were not rerun with the redesign. The decks, their commands and all their figures are described in Probes of the second review, and each figure below is given with the line its deck prints. Cases 4 to 6 concern parts that are not built, so they are given a rule and no probe.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +182,9 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
      - not built yet
      - The refresh generator has separate ACCESS and PERIODIC inputs in place of STROBE, and it also takes WLSENSE and its column's WCT. An access refresh is released when WLSENSE shows the wordline above 90% of VDD. A periodic refresh is released on the falling edge of PERIODIC, which is at least 400 ps wide. On the columns that are not written, a PERIODIC that overlaps an ACCESS is released by WLSENSE and not by its own falling edge (V2 below). The refresh bench checks every release. Not built yet, under virsel:cell:refresh_gen and hard11t:spec:refresh_hold*.
    * - 5
-     - The benches use the boost block's weakest levels, but an unregulated pump rises towards 2.4 V when idle. The case estimates 1.51 V across M4 after the stronger release kick.
+     - The benches use the boost block's weakest levels (then 2.0 V and -1.05 V), but an unregulated pump rises towards 2.4 V when idle. The case estimates 1.51 V across M4 after the stronger release kick.
      - not built yet
-     - The boost block holds VPP from 2.0 to 2.2 V and VNN from -1.25 to -1.05 V at every corner, by regulation or a clamp. The low ends are judged during a refresh pulse with all 16 columns refreshing at once, and the high ends unloaded after settling. Each reservoir is sized for that pulse (V3 below). The stress, strike and retention benches run at both ends of the window. Not built yet, under virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level* and hard11t:spec:device_stress*.
+     - The boost block holds VPP from 2.4 to 2.6 V and VNN from -1.7 to -1.5 V at every corner, by regulation, because the unregulated two-stage pump that these levels need drifts towards 3.6 V and -2.4 V when idle, beyond the thick oxide's 3.0 V (L1). The window was first VPP from 2.0 to 2.2 V and VNN from -1.25 to -1.05 V, and S1, S2 and L1 moved it. The low ends are judged during a refresh pulse with all 16 columns refreshing at once, and the high ends unloaded after settling. Each reservoir is sized for that pulse (V3 below). The stress, strike and retention benches run at both ends of the window. Not built yet, under virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level* and hard11t:spec:device_stress*.
    * - 6
      - Sixteen cycles that alternate writes and reads give each cell one write and one read, in one data state.
      - not built yet
@@ -167,12 +260,14 @@ The figures are defined as follows.
 - boost.vpp_max_v and boost.vnn_deepest_v are the unloaded levels after they have settled.
 - pattern.cells_both_states counts the cells that the pattern writes and reads back in both states. The pattern bench also prints pattern.halfselect_accesses, the accesses in which a column was half-selected beside a written one.
 
-The three case sets add 72, 72 and 48 cases, 192 in all, at each corner and each end of the boost window, so 4,224 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
+The limits of vpp_level_max and vnn_level_max above, and the configuration's vpp_level (at least 2.0 V) and vnn_level (at most -1.05 V), are still those of the first window. The redesign's window sets them at 2.6 V, -1.7 V, 2.4 V and -1.5 V, and they change when the configuration takes the redesign.
+
+The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row, which is not in the configuration yet and falls under hard11t:spec:strike_flips* by its name. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
 
 Review of the revised plan
 --------------------------
 
-After the plan took the fixes above, one reviewer read its revised parts against the specification and worked the commonest sequences first. V1 and V2 come from that reviewer's short transients at tt on a 16-cell column with PWL refresh at 2.0 and -1.05 V, and V3 to V5 from arithmetic on the plan's own figures. None of these runs was repeated in this project, so the figures below are the review's. We rate a finding high when a single strike or an ordinary sequence loses data or leaves the design outside its limits in silicon, and medium when only the verification would miss or drop something.
+After the plan took the fixes above, one reviewer read its revised parts against the specification and worked the commonest sequences first. V1 and V2 come from that reviewer's short transients at tt on a 16-cell column with PWL refresh at 2.0 and -1.05 V, the low ends of the first window, and V3 to V5 from arithmetic on the plan's own figures. None of these runs was repeated in this project, so the figures below are the review's. We rate a finding high when a single strike or an ordinary sequence loses data or leaves the design outside its limits in silicon, and medium when only the verification would miss or drop something.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +294,7 @@ After the plan took the fixes above, one reviewer read its revised parts against
    * - V3
      - Every column refreshes at once, faster than the pump can refill, so the reservoir alone supplies the pulse. Sixteen refresh lines of about 22 fF hold 352 fF. Shared with a 1 pF reservoir, VPP falls from 2.0 V to 2.0 x 1 / 1.352 = 1.48 V, and VNN rises from -1.05 V to (-1.05 + 0.352 x 1.2) / 1.352 = -0.46 V, because each RFB line starts at VDD. The cell benches take ideal sources, so no bench would have shown it.
      - high
-     - Each reservoir holds the pulse's charge within the allowed droop, about 4.2 pF a rail for 0.2 V, which is about 3,000 um2 of MIM each. The low ends of the window are judged during the pulse and the high ends unloaded.
+     - Each reservoir holds the pulse's charge within the allowed droop of 0.2 V. For the first window that was about 4.2 pF a rail. With the redesign's M8 and M5 a column's RF line carries about 47 fF and its RFB line about 29 fF (gate areas and wire, until the extracted figure replaces them), so 16 columns need about 10 pF on VPP (2.6 V swing) and 7 pF on VNN (2.9 V swing), about 6,500 and 4,700 um2 of MIM at 1.5 fF/um2. The low ends of the window are judged during the pulse and the high ends unloaded.
      - The boost bench with 16 column loads at every corner, printing the extremes during the pulse, compared once with this hand calculation.
      - not built yet, under virsel:cell:boost, hard11t:spec:vpp_level* and hard11t:spec:vnn_level*
    * - V4
@@ -218,6 +313,78 @@ After the plan took the fixes above, one reviewer read its revised parts against
 Other findings of the probes
 ----------------------------
 
-- A write of 0 over a stored 1 failed at tt with the first sizes. d did not fall below 0.61 V against M3 (``write0.planned.written = 0``, write0.sp), and it failed as well when the refresh came after the write (``write0.moved.written = 0``). With M1 at 0.9 um and M2 and M3 at 0.5 um both writes complete, and the write rows hold at every corner (the sizing record gives the trials).
-- During that write a1 falls to -0.39 V, which puts 1.59 V from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), beyond the 1.5 V of thin oxide. With the new sizes it is 1.61 V. Open under hard11t:spec:device_stress*.
+- A write of 0 over a stored 1 failed at tt with the first sizes. d did not fall below 0.61 V against M3 (``write0.planned.written = 0``, write0.sp), and it failed as well when the refresh came after the write (``write0.moved.written = 0``). With M1 at 0.9 um and M2 and M3 at 0.5 um both writes complete, and the write rows hold at every corner (the sizing record gives the trials), as they do with the redesign's sizes on the schematic at 0ea5655.
+- During that write a1 falls to -0.39 V, which puts 1.59 V from the gate of M3 to its source at VDD (``write0.planned.m3_gate_source_max_v``), beyond the 1.5 V of thin oxide. With M1 at 0.9 um and M2 and M3 at 0.5 um it is 1.61 V. Both figures were taken with RFB at -1.05 V and M5 at 0.3 um, and the probe has not been rerun with the redesign. Open under hard11t:spec:device_stress*.
 - After a write and one access, a1 of a cell storing 1 holds 0.29 V in hold (``case3.d_neg.a1_at_onset_v``), and with a write of the data already stored it holds 0.08 V (the case 3 deck as committed in 06e54bb, run on the schematic of 484c484). A bench that starts from .ic, or from a write that does not change the data, therefore starts from a better state than the array reaches. Every strike case should start from a write that changes the data.
+
+Review after the strike bench
+-----------------------------
+
+The sign-off run cited on the datasheet's first page left rows 1 and 2 unmet with the first window and sizes. The review that followed reran the strike deck on the schematic with other boost levels and sizes, in its own copy of the project at b0f8938, and probed single cells in scratch decks. Those runs are the review's and were not repeated here, so the figures in the failing cases are its own unless a row names a run of this project. The project's own runs for S1 to S3 are the redesign's schematic runs at 0ea5655 (Redesign, above). No limit, corner, sample count or planted fault was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 27 23 18
+
+   * - finding
+     - failing case
+     - fix in the design
+     - shown by
+     - status
+   * - S1
+     - A positive strike on a1 of a cell storing 1, 1.0 ns before the read's wordline (a1p_s1_1). With VNN at -1.05 V the sign-off run left a1 up to 34.3% of VDD above 0 V at the wordline's rise (ss_hot). M5 sits in the n-well at VDD, so as it pulls a1 down its threshold rises, and a1 settles towards VNN plus that raised threshold. The n-well can't be biased lower, because a1 and db reach VDD on p+ diffusion in it. In the review's single-cell probes at tt a longer lead helped little (15.9% with a 0.3 ns lead, 13.9% with 0.6 ns), while VNN at -1.5 V gave 0.8%.
+     - VNN moves to the window -1.7 to -1.5 V and M5 to 0.6/0.40 um. The review first took VNN from -1.8 to -1.6 V, and L1 raised the deep end to -1.7 V, which the review measured with the same restore error. With M5 left at 0.3 um and VNN down to -1.5 V the review's strike runs gave 9.7% at ss_hot, which leaves almost no margin to the 10% limit.
+     - The strike bench on the schematic of sizes/trials/redesign.json at 0ea5655 kept strike.restore_pct under 10% at every corner and both ends, with 7.23% at worst (ff_hot, low end). The locked rows restore_error and restore_error_mc are judged on the extracted cell in the redesign's sign-off run.
+     - Shown on the schematic at 0ea5655. Open under hard11t:spec:restore_error* and hard11t:spec:restore_error_mc* until the redesign's sign-off run.
+   * - S2
+     - A negative strike on a2 of a cell storing 0, 0.2 ns before the read's wordline (a2n_s0_0p2). The refresh has already joined a2 to db through M8 when the strike starts, and M8 can't carry the strike current from db (41 uA still flows at the rise). In the review's probes a2 had fallen to 0.45 to 0.73 V at the rise at the hot corners, so M4 could not hold d against M1 and M2 from the precharged bitline, and the read completed the upset. With the first window the case flipped in the sign-off run, and at 10 of 11 corners at the low end in the schematic trial of sizes/default.json at eddc05c (sizing record, Strike cases).
+     - VPP moves to the window 2.4 to 2.6 V, M8 to 1.0/0.45 um, and M4, M11, M7 and M10 to 1.2 um, so M8, M7 and M10 bring a2 back sooner and M4 with M11 holds d harder against the bitline. In the review's runs VPP from 2.6 to 2.8 V with the nmos row left at 0.9 um still flipped at ss_hot.
+     - The strike bench on the schematic at 0ea5655 flipped no case at any corner at either end. The locked rows strike_flips and strike_flips_mc, and the m8_narrow faults, are judged in the redesign's sign-off run. In the review's probes M8 at 0.3 um on the new design flipped this case at the four corners tried but left the restore error at 9.3 to 9.9%, so m8_narrow_restore may need a longer M8 as well, which its patch must say plainly.
+     - Shown on the schematic at 0ea5655. Open under hard11t:spec:strike_flips*, hard11t:spec:strike_flips_mc* and hard11t:faults:m8_narrow* until the redesign's sign-off run.
+   * - S3
+     - The strike of S2 on a half-selected cell of the row being written, whose bitline the plan then held at VDD by its precharge through the write. In the review's single-cell probe it flipped at ss_hot and sf_hot even with VPP at 2.6 V, M8 at 1.4 um and M4 and M11 at 1.8 um. No case set struck a half-selected cell.
+     - A half-selected column is precharged and then left floating, as in a read, and the same strike then held at the five corners that the review tried with the sizes of S2. A fourth strikex set (write row, 36 cases) strikes half-selected cells 1.0, 0.5 and 0.2 ns before the write's wordline rise, under the own row strike_flips_write_row. halfselect_errors keeps its held bitline, without a strike, as a read-stability margin, which is also what catches the wct_stuck_on fault (R4).
+     - The write bench at 0ea5655 has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1 on held ones. On the schematic with the redesign's sizes halfselect_errors and halfselect_float_errors were both 0 at every corner, but that run has no strike. The strike is covered by the write-row set of the strikex bench at every corner and both window ends, which is not built.
+     - Open under hard11t:spec:strike_flips*. strike_flips_write_row and halfselect_float_errors are not rows of the configuration yet.
+   * - S4
+     - With the write, read and strike benches the CI run at f421c85 took 2,870 s on 2 cores, of which signoff took 2,644 s (the plan, Budgets). The strikex bench, now 228 cases at two window ends, would add about 50 core-minutes at the strike bench's 0.6 s a case, which takes the CI past its hour.
+     - Before strikex joins the configuration, its issue measures where the strike bench's time goes (the short and hold transients, and the columns per deck) and gains it back with the levers of the plan's Budgets, in their order. No case, corner, sample or window end is dropped.
+     - The 2-core CI time in the closing note of every issue that adds a bench. The redesign's runs at 0ea5655 are runs of virsel.sim outside CI and give no CI time.
+     - Open. The strikex bench is not built, under hard11t:spec:strike_flips*.
+
+The review also drew eight size mutants with seed 20261223, each with one device at the kit's minimum width, at twice its length or at three times its width. All eight held the write and read rows at tt, ss_cold, ff_hot and sf_hot, because those rows have wide margins. On the redesigned cell the strike bench caught M8 at 0.3 um (row 1) and let M2 at 0.15 um, M6 at 0.15 um, M5 at 0.3 um and M11 at twice its length through. These were the review's runs and were not repeated here. We keep the draw as a score, not a gate, and draw again with a new seed at each review.
+
+Review of the redesign at limits
+--------------------------------
+
+The redesigned plan was then read for failures at limits, errors and mode changes, with a few single-cell probes at the redesigned sizes. The figures in the failing cases come from those probes, which were not repeated here. We read the limits of L1 in the kit's model cards (sg13g2_moshv_parm.lib and sg13g2_moslv_parm.lib). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 27 23 18
+
+   * - finding
+     - failing case
+     - fix in the design
+     - shown by
+     - status
+   * - L1
+     - VNN at -1.8 V, the deep end that S1 first took. The thick-oxide model cards give VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V, below the 3.3 V that the plan had taken from the file header. In the review's probes M5's gate stood exactly 3.0 V from its n-well, and 3.04 to 3.05 V from a1 during its own access refresh at seven corners.
+     - The stress row holds thick-oxide devices to 3.0 V on every terminal pair and thin-oxide devices to 1.5 V, below the 1.6 V of their cards. The thick-oxide cards give VDB_MAX and VSB_MAX of only 1.6 V, but the process specification rates the thick oxide for a 3.3 V supply and gives 12 V of junction breakdown, so thick-oxide junctions to the body are held to 3.0 V as well, and the stress row says so. VNN's deep end moves to -1.7 V, which leaves M5's gate 2.9 V from its n-well.
+     - device_stress at both window ends in every bench, with M5's gate pairs printed, which is not built. The strike bench at 0ea5655 runs its high end at VNN -1.7 V, where the restore error was below the low end's at every corner, so row 2 is set by the low end, which L1 does not move.
+     - Open under hard11t:spec:device_stress*. The configuration's vnn_level_max still holds the first window's -1.25 V.
+   * - L2
+     - A cell storing 0 on a column whose refresh is released for another row, at VPP 2.6 V and VNN -1.8 V with the 0.2 ns release edges that the benches then used. The wider M5 couples the release into a1, and in the review's probes M3's gate-to-drain voltage peaked at 1.50 to 1.53 V at six corners. At ss_cold a1 still stood at 1.48 V 100 ns later. The kick hardly moved with VNN, so it comes from M5's width.
+     - The refresh generator releases RF and RFB over at least 0.5 ns, which left 1.41 to 1.42 V at ss in the same probes. The benches' PWL release edges are 0.5 ns from 0ea5655, in a cycle of 2.8 ns.
+     - device_stress over the 15 unaccessed cells of every 16-cell bench, which is not built. With the 0.5 ns edges the write and read benches at 0ea5655 lost no unaccessed cell at any corner, and each bench's stim_hold_ps stayed positive, so the release still follows the wordline's 90% point. That shows the slower edge costs no data or timing, and it does not measure the stress.
+     - Open under hard11t:spec:device_stress* and virsel:cell:refresh_gen.
+   * - L3
+     - A cell with a1 and a2 floating and BL at VDD, solved at DC as the long-hold state. At ss_cold both data states settle at d = 0.30 V, because gate tunnelling in M3 outruns the off current of M5 and M6, and the redesign's sizes do the same. A 20 us transient from the kicked states held both states, with a1 of the stored 1 at 0.35 V, so the DC solution is a state that no refresh interval reaches.
+     - leak.retention_flips is taken from a transient that starts from the kicked states and runs for ten refresh intervals with no refresh, at every corner. The DC solution is printed for the study and gates nothing. The same probe measured 156 pA of leakage at tt.
+     - retention_flips at every corner from the leak bench, which is not built.
+     - Open under hard11t:spec:retention_flips* and hard11t:spec:leakage*. The configuration's retention_flips row still describes DC solutions, and it changes with the leak bench.
+   * - L4
+     - Every access refreshes all 16 columns, which draws about 2.0 pC from VPP and 1.4 pC from VNN, 0.72 and 0.52 mA at a 2.7 ns cycle. A two-stage pump holds 2.4 V and -1.5 V under that load only with an output resistance below about 1.7 kOhm. That needs flying capacitors of about 12 pF a stage at 100 MHz, which the plan had not counted.
+     - The refresh generator drives each line in two steps, first to VDD (RF) or VSS (RFB) from the rails and then to VPP or VNN from the boost block, which about halves the pump's charge per access. The pump is sized for the average current at the shortest access cycle, and its flying capacitors count in the boost block's area.
+     - vpp_level and vnn_level under the load of 16 columns refreshing every cycle at the shortest cycle, and the boost block's area in its closing note. Neither is built, and the cell benches take VPP and VNN as ideal sources.
+     - Open under virsel:cell:boost, virsel:cell:refresh_gen, hard11t:spec:vpp_level* and hard11t:spec:vnn_level*.
