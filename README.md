@@ -1,6 +1,6 @@
 # virsel
 
-virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist, a layout and two benches, one for writes and one for reads, each on 16-cell columns. The strike, leakage and refresh benches are not built yet.
+virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist, a layout and three benches: writes and reads on 16-cell columns, and strikes on reduced columns. The leakage and refresh benches are not built yet.
 
 ## The hard11t cell
 
@@ -49,27 +49,29 @@ Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 
 
 ## Benches
 
-The benches are ngspice decks under benches/, rendered by `python -m virsel.benches` from the templates in virsel/templates and committed with the generator. `make` stops with a message while a committed deck differs from the rendered one, and `make benches` rewrites them. Each deck places columns of 16 hard11t cells on their bitlines. Row 0 is accessed, and rows 1 to 15 hold the opposite data of row 0's target value with their wordlines low. Every column has a precharge pmos (1.0/0.13 um) and a write driver of a 2 um nmos and a 4 um pmos, and WL, WLB and WCT come from PWL stimuli through buffers of kit devices. RF and RFB are PWL sources at the contract's levels (RF from 0 to 2.0 V, RFB from 1.2 to -1.05 V), because the refresh generator is not drawn yet. Every transient runs with a tmax of 20 ps on one thread.
+The benches are ngspice decks under benches/, rendered by `python -m virsel.benches` from the templates in virsel/templates and committed with the generator. `make` stops with a message while a committed deck differs from the rendered one, and `make benches` rewrites them. Each deck places columns of 16 hard11t cells on their bitlines. Row 0 is accessed, and rows 1 to 15 hold the opposite data of row 0's target value with their wordlines low. Every column has a precharge pmos (1.0/0.13 um) and a write driver of a 2 um nmos and a 4 um pmos, and WL, WLB and WCT come from PWL stimuli through buffers of kit devices. RF and RFB are PWL sources, because the refresh generator is not drawn yet. The write and read benches drive them at the low ends of the boost window, its guaranteed worst levels, so RF goes from 0 to 2.4 V and RFB from 1.2 to -1.5 V. Every bench releases RF and RFB over 0.5 ns, because a faster release kicks a1 of the unaccessed cells past 1.5 V across M3. Every transient runs with a tmax of 20 ps on one thread. The one exception is the strike bench's hold transient, which takes steps of up to 1 ns between its breakpoints (Strike bench below).
 
-Each deck starts its cells from .ic at the opposite of their first write, and the first cycle writes row 0 of every column, so every measured access follows a write that changed the data and a full access. The cycles are 2.7 ns apart. Times below are at the stimulus and are measured from the start of the cycle, and the buffers add about 100 ps to the wordline and WCT.
+Each deck starts its cells from .ic at the opposite of their first write, and the first cycle writes row 0 of every column, so every measured access follows a write that changed the data and a full access. The cycles are 2.8 ns apart. Times below are at the stimulus and are measured from the start of the cycle. The buffers delay the wordline and WCT by about 100 ps. We take the wordline's delay as stim_lead_ps less the 300 ps lead of the refresh stimulus, and WCT's as the 700 ps from WCT's stimulus to the refresh's less stim_after_write_ps. In the tt runs of Run times below the wordline's delay is 106 ps in the write bench and 96 ps in the read bench, and WCT's is 108 ps. Over the 11 corners, in the runs at all corners named there, the delays lie between 80 and 136 ps.
 
-| event | write, written column | write, half-selected column | read |
-| --- | --- | --- | --- |
-| precharge off | 0.05 ns | stays on | 0.25 ns |
-| WCT falls, then the driver is on | 0.10 ns, 0.15 ns | stays high | stays high |
-| RF and RFB at 50% | 1.70 ns (WCT's rise + 0.70 ns) | 0.05 ns | 0.05 ns |
-| wordline rises | 0.35 ns | 0.35 ns | 0.35 ns |
-| WCT rises, driver off | 1.00 ns | | |
-| wordline falls | 2.05 ns | 2.05 ns | 1.55 ns |
-| release edge (200 ps) starts | 2.25 ns | 0.55 ns | 0.55 ns |
-| precharge back on | 2.15 ns | | 1.65 ns |
+| event | write, written column (w0, w1) | write, half-selected, held bitline (h0, h1) | write, half-selected, floating bitline (f0, f1) | read (r0, r1) |
+| --- | --- | --- | --- | --- |
+| precharge off | 0.05 ns | stays on | 0.25 ns | 0.25 ns |
+| WCT falls, then the driver is on | 0.10 ns, 0.15 ns | stays high | stays high | stays high |
+| RF and RFB at 50% | 1.70 ns (WCT's rise + 0.70 ns) | 0.05 ns | 0.05 ns | 0.05 ns |
+| wordline rises | 0.35 ns | 0.35 ns | 0.35 ns | 0.35 ns |
+| WCT rises, driver off | 1.00 ns | | | |
+| wordline falls | 2.05 ns | 2.05 ns | 2.05 ns | 1.55 ns |
+| release edge (500 ps) starts | 2.25 ns | 0.55 ns | 0.55 ns | 0.55 ns |
+| precharge back on | 2.15 ns | | 2.15 ns | 1.65 ns |
 
-The write bench has four columns. In the third cycle column w0 is written with 0 over a 1 and column w1 with 1 over a 0, while columns h0 and h1 hold 0 and 1 in row 0 and are half-selected. The read bench has two columns, r0 holding 0 and r1 holding 1, which are read twice after their write. The decks also print the refresh timing that their own stimuli give (the stim_ figures), which lay between 38 and 109 ps for the hold (wordline at 90% to the first release edge) and between 572 and 615 ps for the refresh after a write (WCT to RF at 50%), over the corners in the schematic runs of the sizing record.
+The write bench has six columns. In the third cycle column w0 is written with 0 over a 1 and column w1 with 1 over a 0, while the other four are half-selected. Columns f0 and f1 hold 0 and 1 in row 0, and their bitlines are precharged and then left floating, as in a read, as the array's half-selected columns will be. Columns h0 and h1 hold 0 and 1 as well, but their bitlines stay held at VDD by their precharge, which is the harder case for read stability and is kept as a margin (own row halfselect_errors). The read bench has two columns, r0 holding 0 and r1 holding 1, which are read twice after their write. The decks also print the refresh timing that their own stimuli give (the stim_ figures). In the schematic runs of the write and read benches at all 11 corners (Run times below), the hold (wordline at 90% to RF's fall through 90%) lay between 50 and 137 ps, and the refresh after a write (WCT to RF at 50%) between 564 and 610 ps.
 
 | figure | definition |
 | --- | --- |
 | write.t_write0_ps, write.t_write1_ps | the wordline's 50% rise to the crossing of d and db. The figure is the wordline's high time (about 1.7 ns) when the cell did not start from the other value, did not cross before the wordline fell, or did not hold the data 2 ns after WCT's rise and 2 ns after the wordline's fall. |
-| write.halfselect_errors | half-selected cells of h0 and h1 that no longer hold their data 2 ns after the wordline's fall |
+| write.halfselect_errors | half-selected cells of h0 and h1, on held bitlines, that no longer hold their data 2 ns after the wordline's fall |
+| write.halfselect_float_errors | the same for f0 and f1, on floating bitlines |
+| write.halfselect_rise0_v, write.halfselect_drop1_v, read.disturb_v | the highest d of h0 (storing 0), the largest drop of d of h1 (storing 1) below VDD, and the highest d of r0 in its reads, each while the wordline is high, for the sizing record |
 | read.swing_mv | V(BL) of r1 minus V(BL) of r0, 1 ns after the wordline's 50% rise, the lesser of the two reads |
 | read.errors | reads whose swing is not positive, and read cells that no longer hold their data 1 ns after the wordline's fall |
 | write.unaccessed_errors, read.unaccessed_errors | cells of rows 1 to 15, in every column of the bench, that no longer hold their data 0.1 ns before the end of the run (own rows write_unaccessed_errors and read_unaccessed_errors) |
@@ -78,20 +80,20 @@ A cell holds its data when d and db are on the right sides of VDD/2. The decks c
 
 ### Strike bench
 
-The strike bench (benches/strike.sp) runs the 48 cases of rows 1 and 2 in one deck, each at both ends of the boost window (VPP 2.0 V with VNN -1.05 V, and VPP 2.2 V with VNN -1.25 V), so the deck has 96 columns, one case each. The rows read the worse end. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
+The strike bench (benches/strike.sp) runs the 48 cases of rows 1 and 2 in one deck, each at both ends of the boost window (VPP 2.4 V with VNN -1.5 V, and VPP 2.6 V with VNN -1.7 V), so the deck has 96 columns, one case each. The rows read the worse end. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
 
-The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 in sizes/default.json, their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py runs all 96 cases once more at tt, each in a deck of its own with a full 16-cell column, and requires the same flips and restore errors within 1% of VDD.
+The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 of the sizing (sizes/default.json for the committed deck), their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py (test_reduced_batched_deck_agrees_with_full_columns) runs the 48 cases once more at tt at the low end of the window, each in a deck of its own with a full 16-cell column, and requires that each case gives the same flip as in the batched, reduced deck at that end and a restore error within 1% of VDD of it. The test uses the sizes in sizes/default.json.
 
 Each column is written across its data in the first cycle, because its cell starts from .ic at the opposite value. The second cycle reads row 1, so the struck cell is refreshed with its loop open and carries the release kick. The third cycle reads row 0.
 
 | group | cases | strike onset | read of row 0 |
 | --- | --- | --- | --- |
-| read | 36 | 1.0, 0.5 and 0.2 ns before the wordline's 50% rise, taken as the stimulus edge plus the buffers' 93 ps at tt | third cycle, at 5.6 ns |
-| hold | 12 | 5 ns after the release of the second cycle's refresh, at 8.55 ns | its refresh starts t_ref after the strike |
+| read | 36 at each end | 1.0, 0.5 and 0.2 ns before the wordline's 50% rise, taken as the stimulus edge plus the buffers' 93 ps at tt | third cycle, from 5.8 ns |
+| hold | 12 at each end | 5 ns after the release of the second cycle's refresh, at 8.8 ns | its refresh starts t_ref after the strike |
 
-t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
+The buffers' 93 ps is the strike bench's stim_lead_ps (393 ps) less the 300 ps lead, in the tt run of Run times below, where the three onsets came out at 1000.06, 500.06 and 200.06 ps (stim_onset_ figures). t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
 
-The deck runs two transients on one thread with the KLU solver, which gave the same figures as the default solver at tt. The short transient runs to 11.05 ns at a tmax of 20 ps and decides the read group. The hold transient runs to 113.5 ns with steps of up to 1 ns, but breakpoints force steps of at most 50 ps through every stimulus edge of the hold group, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients 1.5 ns after the strike.
+The deck runs two transients on one thread with the KLU solver. A copy of the deck of the tt run in Run times below, without `option klu`, ran on ngspice's default solver (Sparse 1.3) on the same core and gave the same 96 case lines and figures in 101.5 s, against 85.7 and 90.1 s with KLU. The short transient runs to 10.85 ns at a tmax of 20 ps and decides the read group. The hold transient runs first, to 113.8 ns with steps of up to 1 ns, but breakpoints force steps of at most 50 ps through every stimulus edge of the hold group, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients 1.5 ns after the strike.
 
 | figure | definition |
 | --- | --- |
@@ -100,10 +102,33 @@ The deck runs two transients on one thread with the KLU solver, which gave the s
 | strike.restore_pct_late | the same for the 0.5 and 0.2 ns onsets, printed for the study |
 | strike.excursion_v, strike.excursion_ns | the furthest that a struck node goes beyond its rail after t0, and the longest time that one stays beyond it, for the stress row |
 | strike.charge_error_pct | the worst charge delivered in 3 ns against Q, over every case |
-| strike.hold_compare_mv | the largest difference of the hold columns' nodes between the two transients |
+| strike.hold_compare_mv | the largest difference of the hold columns' d, db, a1 and a2 between the two transients, 1.5 ns after the strike |
 | stim_onset_*_ps, stim_lead_ps, stim_hold_ps, stim_hold_after_ns | the deck's own timing: each onset's lead on the wordline's 50% rise, the refresh before the read, and the time from the refresh's release to the hold strike |
 
 Every case also prints a line `case COLUMN CASE END flip F restore R charge C beyond V for T` in the log, where CASE is the node and sign, the state and the timing (a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the wordline).
+
+### Run times
+
+We timed the benches at tt on the schematic of the redesign sizes, at commit 0ea5655, one ngspice at a time on core 7 while other jobs ran on the other cores. Each bench ran once through virsel.sim, for example
+
+    taskset -c 7 .venv/bin/python -m virsel.sim strike --sizes sizes/trials/redesign.json --corners tt --workers 1
+
+which took 95.6 s for the strike bench, 19.8 s for the write bench and 4.5 s for the read bench. The parts of each run were then timed from a copy of its deck.sp with `rusage all` after loading the deck and after each transient, run as `taskset -c 7 ngspice -b deck.sp` in the run folder with the kit's .spiceinit, as virsel.sim runs it. The copies printed the same case lines and figures. The times are ngspice's elapsed times, and the CPU time of each run was within 1% of its elapsed time. The strike bench's copy ran twice. The same deck took up to 17% longer in one run than in another, so the figures are good to about that.
+
+| bench | part | seconds | columns | seconds per column |
+| --- | --- | --- | --- | --- |
+| strike | loading the deck and the models | 5.0, 4.0 | | |
+| strike | hold transient, to 113.8 ns with steps of up to 1 ns | 35.0, 36.2 | 96 | 0.36, 0.38 |
+| strike | measures of the hold transient | 1.6, 1.5 | | |
+| strike | short transient, to 10.85 ns at a tmax of 20 ps | 41.0, 37.8 | 96 | 0.43, 0.39 |
+| strike | measures of the short transient and the report | 7.6, 6.3 | | |
+| strike | whole run | 90.1, 85.7 | 96 | 0.94, 0.89 |
+| write | whole run, of which the transient 19.1 s | 23.2 | 6 | 3.9 |
+| read | whole run, of which the transient 3.4 s | 4.4 | 2 | 2.2 |
+
+Both transients carry all 96 columns, but each decides only its own group. The hold transient decides the 24 hold cases, 1.46 and 1.51 s per case, and the short transient the 72 read cases, 0.57 and 0.52 s per case. The hold group's share of the whole run, its transient and measures, is 41% and 44%. To see what each group costs on its own, we also rendered the deck with only the read cases and with only the hold cases (render_strike with a case list) and timed each in the same way. The read group's deck of 72 columns took 37.1 s, of which 30.5 s its short transient, and the hold group's deck of 24 columns took 12.2 s, of which 5.8 s its hold transient and 4.8 s its short transient.
+
+The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
 ## Planned cells
 
@@ -114,7 +139,7 @@ Only hard11t is drawn so far. The cells below are planned, and signoff/pending l
 | sram6t | a 6T peer, drawn from the same primitives under ordinary logic rules, with in-cell ties like the bitcell, and struck with the same charge |
 | dice12t | a DICE peer with the same total device width as the 11T cell |
 | refresh_gen | the refresh generator at the foot of each column, which drives RF from 0 to VPP and RFB from VDD to VNN for an access (ACCESS), a periodic refresh (PERIODIC) and the refresh after a write (its column's WCT) |
-| boost | the block that makes VPP and VNN and holds them in their window (VPP from 2.0 to 2.2 V, VNN from -1.25 to -1.05 V) |
+| boost | the block that makes VPP and VNN and holds them in their window (VPP from 2.4 to 2.6 V, VNN from -1.7 to -1.5 V) |
 | tile8x8 | 8 rows by 8 columns of hard11t, mirrored about the shared tap strips, with a refresh_gen per column and a tap ring round the periphery |
 
 The tile's pattern bench is to run 16 cycles, each a write of a full row followed by a read, over every row with data that checks every cell in both states. Four more cycles write a single column under a write mask, so the other seven columns are half-selected, and each is followed by a read. That is 40 accesses, with one strike between every two cycles.
