@@ -81,21 +81,21 @@ def test_boundary_area(drawn):
 NSTRIP = ("M4", "M11", "M10", "M7")
 
 
-def sizing(m1, nstrip, pair_a, m6, m8w, m8l):
+def sizing(m1, nstrip, pair_a, m6, m8w, m8l, m5w):
     changes = [("M1", "w", m1), ("M2", "w", pair_a), ("M3", "w", pair_a), ("M6", "w", m6),
-               ("M9", "w", f"{2 * float(m6[:-1]):g}u"), ("M8", "w", m8w), ("M8", "l", m8l)]
+               ("M9", "w", f"{2 * float(m6[:-1]):g}u"), ("M8", "w", m8w), ("M8", "l", m8l), ("M5", "w", m5w)]
     return changes + [(name, "w", nstrip) for name in NSTRIP]
 
 
-# ends of the floorplan's range, the sizing that the plan's probes point to, and odd 5 nm steps
+# ends of the floorplan's range, the first design's sizes, the restore fault's M8, and odd 5 nm steps
 SIZINGS = {
     "default": [],
-    "low": sizing("0.3u", "0.75u", "0.3u", "0.4u", "0.3u", "0.45u"),
-    "high": sizing("0.9u", "0.9u", "0.5u", "0.5u", "0.7u", "0.75u"),
-    "probe": [("M1", "w", "0.9u"), ("M2", "w", "0.5u"), ("M3", "w", "0.5u"), ("M8", "w", "0.7u")],
-    "mixed_nmos_low": sizing("0.9u", "0.75u", "0.3u", "0.5u", "0.7u", "0.45u"),
-    "mixed_nmos_high": sizing("0.3u", "0.9u", "0.5u", "0.4u", "0.3u", "0.75u"),
-    "odd_steps": sizing("0.605u", "0.805u", "0.405u", "0.455u", "0.505u", "0.605u"),
+    "low": sizing("0.3u", "0.75u", "0.3u", "0.4u", "0.3u", "0.45u", "0.3u"),
+    "high": sizing("1.2u", "1.2u", "0.5u", "0.5u", "1.0u", "0.5u", "0.6u"),
+    "first_design": sizing("0.9u", "0.9u", "0.5u", "0.5u", "0.7u", "0.45u", "0.3u"),
+    "mixed_nmos_low": sizing("1.2u", "0.75u", "0.3u", "0.5u", "1.0u", "0.45u", "0.3u"),
+    "mixed_nmos_high": sizing("0.3u", "1.2u", "0.5u", "0.4u", "0.3u", "0.5u", "0.6u"),
+    "odd_steps": sizing("0.605u", "0.805u", "0.405u", "0.455u", "0.505u", "0.475u", "0.455u"),
 }
 SIZING_PITCH = 30.0
 
@@ -165,24 +165,26 @@ def write_sizes(tmp_path, changes):
 
 @pytest.mark.parametrize("changes", [
     [("M1", "w", "0.3u")],
-    [("M1", "w", "0.9u")],
+    [("M1", "w", "1.2u")],
     [(m, "w", "0.75u") for m in ("M4", "M11", "M10", "M7")],
     [("M2", "w", "0.5u"), ("M3", "w", "0.5u")],
     [("M6", "w", "0.4u"), ("M9", "w", "0.8u")],
-    [("M8", "w", "0.7u"), ("M8", "l", "0.75u")],
+    [("M8", "w", "0.3u"), ("M8", "l", "0.5u")],
+    [("M5", "w", "0.3u")],
 ])
 def test_floorplan_holds_its_limits(tmp_path, changes):
     hard11t.check(write_sizes(tmp_path, changes))
 
 
 @pytest.mark.parametrize("changes, message", [
-    ([("M1", "w", "0.91u")], "M1: 0.91 um"),
-    ([(m, "w", "0.91u") for m in ("M4", "M11", "M10", "M7")], "M4, M11, M10 and M7: 0.91 um"),
+    ([("M1", "w", "1.21u")], "M1: 1.21 um"),
+    ([(m, "w", "1.21u") for m in ("M4", "M11", "M10", "M7")], "M4, M11, M10 and M7: 1.21 um"),
     ([(m, "w", "0.74u") for m in ("M4", "M11", "M10", "M7")], "M4, M11, M10 and M7: 0.74 um"),
     ([("M2", "w", "0.51u"), ("M3", "w", "0.51u")], "M2 and M3: 0.51 um"),
     ([("M6", "w", "0.39u"), ("M9", "w", "0.78u")], "M9 and M6: 0.39 um"),
-    ([("M8", "w", "0.71u")], "M8 width: 0.71 um"),
-    ([("M8", "l", "0.76u")], "M8 length: 0.76 um"),
+    ([("M8", "w", "1.01u")], "M8 width: 1.01 um"),
+    ([("M8", "l", "0.51u")], "M8 length: 0.51 um"),
+    ([("M5", "w", "0.61u")], "M5 width: 0.61 um"),
     ([("M5", "l", "0.45u")], "M5 length: 0.45 um"),
     ([("M4", "w", "0.8u")], "must be equal"),
     ([("M11", "w", "0.8u")], "must be equal"),
@@ -200,7 +202,7 @@ def test_floorplan_refuses(tmp_path, changes, message):
 def test_refused_sizes_write_nothing(tmp_path):
     path = tmp_path / "sizes.json"
     data = json.loads(DEFAULT.read_text())
-    data["devices"]["M1"]["w"] = "1.2u"
+    data["devices"]["M1"]["w"] = "1.25u"
     path.write_text(json.dumps(data))
     out = tmp_path / "out" / "hard11t.gds"
     assert hard11t.main(["--sizes", str(path), "--out", str(out)]) == 2

@@ -194,6 +194,8 @@ def test_case_line_is_the_larger_of_a1_and_a2(runs):
             assert result["restore"] == pytest.approx(larger, abs=0.01), f"{case.name} at {end}"
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss virsel:miss:restore_hand_stall: the bench's a1 is 5 to 9 "
+                   "times the threshold-limited stall level, because the refresh's time and the strike's tail set it")
 def test_stall_level_against_bench_at_first_window(runs):
     # The stall is the level at which M5 still carries 100 nA x W/L, which a1 only
     # approaches. In the run of this test on 8f7d698 the bench left a1p_s1_1 at 0.183 V

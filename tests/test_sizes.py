@@ -11,7 +11,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "sizes"
 def test_default_loads():
     devices = sizes.load(ROOT / "sizes" / "default.json")
     assert list(devices) == list(sizes.HARD11T)
-    assert devices["M8"] == {"type": "sg13_hv_nmos", "w": 0.7, "l": 0.45, "fingers": 1}
+    assert devices["M8"] == {"type": "sg13_hv_nmos", "w": 1.0, "l": 0.45, "fingers": 1}
+    assert devices["M5"] == {"type": "sg13_hv_pmos", "w": 0.6, "l": 0.4, "fingers": 1}
 
 
 @pytest.mark.parametrize("case, message", [

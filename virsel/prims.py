@@ -160,6 +160,21 @@ class Canvas:
         self.devices.append(placed)
         return placed
 
+    def turned_device(self, model, w, l, x, y):
+        """Place a one-finger PCell turned by 90 degrees, its gate across, with its active area's
+        lower-left corner at (x, y). The contact rows and the gate are given as heights: sd holds
+        the two rows' centres, bottom first, and gates the gate's (y1, y2)."""
+        kit.check_size(model, w, l, 1)
+        cell = self.pcell(model, w, l, 1)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, _dbu(x + w), _dbu(y))))
+        placed = Device(model, w, l, 1, x, y)
+        placed.activ = (x, round(x + w, 6))
+        placed.y1, placed.y2 = y, round(y + 0.68 + l, 6)
+        placed.sd = [round(y + 0.15, 6), round(y + 0.15 + l + 0.38, 6)]
+        placed.gates = [(round(y + 0.34, 6), round(y + 0.34 + l, 6))]
+        self.devices.append(placed)
+        return placed
+
     def gate_contact(self, gate, yc, xc=None, metal=(PAD, 0.21)):
         """A poly pad with one contact at height yc on a gate (x1, x2), joined to the gate."""
         x1, x2 = gate

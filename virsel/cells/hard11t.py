@@ -5,30 +5,41 @@ import sys
 from pathlib import Path
 
 from .. import kit, prims, sizes
+from ..prims import on_grid
 
 # column lines on Metal3, row lines on Metal2, rails on Metal1
-WIDTH = 5.64
-HEIGHT = 4.27
+WIDTH = 5.39
+HEIGHT = 4.57
 LEFT = 0.20
 
 # rows of the floorplan, in um from the VSS rail
 NMOS_Y = 0.73
 BOTTOM_PAD_Y = 0.44
-CHANNEL_N_Y = 1.95
-D_TRACK = (2.27, 2.48)
-CHANNEL_P_Y = 2.765
-PMOS_TOP = 3.55
-TOP_PAD_Y = 3.835
+CHANNEL_N_Y = 2.25
+D_TRACK = (2.57, 2.78)
+CHANNEL_P_Y = 3.065
+PMOS_TOP = 3.85
+TOP_PAD_Y = 4.135
 WL_LINE = (0.34, 0.54)
-WLB_LINE = (3.96, 4.16)
+WLB_LINE = (4.26, 4.46)
 A2_LINE = (0.80, 1.00)
-A1_LINE = (3.20, 3.40)
-A1_LOW = (2.98, 3.18)
-NWELL_Y = 2.31
-TGO = (3.83, 0.44, 6.15, 3.83)
-M8_Y = 0.96
-M5_Y = 2.91
+A1_LINE = (3.50, 3.70)
+A1_LOW = (3.17, 3.37)
+NWELL_Y = 2.61
 
+# the thick-oxide column: M8 and M5 share its left edge, and the n-well steps down over it so
+# that M5 sits 0.62 um inside the well and M8 0.62 um outside
+TGO = (3.83, -0.3, WIDTH + 0.5, HEIGHT + 0.3)
+TAP_END = 3.56
+THICK_X = 4.10
+M8_Y = 0.73
+THICK_NWELL_Y = 2.35
+M5_X = 4.45
+M5_Y = 2.97
+DB_X = 3.715
+RFB_X = 4.12
+RFB_Y = 3.09
+A1_JOG = (3.59, 3.80)
 
 class LayoutError(ValueError):
     """Sizes that this floorplan can't draw."""
@@ -45,13 +56,13 @@ def _equal(devices, names, what):
 
 # what the floorplan holds, in um
 LIMITS = {
-    "M1": (0.30, 0.90),
-    "M4, M11, M10 and M7": (0.75, 0.90),
+    "M1": (0.30, 1.20),
+    "M4, M11, M10 and M7": (0.75, 1.20),
     "M2 and M3": (0.30, 0.50),
     "M9 and M6": (0.40, 0.50),
-    "M8 width": (0.30, 0.70),
-    "M8 length": (0.45, 0.75),
-    "M5 width": (0.30, 0.30),
+    "M8 width": (0.30, 1.00),
+    "M8 length": (0.45, 0.50),
+    "M5 width": (0.30, 0.60),
     "M5 length": (0.40, 0.40),
 }
 THIN_L = 0.13
@@ -107,16 +118,23 @@ def draw(devices, name="hard11t"):
     nmos_top = nstack.y2
     pmos_bottom = pair_b.y1
     m8, m5 = devices["M8"], devices["M5"]
-    refresh_n = c.device(m8["type"], m8["w"], m8["l"], 1, TGO[0] + 0.27, M8_Y)
-    refresh_p = c.device(m5["type"], m5["w"], m5["l"], 1, TGO[0] + 0.62, M5_Y)
+    refresh_n = c.device(m8["type"], m8["w"], m8["l"], 1, THICK_X, M8_Y)
+    # M5 is turned, so that the n-well's 0.62 um around it runs along the column, not across it
+    refresh_p = c.turned_device(m5["type"], m5["w"], m5["l"], M5_X, M5_Y)
+    # M5's pSD runs to the right edge, where the mirrored neighbour's joins it
+    c.rect("pSD", refresh_p.activ[1], refresh_p.y1 - 0.18, WIDTH, refresh_p.y2 + 0.18)
 
     # wells, implants and taps
     c.rect("NWell", LEFT - 0.31, NWELL_Y, TGO[2], HEIGHT + 0.39)
+    c.rect("NWell", TGO[0], THICK_NWELL_Y, TGO[2], NWELL_Y)
     c.rect("ThickGateOx", *TGO)
     # pSD runs to the left edge, where the mirrored neighbour's joins it
     c.rect("pSD", 0.0, pair_a.y1 - 0.30, LEFT, pair_a.y2 + 0.30)
+    # the tap strips stop short of the thick oxide, which runs on into the mirrored rows, and their
+    # rails run on
     for y, kind in ((0.0, "p"), (HEIGHT, "n")):
-        prims._tap(c, kind, 0.0, WIDTH, y)
+        prims._tap(c, kind, 0.0, TAP_END, y)
+        c.rect("Metal1", TAP_END, y - 0.15, WIDTH, y + 0.15)
 
     # gate joins
     x_d = nstack.gates[2]
@@ -186,9 +204,7 @@ def draw(devices, name="hard11t"):
     x_m8 = refresh_n.sd[0]
     c.rect("Metal2", x_g - 0.1, A2_LINE[0], x_m8 + 0.145, A2_LINE[1])
     c.via1(nstack.sd[4], sum(A2_LINE) / 2 - 0.005)
-    c.via1(x_m8, refresh_n.y1 + 0.15)
-    c.rect("Metal1", x_m8 - 0.08, 0.45, x_m8 + 0.08, refresh_n.y1)
-    c.rect("Metal2", x_m8 - 0.145, A2_LINE[0], x_m8 + 0.145, refresh_n.y1 + 0.255)
+    c.via1(x_m8, sum(A2_LINE) / 2, m1=(prims.PAD, 0.33))
     c.label("a2", "Metal2", (x_g + x_m8) / 2, sum(A2_LINE) / 2)
 
     # WCT
@@ -206,14 +222,14 @@ def draw(devices, name="hard11t"):
     for index in (0, 2):
         xs = pair_b.sd[index]
         c.rect("Metal1", xs - 0.08, strap[0], xs + 0.08, pmos_bottom)
-    x_m5 = refresh_p.sd[0]
-    c.rect("Metal1", pair_b.sd[0] - 0.08, strap[0], x_m5 + 0.08, strap[1])
-    c.rect("Metal1", x_m5 - 0.08, strap[0], x_m5 + 0.08, refresh_p.y1)
+    # into the thick column along the d track, then up M8's drain to M5's lower row
+    c.rect("Metal1", pair_b.sd[0] - 0.08, strap[0], DB_X + 0.08, strap[1])
+    c.rect("Metal1", DB_X - 0.08, D_TRACK[0], DB_X + 0.08, strap[1])
     x_m8 = refresh_n.sd[1]
-    c.rect("Metal1", x_m8 - 0.08, refresh_n.y2, x_m8 + 0.08, D_TRACK[1])
-    c.rect("Metal1", x_m5 - 0.08, D_TRACK[0], x_m8 + 0.08, D_TRACK[1])
-    c.rect("Metal1", x_m5 - 0.08, D_TRACK[0], x_m5 + 0.08, strap[1])
-    c.label("db", "Metal1", (pair_b.sd[0] + x_m5) / 2, CHANNEL_P_Y)
+    c.rect("Metal1", DB_X - 0.08, D_TRACK[0], x_m8 + 0.08, D_TRACK[1])
+    c.rect("Metal1", x_m8 - 0.08, refresh_n.y2, x_m8 + 0.08, refresh_p.sd[0] + 0.08)
+    c.rect("Metal1", refresh_p.activ[0], refresh_p.sd[0] - 0.08, x_m8 + 0.08, refresh_p.sd[0] + 0.08)
+    c.label("db", "Metal1", (pair_b.sd[0] + DB_X) / 2, CHANNEL_P_Y)
 
     # a1
     x_g = sum(pair_a.gates[1]) / 2
@@ -222,32 +238,36 @@ def draw(devices, name="hard11t"):
     c.via1(x_v, CHANNEL_P_Y)
     c.rect("Metal2", x_v - 0.1, CHANNEL_P_Y, x_v + 0.1, A1_LINE[1])
     x_sd = pair_b.sd[3]
-    c.rect("Metal2", x_v - 0.1, A1_LINE[0], x_sd + 0.145, A1_LINE[1])
+    c.rect("Metal2", x_v - 0.1, A1_LINE[0], A1_JOG[1], A1_LINE[1])
     c.via1(x_sd, sum(A1_LINE) / 2 - 0.03)
-    x_m5 = refresh_p.sd[1]
-    c.rect("Metal2", x_sd - 0.145, A1_LOW[0], x_sd + 0.145, A1_LINE[1])
-    c.rect("Metal2", x_sd - 0.145, A1_LOW[0], x_m5 + 0.145, A1_LOW[1])
-    c.via1(x_m5, sum(A1_LOW) / 2)
-    c.rect("Metal1", x_m5 - 0.08, D_TRACK[1] + 0.18, x_m5 + 0.08, refresh_p.y1)
-    c.label("a1", "Metal2", (x_sd + x_m5) / 2, sum(A1_LOW) / 2)
+    # over the RFB pad to M5's upper row
+    x_m5, y_m5 = refresh_p.activ[0] + 0.23, refresh_p.sd[1]
+    c.rect("Metal2", A1_JOG[0], A1_LINE[0], A1_JOG[1], y_m5 + 0.105)
+    c.rect("Metal2", A1_JOG[0], y_m5 - 0.105, x_m5 + 0.145, y_m5 + 0.105)
+    c.via1(x_m5, y_m5, m1=(0.45, 0.21))
+    c.label("a1", "Metal2", (A1_JOG[1] + x_m5) / 2, y_m5)
 
     # RF and RFB
     gate = refresh_n.gates[0]
     c.poly(gate[0], refresh_n.y2, gate[1], CHANNEL_N_Y)
     x_g, _ = c.gate_contact(gate, CHANNEL_N_Y)
-    x_rf = refresh_n.sd[0]
-    c.rect("Metal1", x_rf - 0.145, CHANNEL_N_Y - 0.105, x_g + 0.145, CHANNEL_N_Y + 0.105)
-    c.stack13(x_rf, CHANNEL_N_Y)
-    c.rect("Metal3", x_rf - 0.1, 0.0, x_rf + 0.1, HEIGHT)
-    c.port("RF", "Metal3", x_rf - 0.1, 0.0, x_rf + 0.1, HEIGHT)
-    gate = refresh_p.gates[0]
-    y_rfb = 3.56
-    c.poly(gate[0], refresh_p.y2, gate[1], y_rfb)
-    x_g, _ = c.gate_contact(gate, y_rfb)
-    c.rect("Metal1", 4.60, y_rfb - 0.105, x_g + 0.145, y_rfb + 0.105)
-    c.stack13(x_g, y_rfb, m2=(0.5, prims.PAD))
+    # the pad grows leftwards to the least Metal1 area, clear of the d track and M8's drain
+    c.rect("Metal1", x_g - 0.265, CHANNEL_N_Y - 0.125, x_g + 0.145, CHANNEL_N_Y + 0.125)
+    c.stack13(x_g, CHANNEL_N_Y)
     c.rect("Metal3", x_g - 0.1, 0.0, x_g + 0.1, HEIGHT)
-    c.port("RFB", "Metal3", x_g - 0.1, 0.0, x_g + 0.1, HEIGHT)
+    c.port("RF", "Metal3", x_g - 0.1, 0.0, x_g + 0.1, HEIGHT)
+
+    # M5's gate pad is on its left, and the via stack below it, clear of the a1 jog
+    gate = refresh_p.gates[0]
+    y_g = on_grid(sum(gate) / 2)
+    x_pad = refresh_p.activ[0] - 0.22
+    c.poly(x_pad, gate[0], refresh_p.activ[0], gate[1])
+    c.gate_contact((x_pad - 0.065, x_pad + 0.065), y_g, xc=x_pad)
+    c.rect("Metal1", RFB_X - 0.105, RFB_Y, RFB_X + 0.105, y_g + 0.105)
+    c.rect("Metal1", RFB_X - 0.105, y_g - 0.105, x_pad, y_g + 0.105)
+    c.stack13(RFB_X, RFB_Y, m2=(0.5, prims.PAD))
+    c.rect("Metal3", RFB_X - 0.1, 0.0, RFB_X + 0.1, HEIGHT)
+    c.port("RFB", "Metal3", RFB_X - 0.1, 0.0, RFB_X + 0.1, HEIGHT)
 
     c.boundary(0.0, 0.0, WIDTH, HEIGHT)
     return canvas
