@@ -20,11 +20,11 @@ The written column is the exception. While its WCT is low every cell of that col
 | WCT | column | write control, low on the selected column during a write |
 | VDD, VSS | | supplies, 1.2 V |
 
-The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout. M1 is 0.9 um wide, M2 and M3 0.5 um, and M4, M11, M10 and M7 0.9 um, which the sizing record (doc/sizing.rst) explains.
+The ports are in this order in every netlist. Device sizes are kept in sizes/default.json, which is the one source of both the netlist and the layout. M1 is 0.9 um wide, M2 and M3 0.5 um, M4, M11, M10 and M7 1.2 um, M9 1.0 um in two fingers and M6 0.5 um. The refresh devices are M8 at 1.0/0.45 um and M5 at 0.6/0.40 um. The sizing record (doc/sizing.rst) explains them.
 
 ## Layout
 
-The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The thin nmos devices lie in one row above the substrate tap strip, the thin pmos devices in one row below the n-well tap strip, and M5 and M8 share one thick-oxide region at the right edge. Devices that meet at a node share diffusion as multi-finger PCells (M4, M11, M10 and M7 in one strip, M2 with M3, and M9 with M6), so the fingers within each strip must be equal, and the recipe refuses sizes that its floorplan can't hold with a message naming the devices. The gate contacts sit in the channel between the rows, and the d poly runs straight from M10 to M9.
+The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The thin nmos devices lie in one row above the substrate tap strip, the thin pmos devices in one row below the n-well tap strip, and M8 and M5 stand one above the other in a thick-oxide column at the right edge. Devices that meet at a node share diffusion as multi-finger PCells (M4, M11, M10 and M7 in one strip, M2 with M3, and M9 with M6), so the fingers within each strip must be equal, and the recipe refuses sizes that its floorplan can't hold with a message naming the devices. The gate contacts sit in the channel between the rows, and the d poly runs straight from M10 to M9.
 
 | layer | runs | nets |
 | --- | --- | --- |
@@ -32,20 +32,24 @@ The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The
 | Metal2 | along the rows | WL and WLB across the cell, local wiring of d, a1, a2 and db |
 | Metal3 | along the columns | BL, WCT, RF and RFB across the cell |
 
-The tap strips lie half over the top and bottom edges, and the thick-oxide region and n-well run past the right edge, so mirrored neighbours share them. The boundary is 5.64 um by 4.27 um (24.08 um2) at every size that the floorplan holds. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, and gave 30.93 um2 in the CI run for issue 11 (`signoff run signoff/hard11t.toml`). That row therefore stays open, as signoff/pending says.
+The thick-oxide column sets the cell's width. The kit's pmosHV PCell puts 0.62 um of n-well and thick oxide around its active area (NW.c1), and the thick oxide must stay 0.27 um from thin active areas, so an upright M5 would need 0.89 um beside the thin pmos row plus its 1.08 um length. M5 is therefore placed turned by 90 degrees, its gate across and its width along the row, so that margin runs along the column. M8 stays upright. The n-well steps down over the column so that M5 sits 0.62 um inside it and M8 0.62 um outside it. The tap strips stop 0.27 um short of the thick oxide, which runs on through the top and bottom edges into the mirrored rows, and the VDD and VSS rails run on across it. The wells are tied by the rest of each strip.
+
+The tap strips lie half over the top and bottom edges, and the thick-oxide column, the n-well and M5's pSD run past the right edge, so mirrored neighbours share them. The boundary is 5.39 um by 4.57 um (24.63 um2) at every size that the floorplan holds. signoff measures the cell's area as the bounding box of all its shapes, which counts those shared margins, so that row stays open as a tool item in signoff/pending.
 
 The floorplan holds these sizes, and the recipe refuses any other with a message naming the devices. Every thin device is 0.13 um long.
 
 | devices | width per finger (um) | length (um) |
 | --- | --- | --- |
-| M1 | 0.30 to 0.90 | 0.13 |
-| M4, M11, M10 and M7, equal | 0.75 to 0.90 | 0.13 |
+| M1 | 0.30 to 1.20 | 0.13 |
+| M4, M11, M10 and M7, equal | 0.75 to 1.20 | 0.13 |
 | M2 and M3, equal | 0.30 to 0.50 | 0.13 |
 | M6 and M9, equal, M9 in two fingers | 0.40 to 0.50 | 0.13 |
-| M8 (sg13_hv_nmos) | 0.30 to 0.70 | 0.45 to 0.75 |
-| M5 (sg13_hv_pmos) | 0.30 | 0.40 |
+| M8 (sg13_hv_nmos) | 0.30 to 1.00 | 0.45 to 0.50 |
+| M5 (sg13_hv_pmos), turned | 0.30 to 0.60 | 0.40 |
 
-Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at M1 = 0.9 um with M2 = M3 = 0.5 um and M8 = 0.7/0.45 um, at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. A one-off run of signoff's drc and lvs on one cell of each of these sizings, from a configuration that is not committed, passed both for every one and gave the same area of 30.93 um2.
+M8's length is held to 0.50 um, because a longer M8 would push the boundary out. The m8_narrow faults need that much (tests/faults/m8_narrow.patch says why).
+
+Widths and lengths are on the kit's 5 nm grid. tests/test_layout.py draws a 3x3 array, mirrored about the shared edges, at the default sizes, at the low end of every range, at the high end of every range, at the first design's sizes (M8 0.7/0.45 um, M5 0.3/0.40 um, the nmos strip at 0.9 um), at two sizings that mix the ends, and at odd 5 nm steps, and the kit's DRC finds no violation in any of them. A one-off run of signoff's drc and lvs (`signoff run signoff/range.toml --only drc,lvs`) on one cell of each of these sizings, from a configuration written in a scratch copy of commit 50ddc91 and not committed, passed both for every one and gave a bounding-box area of 32.24 um2 for each.
 
 ## Benches
 
