@@ -39,6 +39,7 @@ def tree(tmp_path, monkeypatch):
     (RUN / "report.json").write_text(json.dumps(report, indent=1))
     shutil.copy(CASES / "table.md", RUN / "spec" / "table.md")
     shutil.copy(CASES / "values.csv", RUN / "spec" / "values.csv")
+    shutil.copytree(CASES / "strike", RUN / "spec" / "strike")
 
     git("init", "-q")
     git("add", "-A")
@@ -72,6 +73,10 @@ def test_page(tree):
     assert "     - 0\n     - all 3 corners, equal\n" in page
     assert "stored-data flips" not in page
     assert "The one row that this run did not measure is listed, with its reason, in signoff/pending." in page
+    # neither row 1 nor row 2 was measured, so the strike bench's margin comes first
+    assert "   * - strike.margin_mv\n" in page
+    assert "     - none\n     - 288.41 mV\n     - ss_hot\n     - gates nothing\n" in page
+    assert page.index("strike.margin_mv") < page.index("write0_delay")
 
 
 def test_row_not_pending(tree, capsys):
@@ -104,6 +109,7 @@ def replace(path, old, new):
 
 
 SPEC = RUN / "spec"
+STRIKE = SPEC / "strike"
 CASES_REFUSED = {
     "no report": (lambda: (RUN / "report.json").unlink(), "no such report"),
     "no table": (lambda: (SPEC / "table.md").unlink(), "no such table"),
@@ -121,6 +127,15 @@ CASES_REFUSED = {
     "worst elsewhere": (lambda: replace(SPEC / "values.csv", "ss_hot,114.567", "ss_hot,104.567"), "disagree"),
     "other configuration": (lambda: replace(RUN / "report.json", '"name": "hard11t"', '"name": "tile8x8"'), "for configuration 'tile8x8', not hard11t"),
     "stale run": (lambda: replace(Path("signoff/hard11t.toml"), "# a small", "# the small"), "signoff/hard11t.toml has changed since the run"),
+    "margin not a number": (lambda: replace(STRIKE / "ss_hot" / "run.log", "margin_mv = 288.41", "margin_mv = nan"),
+                            "strike.margin_mv: 'nan' is not a number"),
+    "margin printed twice": (lambda: replace(STRIKE / "tt" / "run.log", "margin_mv = 316.527", "margin_mv = 316.527\nmargin_mv = 316.527"),
+                             "strike.margin_mv is printed 2 times"),
+    "no margin at a corner": (lambda: replace(STRIKE / "ff_cold" / "run.log", "margin_mv = 301.9\n", ""),
+                              "strike.margin_mv is printed at tt and ss_hot but not at ff_cold"),
+    "no strike log at a corner": (lambda: (STRIKE / "tt" / "run.log").unlink(), "printed at ss_hot and ff_cold but not at tt"),
+    "strike run with an error": (lambda: replace(STRIKE / "tt" / "run.log", "flips = 0\n", "Error: no such vector v(xc0_0.d)\nflips = 0\n"),
+                                 "ngspice reported an error"),
 }
 
 
@@ -135,3 +150,57 @@ def test_measured_row_without_values(tree, capsys):
     lines = (SPEC / "values.csv").read_text().splitlines(keepends=True)
     (SPEC / "values.csv").write_text("".join(line for line in lines if not line.startswith("read_swing_mc,")))
     assert "measured row read_swing_mc has no entry" in refused(capsys)
+
+
+# the strike bench's margin beside rows 1 and 2
+
+def margin_entry(page):
+    """Worst and Where of the strike.margin_mv entry."""
+    lines = page.splitlines()
+    start = lines.index("   * - strike.margin_mv")
+    return lines[start + 3].removeprefix("     -").strip(), lines[start + 4].removeprefix("     -").strip()
+
+
+@pytest.mark.parametrize("corner, old, new, worst, where", [
+    ("tt", "316.527", "250.5", "250.5 mV", "tt"),
+    ("ff_cold", "301.9", "250.5", "250.5 mV", "ff_cold"),
+    ("ff_cold", "301.9", "-0.5", "-0.5 mV", "ff_cold"),
+    ("ss_hot", "288.41", "288.409", "288.409 mV", "ss_hot"),
+], ids=["least first", "least last", "just below zero", "just below the next"])
+def test_margin_is_the_least_with_its_corner(tree, capsys, corner, old, new, worst, where):
+    replace(STRIKE / corner / "run.log", f"margin_mv = {old}", f"margin_mv = {new}")
+    assert render(capsys) == (0, "")
+    assert margin_entry(OUT.read_text()) == (worst, where)
+
+
+def test_equal_margins(tree, capsys):
+    for corner, value in (("tt", "316.527"), ("ff_cold", "301.9")):
+        replace(STRIKE / corner / "run.log", f"margin_mv = {value}", "margin_mv = 288.41")
+    assert render(capsys) == (0, "")
+    assert margin_entry(OUT.read_text()) == ("288.41 mV", "all 3 corners, equal")
+
+
+@pytest.mark.parametrize("spoil", ["no strike runs", "no margin printed"])
+def test_margin_not_in_the_report(tree, capsys, spoil):
+    if spoil == "no strike runs":
+        shutil.rmtree(STRIKE)
+    else:
+        for corner, value in (("tt", "316.527"), ("ss_hot", "288.41"), ("ff_cold", "301.9")):
+            replace(STRIKE / corner / "run.log", f"margin_mv = {value}\n", "")
+    assert render(capsys) == (0, "")
+    assert margin_entry(OUT.read_text()) == ("not in the report", "")
+
+
+def test_margin_follows_the_strike_rows(tree, capsys):
+    replace(SPEC / "table.md", "| at most 0 |  |  |  |  |  | not measured |", "| at most 0 | 0 |  | tt | 0 | 0 | met |")
+    with (SPEC / "values.csv").open("a") as values:
+        values.write("".join(f"strike_flips,{corner},0.0,,layout\n" for corner in ("tt", "ss_hot", "ff_cold")))
+    report = json.loads((RUN / "report.json").read_text())
+    report["figures"]["spec.strike_flips"] = 0.0
+    report["checks"]["spec"]["items"][0] = {"name": "strike_flips", "status": "pass", "text": "0 (at most 0) at tt"}
+    (RUN / "report.json").write_text(json.dumps(report, indent=1))
+
+    assert render(capsys) == (0, "")
+    rows = OUT.read_text().split("Measured rows")[1]
+    names = [line.removeprefix("   * - ") for line in rows.splitlines() if line.startswith("   * - ")]
+    assert names[1:4] == ["strike_flips", "strike.margin_mv", "write0_delay"]

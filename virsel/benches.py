@@ -64,7 +64,7 @@ FIGURES = {
               "stim_release_after_fall_ps", "unaccessed_errors"],
     "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps", "unaccessed_errors"],
     "strike": ["flips", "flips_low", "flips_high", "restore_pct", "restore_pct_low", "restore_pct_high",
-               "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv",
+               "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv", "margin_mv",
                "stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps", "stim_hold_after_ns",
                "stim_lead_ps", "stim_hold_ps"],
 }

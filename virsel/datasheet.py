@@ -17,7 +17,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit, netlist, sizes
+from . import kit, netlist, sim, sizes
 
 NAME = "hard11t"
 CONFIG = "signoff/hard11t.toml"
@@ -56,6 +56,15 @@ DEVICE_USES = {
     "M10": "pull-down of the inverter from d to db",
     "M11": "foot of M4, turned off by WCT on the written column",
 }
+
+# the strike bench's hardening margin is no row of the specification, so signoff leaves it only in
+# each corner's run log, and the page shows it beside rows 1 and 2
+MARGIN_BENCH = "strike"
+MARGIN_NAME = "strike.margin_mv"
+MARGIN_LINE = re.compile(r"^\s*margin_mv\s*=(.*)$")
+MARGIN_BESIDE = ("strike.flips", "strike.restore_pct")
+MARGIN_ABOUT = ("least distance of d from VDD/2 over the strike cases that held, from the strike to the flip check, "
+                "printed by the strike bench (negative when every case flipped)")
 
 # rows of the specification that have no about text
 DESCRIPTIONS = {
@@ -541,6 +550,53 @@ def measured(config, report, table, values, paths):
     return rows, unmeasured, stretch, missed
 
 
+# the strike bench's margin
+
+def read_margin(report_dir, corners):
+    """Each corner's strike.margin_mv from the strike bench's run logs, or {} when the run printed none."""
+    folder = Path(report_dir) / "spec" / MARGIN_BENCH
+    values, missing = {}, []
+    for corner in corners:
+        log = folder / corner / "run.log"
+        if not log.is_file():
+            missing.append(corner)
+            continue
+        text = _read(log, "run log")
+        error = sim.ERROR.search(text)
+        if error:
+            raise DatasheetError(f"{log}: ngspice reported an error ({error.group(0).strip()}), so the run printed no margin to trust")
+        found = [match.group(1).strip() for match in map(MARGIN_LINE.match, text.splitlines()) if match]
+        if len(found) > 1:
+            raise DatasheetError(f"{log}: {MARGIN_NAME} is printed {len(found)} times")
+        if not found:
+            missing.append(corner)
+            continue
+        values[corner] = _number(found[0], f"{log}: {MARGIN_NAME}")
+
+    if values and missing:
+        raise DatasheetError(f"{folder}: {MARGIN_NAME} is printed at {_listing(values)} but not at {_listing(missing)}")
+    return values
+
+
+def margin_row(values):
+    row = {"name": MARGIN_NAME, "about": MARGIN_ABOUT, "limit": "none", "worst": "not in the report",
+           "where": "", "status": "gates nothing"}
+    if values:
+        least = min(values.values())
+        row["worst"] = f"{_text(least)} mV"
+        if len(values) > 1 and len(set(values.values())) == 1:
+            row["where"] = f"all {len(values)} corners, equal"
+        else:
+            row["where"] = next(corner for corner, value in values.items() if value == least)
+    return row
+
+
+def place_margin(rows, by_name, margin):
+    """After the last of rows 1 and 2 in the table, or first when neither was measured."""
+    beside = [index for index, row in enumerate(rows) if by_name[row["name"]]["figure"] in MARGIN_BESIDE]
+    rows.insert(beside[-1] + 1 if beside else 0, margin)
+
+
 def _netlists(values, rows):
     sources = sorted({entry["netlist"] for row in rows for entry in values[row["name"]].values()})
     if sources == ["layout"]:
@@ -608,6 +664,7 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         raise DatasheetError(f"{config_path}: ports of {NAME} are '{' '.join(ports)}', not those the page describes")
     devices = load_devices(sizes_path, config["cell"].get("schematic", ""))
     rows, unmeasured, stretch, missed = measured(config, report, table, values, paths)
+    margin = read_margin(report_dir, [corner["name"] for corner in config["corners"]])
     patterns = read_pending(PENDING)
 
     check_inputs(report, paths["report"])
@@ -616,6 +673,8 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         raise DatasheetError(f"the tree has uncommitted changes ({_listing(changed)}), so the run can't be tied to commit {commit[:12]}; commit them or give --draft")
 
     rows.sort(key=lambda row: row.pop("line"))
+    netlists = _netlists(values, rows)
+    place_margin(rows, by_name, margin_row(margin))
     page = PAGE.render(
         report_dir=report_dir.as_posix(),
         title=f"{NAME}, a soft-error-hardened SRAM cell for SG13G2",
@@ -627,7 +686,7 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         command=f"signoff run {Path(config_path).as_posix()}",
         verdict=report["verdict"],
         not_run=_listing(str(name) for name in report["not_run"]),
-        netlists=_netlists(values, rows),
+        netlists=netlists,
         rows=rows,
         open_rows=_open_rows(unmeasured, missed, patterns) + _stretch_rows(stretch),
         corners=[{key: _text(value) if isinstance(value, float) else value for key, value in corner.items()} for corner in config["corners"]],

@@ -55,12 +55,16 @@ let excursion_v = 0
 let excursion_ns = 0
 let charge_error_pct = 0
 let hold_compare_mv = 0
+let held_cases = 0
+let margin_held_mv = 1e9
+let margin_lost_mv = 1e9
 {%- endmacro %}
 
 {% macro names(ends) -%}
 {%- set found = [] %}
 {%- for end in ends %}{% do found.extend(["flips_" ~ end, "restore_pct_" ~ end]) %}{% endfor %}
-{%- do found.extend(["restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv"]) %}
+{%- do found.extend(["restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv",
+                    "held_cases", "margin_held_mv", "margin_lost_mv"]) %}
 {{- found | join(" ") }}
 {%- endmacro %}
 
@@ -82,9 +86,16 @@ if {{ value }} gt {{ result }}
 end
 {%- endmacro %}
 
+{% macro lesser(result, value) -%}
+if {{ value }} lt {{ result }}
+  let {{ result }} = {{ value }}
+end
+{%- endmacro %}
+
 {% macro case(column, group, stop) -%}
 {#- the flip 3 ns after the read's wordline falls, the restore error at its rise, the charge
-    delivered in 3 ns, and how far and how long the struck node goes beyond its rail -#}
+    delivered in 3 ns, how far and how long the struck node goes beyond its rail, and how close
+    d comes to VDD/2 from the strike to the flip check -#}
 {%- set c = column.name %}
 {%- set cell = "x" ~ c ~ "_0" %}
 {%- set t0 = column.t0 | ns %}
@@ -113,7 +124,24 @@ meas tran {{ c }}_out_s integ {{ c }}_out from={{ t0 }}n to={{ stop | ns }}n
 let {{ c }}_out_ns = {{ c }}_out_s * 1e9
 {{ greater("excursion_v", c ~ "_peak") }}
 {{ greater("excursion_ns", c ~ "_out_ns") }}
-echo "case {{ c }} {{ column.case.name }} {{ column.end }} flip $&{{ c }}_flip restore $&{{ c }}_restore charge $&{{ c }}_charge beyond $&{{ c }}_peak for $&{{ c }}_out_ns"
+{%- set far, near = ("max", "min") if column.case.state == 0 else ("min", "max") %}
+meas tran {{ c }}_d_far {{ far }} v({{ cell }}.d) from={{ t0 }}n to=$&{{ group }}_check
+meas tran {{ c }}_db_far {{ near }} v({{ cell }}.db) from={{ t0 }}n to=$&{{ group }}_check
+{%- if column.case.state == 0 %}
+let {{ c }}_margin = (half - {{ c }}_d_far) * 1000
+let {{ c }}_db_margin = ({{ c }}_db_far - half) * 1000
+{%- else %}
+let {{ c }}_margin = ({{ c }}_d_far - half) * 1000
+let {{ c }}_db_margin = (half - {{ c }}_db_far) * 1000
+{%- endif %}
+if {{ c }}_flip eq 0
+  let held_cases = held_cases + 1
+  {{ lesser("margin_held_mv", c ~ "_margin") | indent(2) }}
+else
+  {{ lesser("margin_lost_mv", c ~ "_margin") | indent(2) }}
+  {{ lesser("margin_lost_mv", c ~ "_db_margin") | indent(2) }}
+end
+echo "case {{ c }} {{ column.case.name }} {{ column.end }} flip $&{{ c }}_flip restore $&{{ c }}_restore charge $&{{ c }}_charge beyond $&{{ c }}_peak for $&{{ c }}_out_ns margin $&{{ c }}_margin"
 {%- endmacro %}
 
 {% macro report(ends) -%}
@@ -137,4 +165,13 @@ echo "excursion_v = $&excursion_v"
 echo "excursion_ns = $&excursion_ns"
 echo "charge_error_pct = $&charge_error_pct"
 echo "hold_compare_mv = $&hold_compare_mv"
+* the least margin of d over the cases that held. When every case flipped it is the least signed
+* distance of d or db over all of them instead, which is negative and so never reads as a held
+* margin. db counts there because a cell can flip through db alone with d still on its side.
+if held_cases gt 0
+  let margin_mv = margin_held_mv
+else
+  let margin_mv = margin_lost_mv
+end
+echo "margin_mv = $&margin_mv"
 {%- endmacro %}
