@@ -39,7 +39,10 @@ def tree(tmp_path, monkeypatch):
     (RUN / "report.json").write_text(json.dumps(report, indent=1))
     shutil.copy(CASES / "table.md", RUN / "spec" / "table.md")
     shutil.copy(CASES / "values.csv", RUN / "spec" / "values.csv")
-    shutil.copytree(CASES / "strike", RUN / "spec" / "strike")
+    # each corner's strike run log (ignored by git as *.log, so kept as CORNER.txt)
+    for log in (CASES / "strike").glob("*.txt"):
+        (RUN / "spec" / "strike" / log.stem).mkdir(parents=True)
+        shutil.copy(log, RUN / "spec" / "strike" / log.stem / "run.log")
 
     git("init", "-q")
     git("add", "-A")
