@@ -6,7 +6,7 @@ The first sizes of the cell were guesses, with M1, M2 and M3 all at the kit's 0.
 Chosen sizes
 ------------
 
-Every thin device is 0.13 um long, and M5 and M8 keep their thick-oxide sizes.
+Every thin device is 0.13 um long. These are the sizes of the redesign, which moved the boost window to VPP 2.4 to 2.6 V and VNN -1.7 to -1.5 V (Redesign below).
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ Every thin device is 0.13 um long, and M5 and M8 keep their thick-oxide sizes.
      - M3 holds a stored 1 against a negative strike on d
    * - M4, M11
      - sg13_lv_nmos
-     - 0.9
-     - half-select stability, at the top of the floorplan's range
+     - 1.2
+     - half-select stability, and d held against the bitline while a strike on a2 turns M4 off just before a read
    * - M10, M7
      - sg13_lv_nmos
-     - 0.9
-     - M10 sized with M9 for the strike current, M7 equal to M4 by the floorplan
+     - 1.2
+     - M10 sized with M9 for the strike current, M7 with M8 restores a2, and the strip holds all four equal
    * - M9
      - sg13_lv_pmos
      - 1.0 in two fingers
@@ -41,16 +41,16 @@ Every thin device is 0.13 um long, and M5 and M8 keep their thick-oxide sizes.
      - equal to M9's fingers by the floorplan
    * - M5
      - sg13_hv_pmos
-     - 0.3 (0.40 long)
-     - refresh of a1, unchanged
+     - 0.6 (0.40 long)
+     - refresh of a1 against its raised threshold and a strike's tail
    * - M8
      - sg13_hv_nmos
-     - 0.7 (0.45 long)
-     - refresh of a2 against a strike's tail, at the top of the floorplan's range
+     - 1.0 (0.45 long)
+     - refresh of a2 against a strike's tail
 
 M3 is the device that a write of 0 must overcome, so a wider M3 makes the write harder. We kept it at 0.5 um because the plan's probes found that a negative strike on d 0.2 ns before a periodic refresh flips an unaccessed cell storing 1 with M3 at 0.3 um and not at 0.5 um. The strike benches will check that choice. M2 and M3 share diffusion in the layout, so they are equal.
 
-Read stability against a bitline held at VDD is set by M4 and M11 in series against M1 and M2. That is the half-selected cell of every write, and a cell whose WCT is stuck high. M4 and M11 are already at the 0.9 um top of the floorplan's range, and M1 and M2 were never narrowed for it.
+Read stability against a bitline held at VDD is set by M4 and M11 in series against M1 and M2. That is a cell whose WCT is stuck high, and the half-selected cell of a write when its bitline is held, which the write bench keeps as a margin (columns h0 and h1) beside the floating bitlines that the design uses (columns f0 and f1). M4 and M11 are at the 1.2 um top of the floorplan's range, and M1 and M2 were never narrowed for it.
 
 Trials
 ------
@@ -188,3 +188,68 @@ Sign-off figures
 ----------------
 
 signoff runs the write, read and strike benches on the extracted cell at every corner and on 40 mismatch samples at tt. Those figures are on the datasheet's first page, each with the run that made it.
+
+Redesign
+--------
+
+The sign-off run at f421c85 left rows 1 and 2 unmet at every corner with VPP 2.0 to 2.2 V and VNN -1.25 to -1.05 V. The plan's review after the strike bench measured other windows and sizes in a copy of the project at b0f8938 (the plan, Refresh levels), and we took its last line: VPP 2.4 to 2.6 V, VNN -1.7 to -1.5 V, M8 1.0/0.45 um, M5 0.6/0.40 um and the nmos strip at 1.2 um. The write and read benches now run at the low ends of the window, the strike bench at both ends, and the refresh's release edges are 0.5 ns long in a 2.8 ns cycle.
+
+We ran the three benches on the schematic of these sizes (sizes/trials/redesign.json, now sizes/default.json) at all 11 corners at commit 0ea5655, with the command of the Trials above (``--workers 4``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - worst figure (corner)
+   * - write
+     - t_write0_ps 103.3 (ss_hot), t_write1_ps 128.1 (ss_cold), no half-select error on a held or a floating bitline, no unaccessed error
+   * - read
+     - swing_mv 1,197.8 (ff_hot), no read error, no unaccessed error
+   * - strike
+     - no flip at any corner or window end, restore_pct 7.23 (ff_hot, low end), restore_pct_late 79.5 (fs_hot)
+
+Row 2 is now set by a cell storing 0. Its a2 must rise to VDD through M8, whose threshold rises with its source above its grounded body, so at ff_hot and the low end of the window a2 ends 6.1 to 7.2% of VDD short of its rail in every hold and 1.0 ns case storing 0, and less at the high end. The cases storing 1 end within 4.9%. It is the mirror of what held a1 up in the first design. The a1 case that set row 2 before (a1p_s1_1) stands at 3.8% of VDD at tt (tests/test_restore_hand.py).
+
+The m8_narrow faults need M8 narrow enough to fail both rows. We ran the strike bench on the schematic with M8 at the kit's minimum width at commit 0ea5655, at every corner for 0.45 um and at the five hot corners and tt for the longer ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M8 (um)
+     - corners with a flip (low end, high end)
+     - worst restore_pct
+   * - 0.3/0.45
+     - 8 of 11, 3 of 11 (a2n_s0_0p2 every time)
+     - 9.93 (ff_hot, a1p_s0_1)
+   * - 0.3/0.50
+     - 6 of 6, 5 of 6
+     - 10.01 (ff_hot)
+   * - 0.3/0.55
+     - 6 of 6, 6 of 6
+     - 10.04 (ff_hot)
+
+The minimum width alone still restores a2 within the row's 10%, so the fault's patch also lengthens M8 to 0.50 um, the longest that the floorplan holds. Even so the margin of that catch is only 0.01 point on the schematic, and the sign-off run on the extracted cell decides it.
+
+Floorplan
+---------
+
+The redesign's sizes no longer fit the first floorplan, whose boundary was 5.64 by 4.27 um (24.08 um2). The nmos strip grows by 0.3 um in height, and the specification allows 25 um2, so the cell must also get narrower. The thick-oxide column at the right edge sets the width, and we tried three arrangements of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - boundary (um)
+     - result
+   * - the first floorplan, 0.3 um taller, M5 upright beside the thin pmos row
+     - 5.64 by 4.57 (25.77 um2)
+     - not drawn: the kit's pmosHV PCell draws 0.62 um of n-well and thick oxide around M5, which must stay 0.27 um from the thin pmos row, so M5 can't move left and the width can't shrink
+   * - M5 upright, its left edge aligned with M8's
+     - 5.34 by 4.57 (24.40 um2)
+     - drawn, and the kit's DRC found TGO.b, TGO.d and TGO.e violations (M5's thick oxide reaches the thin pmos row and the tap strips) and pSD.b
+   * - M5 turned by 90 degrees, the tap strips cut short of a thick-oxide column that runs through the mirrored rows
+     - 5.34 by 4.57 (24.40 um2), then 5.39 by 4.57 (24.63 um2)
+     - clean in the kit's DRC on a 3x3 mirrored array at every sizing of tests/test_layout.py, and in signoff's drc and lvs. We widened it by 0.05 um so that M8 can be 0.50 um long for the m8_narrow faults.
+
+The README's Layout section describes the last one. Each DRC result above came from a 3x3 mirrored array run through the kit's run_drc.py in a scratch folder, as tests/test_layout.py does.
+

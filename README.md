@@ -107,9 +107,10 @@ The deck runs two transients on one thread with the KLU solver. A copy of the de
 | strike.excursion_v, strike.excursion_ns | the furthest that a struck node goes beyond its rail after t0, and the longest time that one stays beyond it, for the stress row |
 | strike.charge_error_pct | the worst charge delivered in 3 ns against Q, over every case |
 | strike.hold_compare_mv | the largest difference of the hold columns' d, db, a1 and a2 between the two transients, 1.5 ns after the strike |
+| strike.margin_mv | the hardening margin, which gates nothing: over the cases that did not flip, the least distance between VDD/2 and the furthest that d went towards the other rail from the strike to the flip check (negative when d crossed VDD/2 and came back). When every case flips it is the least signed distance of d or db, which is negative. |
 | stim_onset_*_ps, stim_lead_ps, stim_hold_ps, stim_hold_after_ns | the deck's own timing: each onset's lead on the wordline's 50% rise, the refresh before the read, and the time from the refresh's release to the hold strike |
 
-Every case also prints a line `case COLUMN CASE END flip F restore R charge C beyond V for T` in the log, where CASE is the node and sign, the state and the timing (a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the wordline).
+Every case also prints a line `case COLUMN CASE END flip F restore R charge C beyond V for T margin M` in the log, where CASE is the node and sign, the state and the timing (a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the wordline).
 
 ### Run times
 
