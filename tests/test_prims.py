@@ -1,6 +1,13 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from virsel import kit, prims
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_device_ports_and_rows(tmp_path):
@@ -86,3 +93,26 @@ def test_refusal_writes_nothing(tmp_path):
     with pytest.raises(kit.KitError):
         prims.device("sg13_lv_nmos", "0.295").write(out)
     assert not out.exists()
+
+
+LOAD_AND_LIST = """
+import os, sys, tempfile
+from virsel import prims
+prims.library()
+print("tempdir", tempfile.gettempdir())
+print("left", sorted(os.listdir(sys.argv[1])))
+"""
+
+
+def test_library_leaves_the_shared_temporary_folder_alone(tmp_path):
+    # a file of the name that the kit's loader writes, as another build's load would leave it
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    (shared / "via_stack_code_pre.py").write_text("# another build's module\n")
+    environment = dict(os.environ, TMPDIR=str(shared))
+    result = subprocess.run([sys.executable, "-c", LOAD_AND_LIST, str(shared)], capture_output=True, text=True,
+                            env=environment, cwd=ROOT)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert f"tempdir {shared}" in result.stdout
+    assert "left ['via_stack_code_pre.py']" in result.stdout
+    assert (shared / "via_stack_code_pre.py").read_text() == "# another build's module\n"

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,7 +64,16 @@ def library():
             sys.path.insert(0, str(folder))
     if not db.Technology.has_technology("sg13g2"):
         db.Technology.create_technology("sg13g2").load(str(tech / "tech" / "sg13g2.lyt"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes preprocessed modules under fixed names in the temporary folder and
+    # deletes them after import, so two builds that load it at once can delete each other's file.
+    # Each load gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="virsel-pycell-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
