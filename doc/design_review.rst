@@ -3,7 +3,7 @@ Design review
 
 The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds. The write and read benches run on 16-cell columns, and the strike bench runs the 48 main cases at both ends of the boost window. signoff runs all three on the extracted cell at every corner and on 40 mismatch samples.
 
-With the first boost window and sizes, the sign-off run on the datasheet's first page left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. On the schematic it flips no strike case and keeps the restore error under 10% at every corner, but its sign-off run has not been made yet. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet either, so most fixes below are still open items. Each open item is named by its row in the pending list.
+With the first boost window and sizes, the sign-off run at f421c85 left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. Its sign-off run at ebd5c6b, on the extracted cell at every corner and on 40 mismatch samples, flips no strike case and keeps the restore error under 10% (9.67% at worst, ss_hot), so rows 1 and 2 are met. The datasheet's first page comes from that run. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet either, so most fixes below are still open items. Each open item is named by its row in the pending list.
 
 Redesign
 --------
@@ -117,12 +117,12 @@ First review
      - virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level*, hard11t:spec:boost_startup*, virsel:study:refresh_levels
    * - R3
      - Row 2 takes the 24 cases whose charge is delivered by the wordline rise, the late onsets count in row 1, and M9 and M10 are sized for the strike current.
-     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run cited on the datasheet's first page, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
-     - open, under hard11t:spec:restore_error* and hard11t:spec:strike_flips* until the redesign's sign-off run
+     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run at f421c85, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
+     - fixed, in the sign-off run at ebd5c6b (S1 and S2)
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
-     - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run cited on the datasheet's first page, with the first window and sizes. Since S3 a half-selected column floats during a write, and halfselect_errors keeps its held bitline as a read-stability margin, which is also the condition that catches this fault. In the redesign's schematic write run at 0ea5655 halfselect_errors was 0 at every corner, and the fault has not been run on the redesign.
-     - fixed with the first sizes, and run again in the redesign's sign-off run
+     - The wct_stuck_on fault (tests/faults/wct_stuck_on.patch), which holds WCT at VDD through every write of the write bench, and the half-select row. signoff's faults check caught it on write1_delay, and halfselect_errors was 0 at every corner, in the sign-off run at f421c85, with the first window and sizes. Since S3 a half-selected column floats during a write, and halfselect_errors keeps its held bitline as a read-stability margin, which is also the condition that catches this fault. In the redesign's schematic write run at 0ea5655 and in its sign-off run at ebd5c6b halfselect_errors was 0 at every corner.
+     - fixed, and caught again on the redesign in the sign-off run at ebd5c6b (write1_delay 1,694 to 1,704 ps at all 11 corners)
    * - R5
      - On a strike bench the struck node is left out of the stress row while a junction holds it beyond the rail.
      - The strike bench prints strike.excursion_v and strike.excursion_ns, the furthest and the longest that a struck node stays beyond its rail after its strike (0.71 to 0.89 V over the corners in the redesign's schematic run at 0ea5655). The stress row itself has no bench yet.
@@ -134,11 +134,11 @@ First review
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
      - The 12 hold cases of the strike bench are struck 5 ns after another row's refresh and wait 100 ns, the refresh interval that the bench takes until the strike study sets t_ref, for their read. strike.hold_flip_ns and the strike study are not built.
-     - hard11t:spec:strike_flips*, virsel:cell:refresh_gen
+     - virsel:cell:refresh_gen (the hold cases held in the sign-off run at ebd5c6b)
    * - O2
      - The refresh overlaps the wordline rise, M9 and M10 are sized for the strike current, and the late onsets count in row 1.
-     - The 0.5 and 0.2 ns onsets of the strike bench count in row 1, with the refresh asserted 0.3 ns before the wordline (stim_lead_ps) and held past it. With the first window and sizes a negative strike on a2 of a stored 0 at 0.2 ns still flipped the cell in the sign-off run cited on the datasheet's first page. With the redesign's it did not flip on the schematic at 0ea5655 (S2). The refresh study's comparison of the two releases is not built.
-     - hard11t:spec:strike_flips* until the redesign's sign-off run, virsel:study:refresh_levels
+     - The 0.5 and 0.2 ns onsets of the strike bench count in row 1, with the refresh asserted 0.3 ns before the wordline (stim_lead_ps) and held past it. With the first window and sizes a negative strike on a2 of a stored 0 at 0.2 ns still flipped the cell in the sign-off run at f421c85. With the redesign's it did not flip on the schematic at 0ea5655 (S2). The refresh study's comparison of the two releases is not built.
+     - virsel:study:refresh_levels (the late onsets held in the sign-off run at ebd5c6b)
    * - O3
      - The CI script builds with make before signoff run, and make signoff depends on the build.
      - CI on a clean clone with an empty HOME. The run for issue 2 built the layout with make, and signoff then passed drc, lvs and pex on it.
@@ -168,15 +168,15 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 1
      - While a column is written, WCT has cut the pull-down of all its cells, and the refresh closes their loops. A strike on d of an unaccessed cell storing 0 is then copied into a1 and a2.
      - case1.sp flips the cell with the plan's timing (``case1.write.flip = 1``, d at 1.20 V at the end). The same strike before a read of row 0 in place of the write does not (``case1.read.flip = 0``), and neither does a write whose refresh comes after WCT has returned high (``case1.moved.flip = 0``, d back at 0.00 V 0.1 ns after WCT rises).
-     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. Still open, under hard11t:spec:strike_flips* and virsel:cell:refresh_gen.
+     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. Still open, under hard11t:spec:strike_flips_* and virsel:cell:refresh_gen.
    * - 2
      - A write releases the refresh before d has settled, so a1 of a freshly written 1 stays high, and a strike before the next read flips the cell. Every strike case starts after a full access, which hides this.
      - case2.sp: after the write a1 holds 0.70 V (``case2.next.a1_after_write_v``), and the strike 1.0 ns before the next read flips the cell (``case2.next.flip = 1``, restore error 95%). After one full access a1 is at 0.29 V and the cell holds (``case2.accessed.flip = 0``). With the refresh after the write of case 1, a1 is at 0.24 V and the cell holds (``case2.refreshed.flip = 0``, restore error 5.9%).
-     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. Still open, under hard11t:spec:strike_flips*, hard11t:spec:restore_error* and virsel:cell:refresh_gen.
+     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. Still open, under hard11t:spec:strike_flips_*, hard11t:spec:restore_error_after_write and virsel:cell:refresh_gen.
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
-     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. Still open, under hard11t:spec:strike_flips*.
+     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. Still open, under hard11t:spec:strike_flips_*.
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet
@@ -206,7 +206,7 @@ The rows below are in the hard11t configuration beside the locked rows, except t
    * - strike_flips_write_column
      - strike.flips_write_column
      - max 0
-     - hard11t:spec:strike_flips*
+     - hard11t:spec:strike_flips_*
    * - refresh_lead_after_write
      - refresh.after_write_ps
      - 500 to 1000 ps
@@ -218,15 +218,15 @@ The rows below are in the hard11t configuration beside the locked rows, except t
    * - strike_flips_after_write
      - strike.flips_after_write
      - max 0
-     - hard11t:spec:strike_flips*
+     - hard11t:spec:strike_flips_*
    * - restore_error_after_write
      - strike.restore_pct_after_write
      - max 10 %
-     - hard11t:spec:restore_error*
+     - hard11t:spec:restore_error_after_write
    * - strike_flips_near_refresh
      - strike.flips_near_refresh
      - max 0
-     - hard11t:spec:strike_flips*
+     - hard11t:spec:strike_flips_*
    * - refresh_hold_periodic
      - refresh.periodic_release_ps
      - max 500 ps
@@ -262,7 +262,7 @@ The figures are defined as follows.
 
 The limits of vpp_level_max and vnn_level_max above, and the configuration's vpp_level (at least 2.0 V) and vnn_level (at most -1.05 V), are still those of the first window. The redesign's window sets them at 2.6 V, -1.7 V, 2.4 V and -1.5 V, and they change when the configuration takes the redesign.
 
-The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row, which is not in the configuration yet and falls under hard11t:spec:strike_flips* by its name. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
+The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row, which is not in the configuration yet and falls under hard11t:spec:strike_flips_* by its name. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
 
 Review of the revised plan
 --------------------------
@@ -284,13 +284,13 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - high
      - The post-write refresh starts 500 to 1000 ps after WCT rises, while the written row's wordline is still high, and the wordline falls only after RF and RFB have passed 90% of their swing. The refresh is released after the wordline has fallen, which left a1 at 0.22 to 0.24 V in the review's run. The after-write case set gains onsets at WCT's rise, 0.2 ns before the post-write refresh and at the wordline's fall.
      - The after-write cases of the strikex bench at every corner, refresh_lead_after_write (500 to 1000 ps) and refresh_hold_after_write (above zero).
-     - not built yet, under hard11t:spec:strike_flips*, hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen
+     - not built yet, under hard11t:spec:strike_flips_*, hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen
    * - V2
      - The generator of the second review ignored ACCESS while WCT was low, but not PERIODIC. A 400 ps periodic pulse inside the write, with +20 fC on d 0.2 ns before it, flipped an unaccessed cell storing 0 at both size sets that the review tried. A refresh already running when WCT falls does the same.
      - high
      - The generator gates its outputs and not its inputs. RF stays at 0 and RFB at VDD while WCT is low and for 500 ps after it rises, a refresh that is running when WCT falls is ended, and the post-write refresh serves any request that came in the meantime. On the other columns a PERIODIC that overlaps an ACCESS is released by WLSENSE.
      - The refresh bench with PERIODIC at WCT's fall, inside the write, at WCT's rise and 250 ps after it, and with ACCESS 100 ps before WCT falls. The write-column cases of the strikex bench, each run once with a PERIODIC inside the write.
-     - not built yet, under virsel:cell:refresh_gen, hard11t:spec:refresh_hold* and hard11t:spec:strike_flips*
+     - not built yet, under virsel:cell:refresh_gen, hard11t:spec:refresh_hold* and hard11t:spec:strike_flips_*
    * - V3
      - Every column refreshes at once, faster than the pump can refill, so the reservoir alone supplies the pulse. Sixteen refresh lines of about 22 fF hold 352 fF. Shared with a 1 pF reservoir, VPP falls from 2.0 V to 2.0 x 1 / 1.352 = 1.48 V, and VNN rises from -1.05 V to (-1.05 + 0.352 x 1.2) / 1.352 = -0.46 V, because each RFB line starts at VDD. The cell benches take ideal sources, so no bench would have shown it.
      - high
@@ -302,7 +302,7 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
      - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases in one deck on reduced columns, with a larger step in its hold transient and the KLU solver (the README's Strike bench), and tests/test_strike.py::test_reduced_batched_deck_agrees_with_full_columns checks it against one full 16-cell column per case at tt.
-     - strike bench built; the strikex bench is not built yet, under hard11t:spec:strike_flips*
+     - strike bench built; the strikex bench is not built yet, under hard11t:spec:strike_flips_*
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.
      - medium
@@ -320,7 +320,7 @@ Other findings of the probes
 Review after the strike bench
 -----------------------------
 
-The sign-off run cited on the datasheet's first page left rows 1 and 2 unmet with the first window and sizes. The review that followed reran the strike deck on the schematic with other boost levels and sizes, in its own copy of the project at b0f8938, and probed single cells in scratch decks. Those runs are the review's and were not repeated here, so the figures in the failing cases are its own unless a row names a run of this project. The project's own runs for S1 to S3 are the redesign's schematic runs at 0ea5655 (Redesign, above). No limit, corner, sample count or planted fault was eased.
+The sign-off run at f421c85 left rows 1 and 2 unmet with the first window and sizes. The review that followed reran the strike deck on the schematic with other boost levels and sizes, in its own copy of the project at b0f8938, and probed single cells in scratch decks. Those runs are the review's and were not repeated here, so the figures in the failing cases are its own unless a row names a run of this project. The project's own runs for S1 to S3 are the redesign's schematic runs at 0ea5655 (Redesign, above). No limit, corner, sample count or planted fault was eased.
 
 .. list-table::
    :header-rows: 1
@@ -335,22 +335,22 @@ The sign-off run cited on the datasheet's first page left rows 1 and 2 unmet wit
      - A positive strike on a1 of a cell storing 1, 1.0 ns before the read's wordline (a1p_s1_1). With VNN at -1.05 V the sign-off run left a1 up to 34.3% of VDD above 0 V at the wordline's rise (ss_hot). M5 sits in the n-well at VDD, so as it pulls a1 down its threshold rises, and a1 settles towards VNN plus that raised threshold. The n-well can't be biased lower, because a1 and db reach VDD on p+ diffusion in it. In the review's single-cell probes at tt a longer lead helped little (15.9% with a 0.3 ns lead, 13.9% with 0.6 ns), while VNN at -1.5 V gave 0.8%.
      - VNN moves to the window -1.7 to -1.5 V and M5 to 0.6/0.40 um. The review first took VNN from -1.8 to -1.6 V, and L1 raised the deep end to -1.7 V, which the review measured with the same restore error. With M5 left at 0.3 um and VNN down to -1.5 V the review's strike runs gave 9.7% at ss_hot, which leaves almost no margin to the 10% limit.
      - The strike bench on the schematic of sizes/trials/redesign.json at 0ea5655 kept strike.restore_pct under 10% at every corner and both ends, with 7.23% at worst (ff_hot, low end). The locked rows restore_error and restore_error_mc are judged on the extracted cell in the redesign's sign-off run.
-     - Shown on the schematic at 0ea5655. Open under hard11t:spec:restore_error* and hard11t:spec:restore_error_mc* until the redesign's sign-off run.
+     - Fixed. The sign-off run at ebd5c6b (extracted cell, 11 corners and 40 samples) met restore_error with 9.67% at worst (ss_hot, a1p_s0_1 at the low end of the window) and restore_error_mc with 9.32% (tt, sample 23). The worst case is now a cell storing 0, whose a2 ends short of VDD through M8, and the margin to the 10% limit is 0.33 point.
    * - S2
      - A negative strike on a2 of a cell storing 0, 0.2 ns before the read's wordline (a2n_s0_0p2). The refresh has already joined a2 to db through M8 when the strike starts, and M8 can't carry the strike current from db (41 uA still flows at the rise). In the review's probes a2 had fallen to 0.45 to 0.73 V at the rise at the hot corners, so M4 could not hold d against M1 and M2 from the precharged bitline, and the read completed the upset. With the first window the case flipped in the sign-off run, and at 10 of 11 corners at the low end in the schematic trial of sizes/default.json at eddc05c (sizing record, Strike cases).
      - VPP moves to the window 2.4 to 2.6 V, M8 to 1.0/0.45 um, and M4, M11, M7 and M10 to 1.2 um, so M8, M7 and M10 bring a2 back sooner and M4 with M11 holds d harder against the bitline. In the review's runs VPP from 2.6 to 2.8 V with the nmos row left at 0.9 um still flipped at ss_hot.
      - The strike bench on the schematic at 0ea5655 flipped no case at any corner at either end. The locked rows strike_flips and strike_flips_mc, and the m8_narrow faults, are judged in the redesign's sign-off run. In the review's probes M8 at 0.3 um on the new design flipped this case at the four corners tried but left the restore error at 9.3 to 9.9%, so m8_narrow_restore may need a longer M8 as well, which its patch must say plainly.
-     - Shown on the schematic at 0ea5655. Open under hard11t:spec:strike_flips*, hard11t:spec:strike_flips_mc* and hard11t:faults:m8_narrow* until the redesign's sign-off run.
+     - Fixed. The sign-off run at ebd5c6b met strike_flips (0 at every corner and both window ends) and strike_flips_mc (0 in every sample), and its faults check caught m8_narrow_flips (a flip at 8 of 11 corners) and m8_narrow_restore (restore_error 11.8 to 12.4% at all 11 corners) with M8 at 0.3/0.50 um.
    * - S3
      - The strike of S2 on a half-selected cell of the row being written, whose bitline the plan then held at VDD by its precharge through the write. In the review's single-cell probe it flipped at ss_hot and sf_hot even with VPP at 2.6 V, M8 at 1.4 um and M4 and M11 at 1.8 um. No case set struck a half-selected cell.
      - A half-selected column is precharged and then left floating, as in a read, and the same strike then held at the five corners that the review tried with the sizes of S2. A fourth strikex set (write row, 36 cases) strikes half-selected cells 1.0, 0.5 and 0.2 ns before the write's wordline rise, under the own row strike_flips_write_row. halfselect_errors keeps its held bitline, without a strike, as a read-stability margin, which is also what catches the wct_stuck_on fault (R4).
      - The write bench at 0ea5655 has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1 on held ones. On the schematic with the redesign's sizes halfselect_errors and halfselect_float_errors were both 0 at every corner, but that run has no strike. The strike is covered by the write-row set of the strikex bench at every corner and both window ends, which is not built.
-     - Open under hard11t:spec:strike_flips*. strike_flips_write_row and halfselect_float_errors are not rows of the configuration yet.
+     - Open under hard11t:spec:strike_flips_*. halfselect_float_errors is an own row of the configuration since 50ddc91 and was 0 at every corner in the sign-off run at ebd5c6b. strike_flips_write_row is not a row yet.
    * - S4
-     - With the write, read and strike benches the CI run at f421c85 took 2,870 s on 2 cores, of which signoff took 2,644 s (the plan, Budgets). The strikex bench, now 228 cases at two window ends, would add about 50 core-minutes at the strike bench's 0.6 s a case, which takes the CI past its hour.
+     - With the write, read and strike benches the CI run at 8be8181 took 2,870 s on 2 cores, of which signoff took 2,644 s (the plan, Budgets). The strikex bench, now 228 cases at two window ends, would add about 50 core-minutes at the strike bench's 0.6 s a case, which takes the CI past its hour.
      - Before strikex joins the configuration, its issue measures where the strike bench's time goes (the short and hold transients, and the columns per deck) and gains it back with the levers of the plan's Budgets, in their order. No case, corner, sample or window end is dropped.
      - The 2-core CI time in the closing note of every issue that adds a bench. The redesign's runs at 0ea5655 are runs of virsel.sim outside CI and give no CI time.
-     - Open. The strikex bench is not built, under hard11t:spec:strike_flips*.
+     - Open. The strikex bench is not built, under hard11t:spec:strike_flips_*.
 
 The review also drew eight size mutants with seed 20261223, each with one device at the kit's minimum width, at twice its length or at three times its width. All eight held the write and read rows at tt, ss_cold, ff_hot and sf_hot, because those rows have wide margins. On the redesigned cell the strike bench caught M8 at 0.3 um (row 1) and let M2 at 0.15 um, M6 at 0.15 um, M5 at 0.3 um and M11 at twice its length through. These were the review's runs and were not repeated here. We keep the draw as a score, not a gate, and draw again with a new seed at each review.
 
@@ -372,7 +372,7 @@ The redesigned plan was then read for failures at limits, errors and mode change
      - VNN at -1.8 V, the deep end that S1 first took. The thick-oxide model cards give VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V, below the 3.3 V that the plan had taken from the file header. In the review's probes M5's gate stood exactly 3.0 V from its n-well, and 3.04 to 3.05 V from a1 during its own access refresh at seven corners.
      - The stress row holds thick-oxide devices to 3.0 V on every terminal pair and thin-oxide devices to 1.5 V, below the 1.6 V of their cards. The thick-oxide cards give VDB_MAX and VSB_MAX of only 1.6 V, but the process specification rates the thick oxide for a 3.3 V supply and gives 12 V of junction breakdown, so thick-oxide junctions to the body are held to 3.0 V as well, and the stress row says so. VNN's deep end moves to -1.7 V, which leaves M5's gate 2.9 V from its n-well.
      - device_stress at both window ends in every bench, with M5's gate pairs printed, which is not built. The strike bench at 0ea5655 runs its high end at VNN -1.7 V, where the restore error was below the low end's at every corner, so row 2 is set by the low end, which L1 does not move.
-     - Open under hard11t:spec:device_stress*. The configuration's vnn_level_max still holds the first window's -1.25 V.
+     - Open under hard11t:spec:device_stress*. The configuration's own window rows follow the new window since 50ddc91 (vnn_level_max at least -1.7 V).
    * - L2
      - A cell storing 0 on a column whose refresh is released for another row, at VPP 2.6 V and VNN -1.8 V with the 0.2 ns release edges that the benches then used. The wider M5 couples the release into a1, and in the review's probes M3's gate-to-drain voltage peaked at 1.50 to 1.53 V at six corners. At ss_cold a1 still stood at 1.48 V 100 ns later. The kick hardly moved with VNN, so it comes from M5's width.
      - The refresh generator releases RF and RFB over at least 0.5 ns, which left 1.41 to 1.42 V at ss in the same probes. The benches' PWL release edges are 0.5 ns from 0ea5655, in a cycle of 2.8 ns.
