@@ -1,5 +1,6 @@
 """Testbench decks of the cells, rendered from the Jinja2 templates."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -391,18 +392,38 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
     return wordlines, lines
 
 
+SAVE_PER_LINE = 20
+CONTROL_START = ".control\nset num_threads=1\n"
+
+
+def with_saves(text):
+    """The deck with a save of exactly the voltages and currents that its control block reads.
+
+    ngspice otherwise keeps every node at every step, which costs memory and time and changes no
+    figure."""
+    if text.count(CONTROL_START) != 1:
+        raise BenchError("a deck needs one control block that starts by setting num_threads=1")
+    head, control = text.split(CONTROL_START)
+    found = sorted(set(re.findall(r"\b([vi])\(([A-Za-z0-9_.]+)\)", control)))
+    if not found:
+        raise BenchError("the control block reads no voltage or current")
+    names = [f"{kind}({node})" for kind, node in found]
+    saves = ["save " + " ".join(names[index:index + SAVE_PER_LINE]) for index in range(0, len(names), SAVE_PER_LINE)]
+    return head + CONTROL_START + "\n".join(saves) + "\n" + control
+
+
 def render(name, sizes_path="sizes/default.json"):
     """A bench's deck; the strike bench takes the widths of its access loads from the sizes."""
     benches = {"write": write_bench, "read": read_bench}
     if name == "strike":
-        return render_strike(sizes_path=sizes_path)
+        return with_saves(render_strike(sizes_path=sizes_path))
     if name not in benches:
         raise BenchError(f"no bench named {name}; the benches are {', '.join(FIGURES)}")
     plan = benches[name]()
     wordlines, lines = stimuli(plan["columns"], plan["cycles"])
     template = environment().get_template(f"{name}.sp.j2")
-    return template.render(rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
-                           write_check=WRITE_CHECK, read_check=READ_CHECK, read_sample=READ_SAMPLE)
+    return with_saves(template.render(rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
+                                      write_check=WRITE_CHECK, read_check=READ_CHECK, read_sample=READ_SAMPLE))
 
 
 def main(argv=None):

@@ -133,6 +133,10 @@ which took 95.6 s for the strike bench, 19.8 s for the write bench and 4.5 s for
 
 Both transients carry all 96 columns, but each decides only its own group. The hold transient decides the 24 hold cases, 1.46 and 1.51 s per case, and the short transient the 72 read cases, 0.57 and 0.52 s per case. The hold group's share of the whole run, its transient and measures, is 41% and 44%. To see what each group costs on its own, we also rendered the deck with only the read cases and with only the hold cases (render_strike with a case list) and timed each in the same way. The read group's deck of 72 columns took 37.1 s, of which 30.5 s its short transient, and the hold group's deck of 24 columns took 12.2 s, of which 5.8 s its hold transient and 4.8 s its short transient.
 
+Splitting the groups into two decks would save about 45% of the strike bench, but it is not used. All 72 read case lines came out the same, while 7 of the 24 hold case lines differed in the sixth digit of the excursion beyond the rail (by at most 0.04 mV), because the hold transient then takes other steps. The one saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the strike bench took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
+
+The CI run of the whole project on a clean clone at ebd5c6b (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s. That is over the hour that CI is allowed. A sign-off run on the other six cores overlapped its first 36 minutes.
+
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
 ## Planned cells
