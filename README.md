@@ -184,3 +184,5 @@ The virsel command is installed in .venv/bin:
     virsel signoff hard11t
 
 `virsel prim` writes one primitive's GDS and netlist under build/prims/ (or --out). Sizes are in um. A size that the kit's PCell would draw broken is refused before anything is written. For example, a width under 0.3 um must be a multiple of 10 nm. `virsel signoff hard11t` builds and then runs signoff on that configuration, and passes its output and exit status through unchanged.
+
+An --out folder that can't be written is refused with a message, and nothing is left half-written. `virsel strike`, `virsel size` and `virsel array` are planned and not built yet, so they print that and exit with status 2, whatever follows them.
