@@ -24,10 +24,9 @@ WL_LINE = (0.34, 0.54)
 WLB_LINE = (4.26, 4.46)
 A2_LINE = (0.80, 1.00)
 A1_LINE = (3.50, 3.70)
-A1_LOW = (3.17, 3.37)
 NWELL_Y = 2.61
 
-# the thick-oxide column: M8 and M5 share its left edge, and the n-well steps down over it so
+# the thick-oxide column: M8 upright, M5 turned above it, and the n-well stepped down over it so
 # that M5 sits 0.62 um inside the well and M8 0.62 um outside
 TGO = (3.83, -0.3, WIDTH + 0.5, HEIGHT + 0.3)
 TAP_END = 3.56
@@ -40,6 +39,7 @@ DB_X = 3.715
 RFB_X = 4.12
 RFB_Y = 3.09
 A1_JOG = (3.59, 3.80)
+
 
 class LayoutError(ValueError):
     """Sizes that this floorplan can't draw."""
