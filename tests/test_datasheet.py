@@ -39,10 +39,10 @@ def tree(tmp_path, monkeypatch):
     (RUN / "report.json").write_text(json.dumps(report, indent=1))
     shutil.copy(CASES / "table.md", RUN / "spec" / "table.md")
     shutil.copy(CASES / "values.csv", RUN / "spec" / "values.csv")
-    # each corner's strike run log (ignored by git as *.log, so kept as CORNER.txt)
+    # the log of each corner's run of the strike command (ignored by git as *.log, so kept as CORNER.txt)
     for log in (CASES / "strike").glob("*.txt"):
         (RUN / "spec" / "strike" / log.stem).mkdir(parents=True)
-        shutil.copy(log, RUN / "spec" / "strike" / log.stem / "run.log")
+        shutil.copy(log, RUN / "spec" / "strike" / log.stem / "command.log")
 
     git("init", "-q")
     git("add", "-A")
@@ -130,14 +130,14 @@ CASES_REFUSED = {
     "worst elsewhere": (lambda: replace(SPEC / "values.csv", "ss_hot,114.567", "ss_hot,104.567"), "disagree"),
     "other configuration": (lambda: replace(RUN / "report.json", '"name": "hard11t"', '"name": "tile8x8"'), "for configuration 'tile8x8', not hard11t"),
     "stale run": (lambda: replace(Path("signoff/hard11t.toml"), "# a small", "# the small"), "signoff/hard11t.toml has changed since the run"),
-    "margin not a number": (lambda: replace(STRIKE / "ss_hot" / "run.log", "margin_mv = 288.41", "margin_mv = nan"),
+    "margin not a number": (lambda: replace(STRIKE / "ss_hot" / "command.log", "margin_mv = 288.41", "margin_mv = nan"),
                             "strike.margin_mv: 'nan' is not a number"),
-    "margin printed twice": (lambda: replace(STRIKE / "tt" / "run.log", "margin_mv = 316.527", "margin_mv = 316.527\nmargin_mv = 316.527"),
+    "margin printed twice": (lambda: replace(STRIKE / "tt" / "command.log", "margin_mv = 316.527", "margin_mv = 316.527\nmargin_mv = 316.527"),
                              "strike.margin_mv is printed 2 times"),
-    "no margin at a corner": (lambda: replace(STRIKE / "ff_cold" / "run.log", "margin_mv = 301.9\n", ""),
+    "no margin at a corner": (lambda: replace(STRIKE / "ff_cold" / "command.log", "margin_mv = 301.9\n", ""),
                               "strike.margin_mv is printed at tt and ss_hot but not at ff_cold"),
-    "no strike log at a corner": (lambda: (STRIKE / "tt" / "run.log").unlink(), "printed at ss_hot and ff_cold but not at tt"),
-    "strike run with an error": (lambda: replace(STRIKE / "tt" / "run.log", "flips = 0\n", "Error: no such vector v(xc0_0.d)\nflips = 0\n"),
+    "no strike log at a corner": (lambda: (STRIKE / "tt" / "command.log").unlink(), "printed at ss_hot and ff_cold but not at tt"),
+    "strike run with an error": (lambda: replace(STRIKE / "tt" / "command.log", "flips = 0\n", "Error: no such vector v(xc0_0.d)\nflips = 0\n"),
                                  "ngspice reported an error"),
 }
 
@@ -171,14 +171,14 @@ def margin_entry(page):
     ("ss_hot", "288.41", "288.409", "288.409 mV", "ss_hot"),
 ], ids=["least first", "least last", "just below zero", "just below the next"])
 def test_margin_is_the_least_with_its_corner(tree, capsys, corner, old, new, worst, where):
-    replace(STRIKE / corner / "run.log", f"margin_mv = {old}", f"margin_mv = {new}")
+    replace(STRIKE / corner / "command.log", f"margin_mv = {old}", f"margin_mv = {new}")
     assert render(capsys) == (0, "")
     assert margin_entry(OUT.read_text()) == (worst, where)
 
 
 def test_equal_margins(tree, capsys):
     for corner, value in (("tt", "316.527"), ("ff_cold", "301.9")):
-        replace(STRIKE / corner / "run.log", f"margin_mv = {value}", "margin_mv = 288.41")
+        replace(STRIKE / corner / "command.log", f"margin_mv = {value}", "margin_mv = 288.41")
     assert render(capsys) == (0, "")
     assert margin_entry(OUT.read_text()) == ("288.41 mV", "all 3 corners, equal")
 
@@ -189,7 +189,7 @@ def test_margin_not_in_the_report(tree, capsys, spoil):
         shutil.rmtree(STRIKE)
     else:
         for corner, value in (("tt", "316.527"), ("ss_hot", "288.41"), ("ff_cold", "301.9")):
-            replace(STRIKE / corner / "run.log", f"margin_mv = {value}\n", "")
+            replace(STRIKE / corner / "command.log", f"margin_mv = {value}\n", "")
     assert render(capsys) == (0, "")
     assert margin_entry(OUT.read_text()) == ("not in the report", "")
 

@@ -36,7 +36,7 @@ def test_saves_refuse(deck, message):
         benches.with_saves(deck)
 
 
-@pytest.mark.parametrize("name", ["write", "read", "strike"])
+@pytest.mark.parametrize("name", benches.DECKS)
 def test_committed_decks_save_every_vector_they_read(name):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     control = text[text.index(".control"):]

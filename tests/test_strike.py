@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, netlist, sim, strike
+from virsel import benches, netlist, sim, strike, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -163,8 +163,25 @@ def test_reduced_deck_keeps_only_access_devices_on_untouched_rows():
     assert sum(line.endswith(" hard11t") for line in full.splitlines() if line.startswith("X")) == 16
 
 
-def test_committed_deck_is_the_rendered_one():
-    assert (ROOT / "benches" / "strike.sp").read_text() == benches.render("strike")
+@pytest.mark.parametrize("name", list(benches.STRIKE_DECKS))
+def test_committed_decks_are_the_rendered_ones(name):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == benches.render(name)
+
+
+def test_the_two_decks_hold_each_case_once():
+    decided = {}
+    for name, group in benches.STRIKE_DECKS.items():
+        cases = [case for case in strike.main_cases() if benches.strike_group(case) == group]
+        plan = benches.strike_bench(cases)
+        assert list(plan["groups"]) == [group]
+        decided[name] = {(column.case.name, column.end) for column in plan["groups"][group]["columns"]}
+    assert len(decided["strike_hold"]) == 24 and len(decided["strike_read"]) == 72
+    assert not decided["strike_hold"] & decided["strike_read"]
+    assert decided["strike_hold"] | decided["strike_read"] == {
+        (column.case.name, column.end) for group in benches.strike_bench()["groups"].values() for column in group["columns"]}
+    # only the hold deck waits a refresh interval
+    assert "tran 5p 113.8n" in benches.render("strike_hold")
+    assert "113.8n" not in benches.render("strike_read")
 
 
 # decisions on drawn waveforms
@@ -307,10 +324,20 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
     assert coarse[key]["flip"] == fine[key]["flip"]
 
 
-def test_reduced_batched_deck_agrees_with_full_columns(tmp_path):
+def run_bench(folder):
+    """The strike bench as signoff runs it: its two decks, merged, on the schematic at tt."""
+    folder.mkdir(parents=True, exist_ok=True)
+    decks = {}
+    for name in benches.STRIKE_DECKS:
+        decks[name] = folder / f"{name}.sp"
+        decks[name].write_text(benches.render_strike_deck(name, ROOT / "sizes" / "default.json"))
+    return strikerun.run("tt", ROOT / "signoff" / "hard11t.spice", folder / "tt", decks)
+
+
+def test_reduced_batched_decks_agree_with_full_columns(tmp_path):
     # the full decks run at the low end of the window, where most cases are closest to their limits
     cases = strike.main_cases()
-    batched = case_lines(run_strike(tmp_path / "batched", cases, list(strike.WINDOW)).log)
+    batched = case_lines(run_bench(tmp_path / "batched").log)
     assert len(batched) == 96
     ends = ["low"]
 

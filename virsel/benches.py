@@ -213,7 +213,7 @@ def strike_bench(cases=None, ends=tuple(strike.WINDOW), full=False):
     groups = {"read": {"cycles": read_cycles, "columns": []}, "hold": {"cycles": hold_cycles, "columns": []}}
     for end in ends:
         for case in cases:
-            group = "hold" if case.onset == strike.HOLD else "read"
+            group = strike_group(case)
             if group == "hold":
                 t0 = hold_t0
             else:
@@ -412,13 +412,32 @@ def with_saves(text):
     return head + CONTROL_START + "\n".join(saves) + "\n" + control
 
 
+# the strike bench runs as two decks, one for each group of cases, whose figures virsel.strikerun
+# merges: a deck of one group takes other solver steps than one of both, but saves each group the
+# other's columns (README, Run times)
+STRIKE_DECKS = {"strike_hold": "hold", "strike_read": "read"}
+DECKS = ["write", "read"] + list(STRIKE_DECKS)
+
+
+def strike_group(case):
+    return "hold" if case.onset == strike.HOLD else "read"
+
+
+def render_strike_deck(name, sizes_path="sizes/default.json", ends=tuple(strike.WINDOW), full=False, **steps):
+    """One of the strike bench's two decks: the main cases of its group, at the given window ends."""
+    if name not in STRIKE_DECKS:
+        raise BenchError(f"no strike deck named {name}; the decks are {', '.join(STRIKE_DECKS)}")
+    cases = [case for case in strike.main_cases() if strike_group(case) == STRIKE_DECKS[name]]
+    return with_saves(render_strike(cases, ends, full, sizes_path=sizes_path, **steps))
+
+
 def render(name, sizes_path="sizes/default.json"):
-    """A bench's deck; the strike bench takes the widths of its access loads from the sizes."""
+    """A deck; the strike decks take the widths of their access loads from the sizes."""
     benches = {"write": write_bench, "read": read_bench}
-    if name == "strike":
-        return with_saves(render_strike(sizes_path=sizes_path))
+    if name in STRIKE_DECKS:
+        return render_strike_deck(name, sizes_path)
     if name not in benches:
-        raise BenchError(f"no bench named {name}; the benches are {', '.join(FIGURES)}")
+        raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
     plan = benches[name]()
     wordlines, lines = stimuli(plan["columns"], plan["cycles"])
     template = environment().get_template(f"{name}.sp.j2")
@@ -432,7 +451,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m virsel.benches", description="Render the testbench decks.")
     parser.add_argument("--out", default="benches", help="folder for the decks")
-    parser.add_argument("names", nargs="*", default=list(FIGURES), help="benches to render")
+    parser.add_argument("names", nargs="*", default=DECKS, help="decks to render (default: all)")
     args = parser.parse_args(argv)
 
     # render every deck before writing any

@@ -58,8 +58,9 @@ DEVICE_USES = {
 }
 
 # the strike bench's hardening margin is no row of the specification, so signoff leaves it only in
-# each corner's run log, and the page shows it beside rows 1 and 2
+# the log of each corner's run of the bench's command, and the page shows it beside rows 1 and 2
 MARGIN_BENCH = "strike"
+MARGIN_LOG = "command.log"
 MARGIN_NAME = "strike.margin_mv"
 MARGIN_LINE = re.compile(r"^\s*margin_mv\s*=(.*)$")
 MARGIN_BESIDE = ("strike.flips", "strike.restore_pct")
@@ -557,7 +558,7 @@ def read_margin(report_dir, corners):
     folder = Path(report_dir) / "spec" / MARGIN_BENCH
     values, missing = {}, []
     for corner in corners:
-        log = folder / corner / "run.log"
+        log = folder / corner / MARGIN_LOG
         if not log.is_file():
             missing.append(corner)
             continue

@@ -171,9 +171,20 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         cell = folder / "hard11t.spice"
         cell.write_text(netlist.hard11t(args.sizes))
-        deck = folder / f"{args.bench}.sp"
-        deck.write_text(benches.render(args.bench, args.sizes))
-        runs = sweep(deck, benches.FIGURES[args.bench], corners, netlist=cell, folder=folder, workers=args.workers)
+        if args.bench == "strike":
+            # two decks, merged by virsel.strikerun as under signoff
+            from . import strikerun
+            decks = {}
+            for name in benches.STRIKE_DECKS:
+                decks[name] = folder / f"{name}.sp"
+                decks[name].write_text(benches.render(name, args.sizes))
+            with ThreadPoolExecutor(max_workers=args.workers) as pool:
+                runs = list(pool.map(lambda corner: strikerun.run(corner, cell, folder / corner, decks), corners))
+        else:
+            deck = folder / f"{args.bench}.sp"
+            deck.write_text(benches.render(args.bench, args.sizes))
+            runs = sweep(deck, benches.FIGURES[args.bench], corners, netlist=cell, folder=folder,
+                         workers=args.workers)
     except (SimError, sizes.SizeError, kit.KitError, benches.BenchError) as error:
         print(f"virsel.sim: error: {error}", file=sys.stderr)
         return 2

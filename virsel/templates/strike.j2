@@ -174,4 +174,8 @@ else
   let margin_mv = margin_lost_mv
 end
 echo "margin_mv = $&margin_mv"
+* the totals behind the margin, from which virsel.strikerun merges the figures of the two decks
+echo "held_cases = $&held_cases"
+echo "margin_held_mv = $&margin_held_mv"
+echo "margin_lost_mv = $&margin_lost_mv"
 {%- endmacro %}

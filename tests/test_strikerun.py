@@ -1,0 +1,277 @@
+"""The strike bench's two decks: the merge of their figures, their case lines, the command that
+signoff runs, and the merged figures against one deck of both groups at tt."""
+
+import os
+import stat
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from virsel import benches, sim, strike, strikerun
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def part(**changes):
+    """A deck's totals: no flip, every case held."""
+    figures = {"flips_low": 0, "flips_high": 0, "restore_pct_low": 5.0, "restore_pct_high": 4.0,
+               "restore_pct_late": 0.0, "excursion_v": 0.5, "excursion_ns": 10.0, "charge_error_pct": 0.1,
+               "hold_compare_mv": 0.0, "held_cases": 24, "margin_held_mv": 300.0, "margin_lost_mv": 1e9}
+    figures.update(changes)
+    return figures
+
+
+def parts(hold=None, read=None):
+    hold_figures = part(stim_hold_after_ns=5.0, **(hold or {}))
+    read_figures = part(**{"held_cases": 72, "stim_onset_1p0_ps": 1000.1, "stim_onset_0p5_ps": 500.1,
+                           "stim_onset_0p2_ps": 200.1, "stim_lead_ps": 393.0, "stim_hold_ps": 80.0, **(read or {})})
+    return {"strike_hold": hold_figures, "strike_read": read_figures}
+
+
+# the merge
+
+def test_merge_gives_every_figure_of_the_bench():
+    merged = strikerun.merge(parts())
+    assert list(merged) == benches.FIGURES["strike"]
+    assert merged["flips"] == 0 and merged["margin_mv"] == 300.0
+    assert merged["stim_hold_after_ns"] == 5.0 and merged["stim_lead_ps"] == 393.0
+
+
+@pytest.mark.parametrize("figure", strikerun.GREATEST)
+@pytest.mark.parametrize("order", ["hold greater", "read greater"])
+def test_merge_takes_the_greater(figure, order):
+    big, small = 7.25, 3.5
+    hold, read = (big, small) if order == "hold greater" else (small, big)
+    assert strikerun.merge(parts({figure: hold}, {figure: read}))[figure] == big
+
+
+@pytest.mark.parametrize("order", ["hold less", "read less"])
+def test_merge_takes_the_least_held_margin(order):
+    hold, read = (120.0, 310.0) if order == "hold less" else (310.0, 120.0)
+    merged = strikerun.merge(parts({"margin_held_mv": hold}, {"margin_held_mv": read}))
+    assert merged["margin_mv"] == 120.0
+
+
+def test_held_cases_in_one_deck_give_the_held_margin():
+    # every read case flipped, so the read deck's margin is a lost one; the hold cases still held
+    merged = strikerun.merge(parts({"margin_held_mv": 250.0},
+                                   {"held_cases": 0, "flips_low": 36, "flips_high": 36, "margin_held_mv": 1e9,
+                                    "margin_lost_mv": -400.0}))
+    assert merged["margin_mv"] == 250.0
+    assert merged["flips"] == 36
+
+
+@pytest.mark.parametrize("order", ["hold less", "read less"])
+def test_every_case_flipped_gives_the_least_lost_margin(order):
+    hold, read = (-500.0, -20.0) if order == "hold less" else (-20.0, -500.0)
+    merged = strikerun.merge(parts({"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": hold},
+                                   {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": read}))
+    assert merged["margin_mv"] == -500.0
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_flips_add_up_at_each_end_and_the_worse_end_counts(worse):
+    other = "high" if worse == "low" else "low"
+    merged = strikerun.merge(parts({f"flips_{worse}": 2, f"flips_{other}": 1}, {f"flips_{worse}": 1}))
+    assert merged[f"flips_{worse}"] == 3 and merged[f"flips_{other}"] == 1
+    assert merged["flips"] == 3
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_restore_reads_the_worse_end(worse):
+    other = "high" if worse == "low" else "low"
+    merged = strikerun.merge(parts({f"restore_pct_{worse}": 9.9, f"restore_pct_{other}": 9.5},
+                                   {f"restore_pct_{worse}": 2.0, f"restore_pct_{other}": 9.7}))
+    assert merged["restore_pct"] == 9.9
+    assert merged[f"restore_pct_{other}"] == 9.7
+
+
+def test_a_missing_total_or_deck_fails():
+    broken = parts()
+    del broken["strike_read"]["margin_lost_mv"]
+    with pytest.raises(sim.SimError, match="margin_lost_mv"):
+        strikerun.merge(broken)
+    broken = parts()
+    del broken["strike_hold"]["stim_hold_after_ns"]
+    with pytest.raises(sim.SimError, match="stim_hold_after_ns"):
+        strikerun.merge(broken)
+    with pytest.raises(sim.SimError, match="strike_hold"):
+        strikerun.merge({"strike_read": parts()["strike_read"]})
+
+
+# case lines
+
+def lines_of(name, drop=0, extra=()):
+    cases = sorted(strikerun.expected_cases(name))
+    text = [f"case c{index} {case} {end} flip 0 restore 1.5 charge 0.09 beyond 0.1 for 2 margin 300"
+            for index, (case, end) in enumerate(cases[drop:])]
+    return "\n".join(text + list(extra)) + "\n"
+
+
+def test_case_lines_are_each_case_once():
+    assert len(strikerun.case_lines("strike_hold", lines_of("strike_hold"))) == 24
+    assert len(strikerun.case_lines("strike_read", lines_of("strike_read"))) == 72
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("strike_hold", lines_of("strike_hold", drop=1), "missing"),
+    ("strike_hold", lines_of("strike_hold", extra=["case c99 dp_s0_1p0 low flip 0 restore 1 charge 0 beyond 0 for 0 margin 3"]),
+     "not its own"),
+    ("strike_read", lines_of("strike_read", extra=[lines_of("strike_read").splitlines()[0]]), "twice"),
+    ("strike_read", lines_of("strike_read", extra=["case c1 dp_s0_1p0 low flip 0 restore"]), "garbled"),
+], ids=["a case missing", "a case of the other deck", "a case twice", "a garbled line"])
+def test_wrong_case_lines_fail(name, text, message):
+    with pytest.raises(sim.SimError, match=message):
+        strikerun.case_lines(name, text)
+
+
+# the deck under signoff's header
+
+DECK = """title
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.include ../signoff/hard11t.spice
+.param vdd=1.2 vpp_low=2.4 vnn_low=-1.5
+R1 a 0 1k
+.end
+"""
+
+
+def test_signoff_deck_takes_the_header_and_cells():
+    text = strikerun.signoff_deck(DECK, "/run/header.spice", "/run/cells.spice")
+    assert text.splitlines() == ["title", ".include /run/header.spice", ".include /run/cells.spice",
+                                 ".param vpp_low=2.4 vnn_low=-1.5", "R1 a 0 1k", ".end"]
+
+
+@pytest.mark.parametrize("line", [".lib cornerMOShv.lib mos_tt", ".include ../signoff/hard11t.spice",
+                                  ".param vdd=1.2 vpp_low=2.4 vnn_low=-1.5"])
+def test_signoff_deck_without_a_part_fails(line):
+    with pytest.raises(sim.SimError, match="needs"):
+        strikerun.signoff_deck(DECK.replace(line + "\n", ""), "h", "n")
+
+
+# the command, with a stand-in for ngspice that prints the lines of each deck
+
+FAKE = """#!/bin/sh
+# stand-in for ngspice: prints the canned log of the deck whose title it finds
+if grep -q "struck in hold" deck.sp; then cat "$FAKE_DIR/hold.txt"; else cat "$FAKE_DIR/read.txt"; fi
+exit "${FAKE_EXIT:-0}"
+"""
+
+
+def totals_text(figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+@pytest.fixture
+def fake(tmp_path):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(FAKE)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    made = parts({"flips_high": 1, "restore_pct_low": 9.25}, {"margin_held_mv": 88.5})
+    (tmp_path / "hold.txt").write_text(lines_of("strike_hold") + totals_text(made["strike_hold"]))
+    (tmp_path / "read.txt").write_text(lines_of("strike_read") + totals_text(made["strike_read"]))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "run").mkdir()
+    environment = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", FAKE_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                       SIGNOFF_DIR=str(tmp_path / "run"))
+    return tmp_path, environment
+
+
+def command(environment):
+    return subprocess.run([sys.executable, "-m", "virsel.strikerun"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_the_merged_figures_and_every_case(fake):
+    folder, environment = fake
+    result = command(environment)
+    assert result.returncode == 0, result.stderr
+    figures = sim.parse_figures(result.stdout, benches.FIGURES["strike"])
+    assert figures["flips"] == 1 and figures["restore_pct"] == 9.25 and figures["margin_mv"] == 88.5
+    assert sum(line.startswith("case ") for line in result.stdout.splitlines()) == 96
+    # each deck ran in its own folder with signoff's header in place of the kit sections
+    deck = (folder / "run" / "strike_hold" / "deck.sp").read_text()
+    assert f".include {folder / 'header.spice'}" in deck and ".lib cornerMOSlv.lib" not in deck
+    assert (folder / "run" / "strike_read" / "run.log").is_file()
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder, environment: environment.update(FAKE_EXIT="1"), "exited with 1"),
+    (lambda folder, environment: (folder / "read.txt").write_text(
+        "Error: no such vector v(xc0_0.d)\n" + (folder / "read.txt").read_text()), "error"),
+    (lambda folder, environment: (folder / "hold.txt").write_text(
+        (folder / "hold.txt").read_text().replace("held_cases = 24\n", "")), "held_cases"),
+    (lambda folder, environment: environment.pop("SIGNOFF_HEADER"), "SIGNOFF_HEADER not set"),
+    (lambda folder, environment: (folder / "cells.spice").unlink(), "no file"),
+], ids=["ngspice fails", "an error in the log", "a total missing", "no header", "no netlist"])
+def test_command_fails_on_a_broken_run(fake, spoil, message):
+    folder, environment = fake
+    spoil(folder, environment)
+    result = command(environment)
+    assert result.returncode == 1
+    assert message in result.stderr and "flips =" not in result.stdout
+
+
+def test_command_takes_no_arguments():
+    result = subprocess.run([sys.executable, "-m", "virsel.strikerun", "--corner", "tt"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "takes no arguments" in result.stderr
+
+
+# against one deck of both groups, on the schematic at tt
+
+# how far a hold case line of the two decks may lie from that of one deck: about ten times the
+# largest difference of the comparison runs in the README (Run times), and far inside each figure's
+# distance to its limit; flips must agree
+TOLERANCE = {"restore": 0.01, "charge": 0.01, "beyond": 0.0005, "for": 2.0, "margin": 0.5}
+
+
+def fields(log):
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("case "):
+            words = line.split()
+            found[(words[2], words[3])] = dict(zip(words[4::2], map(float, words[5::2])))
+    return found
+
+
+def test_two_decks_agree_with_one_deck_of_both_groups(tmp_path):
+    sizes = ROOT / "sizes" / "default.json"
+    netlist = ROOT / "signoff" / "hard11t.spice"
+    (tmp_path / "one").mkdir()
+    (tmp_path / "one" / "strike.sp").write_text(benches.with_saves(benches.render_strike(sizes_path=sizes)))
+    decks = {}
+    for name in benches.STRIKE_DECKS:
+        decks[name] = tmp_path / f"{name}.sp"
+        decks[name].write_text(benches.render_strike_deck(name, sizes))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        one = pool.submit(sim.run, tmp_path / "one" / "strike.sp", benches.FIGURES["strike"], "tt", netlist,
+                          tmp_path / "one" / "tt")
+        two = pool.submit(strikerun.run, "tt", netlist, tmp_path / "two", decks)
+        one, two = one.result(), two.result()
+
+    single, split = fields(one.log), fields(two.log)
+    assert len(single) == 96 and single.keys() == split.keys()
+    differences = []
+    for key, line in single.items():
+        for name, value in line.items():
+            limit = 0 if name == "flip" else TOLERANCE[name]
+            if abs(value - split[key][name]) > limit:
+                differences.append(f"{key} {name}: one deck {value}, two decks {split[key][name]}")
+    assert not differences, "\n".join(differences)
+    for name in ("flips", "flips_low", "flips_high"):
+        assert two.figures[name] == one.figures[name]
+    assert two.figures["restore_pct"] == pytest.approx(one.figures["restore_pct"], abs=TOLERANCE["restore"])
+    assert two.figures["margin_mv"] == pytest.approx(one.figures["margin_mv"], abs=TOLERANCE["margin"])
+    for name in benches.FIGURES["strike"]:
+        if name.startswith("stim_onset") or name in ("stim_lead_ps", "stim_hold_ps"):
+            assert two.figures[name] == one.figures[name]

@@ -84,9 +84,9 @@ A cell holds its data when d and db are on the right sides of VDD/2. The decks c
 
 ### Strike bench
 
-The strike bench (benches/strike.sp) runs the 48 cases of rows 1 and 2 in one deck, each at both ends of the boost window (VPP 2.4 V with VNN -1.5 V, and VPP 2.6 V with VNN -1.7 V), so the deck has 96 columns, one case each. The rows read the worse end. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
+The strike bench runs the 48 cases of rows 1 and 2, each at both ends of the boost window (VPP 2.4 V with VNN -1.5 V, and VPP 2.6 V with VNN -1.7 V), so it has 96 columns, one case each. The rows read the worse end. It is two decks: benches/strike_hold.sp holds the 24 columns struck in hold and benches/strike_read.sp the 72 struck before a read. signoff runs the bench as a command, `python3 -m virsel.strikerun`, once for each corner and sample. The command writes each deck into its run folder with signoff's header (models, temperature, seed and the corner's parameters) and extracted cell in place of the deck's own, runs the two decks one after the other on one thread, and prints every case line and the bench's figures, merged from the totals that each deck prints by the same rules as one deck of both groups would use. `python -m virsel.sim strike` runs the same two decks on a schematic. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
 
-The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 of the sizing (sizes/default.json for the committed deck), their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py (test_reduced_batched_deck_agrees_with_full_columns) runs the 48 cases once more at tt at the low end of the window, each in a deck of its own with a full 16-cell column, and requires that each case gives the same flip as in the batched, reduced deck at that end and a restore error within 1% of VDD of it. The test uses the sizes in sizes/default.json.
+The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 of the sizing (sizes/default.json for the committed deck), their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py (test_reduced_batched_decks_agree_with_full_columns) runs the 48 cases once more at tt at the low end of the window, each in a deck of its own with a full 16-cell column, and requires that each case gives the same flip as in the two batched, reduced decks at that end and a restore error within 1% of VDD of it. The test uses the sizes in sizes/default.json.
 
 Each column is written across its data in the first cycle, because its cell starts from .ic at the opposite value. The second cycle reads row 1, so the struck cell is refreshed with its loop open and carries the release kick. The third cycle reads row 0.
 
@@ -97,7 +97,7 @@ Each column is written across its data in the first cycle, because its cell star
 
 The buffers' 93 ps is the strike bench's stim_lead_ps (393 ps) less the 300 ps lead, in the tt run of Run times below, where the three onsets came out at 1000.06, 500.06 and 200.06 ps (stim_onset_ figures). t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
 
-The deck runs two transients on one thread with the KLU solver. A copy of the deck of the tt run in Run times below, without `option klu`, ran on ngspice's default solver (Sparse 1.3) on the same core and gave the same 96 case lines and figures in 101.5 s, against 85.7 and 90.1 s with KLU. The short transient runs to 10.85 ns at a tmax of 20 ps and decides the read group. The hold transient runs first, to 113.8 ns with steps of up to 1 ns, but breakpoints force steps of at most 50 ps through every stimulus edge of the hold group, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients 1.5 ns after the strike.
+The decks run with the KLU solver. A copy of the one deck of both groups that the bench used before it was split (tt run of Run times below), without `option klu`, ran on ngspice's default solver (Sparse 1.3) on the same core and gave the same 96 case lines and figures in 101.5 s, against 85.7 and 90.1 s with KLU. The read deck runs one transient, to 10.85 ns at a tmax of 20 ps. The hold deck runs two: the hold transient first, to 113.8 ns with steps of up to 1 ns, in which breakpoints force steps of at most 50 ps through every stimulus edge, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast; then a short transient to 10.8 ns at a tmax of 20 ps. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients of the hold deck 1.5 ns after the strike, so it checks the hold transient's larger steps in every run.
 
 | figure | definition |
 | --- | --- |
@@ -106,7 +106,7 @@ The deck runs two transients on one thread with the KLU solver. A copy of the de
 | strike.restore_pct_late | the same for the 0.5 and 0.2 ns onsets, printed for the study |
 | strike.excursion_v, strike.excursion_ns | the furthest that a struck node goes beyond its rail after t0, and the longest time that one stays beyond it, for the stress row |
 | strike.charge_error_pct | the worst charge delivered in 3 ns against Q, over every case |
-| strike.hold_compare_mv | the largest difference of the hold columns' d, db, a1 and a2 between the two transients, 1.5 ns after the strike |
+| strike.hold_compare_mv | the largest difference of the hold columns' d, db, a1 and a2 between the hold deck's two transients, 1.5 ns after the strike |
 | strike.margin_mv | the hardening margin, which gates nothing: over the cases that did not flip, the least distance between VDD/2 and the furthest that d went towards the other rail from the strike to the flip check (negative when d crossed VDD/2 and came back). When every case flips it is the least signed distance of d or db, which is negative. |
 | stim_onset_*_ps, stim_lead_ps, stim_hold_ps, stim_hold_after_ns | the deck's own timing: each onset's lead on the wordline's 50% rise, the refresh before the read, and the time from the refresh's release to the hold strike |
 
