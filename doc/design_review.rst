@@ -117,7 +117,7 @@ First review
      - virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level*, hard11t:spec:boost_startup*, virsel:study:refresh_levels
    * - R3
      - Row 2 takes the 24 cases whose charge is delivered by the wordline rise, the late onsets count in row 1, and M9 and M10 are sized for the strike current.
-     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike.sp, described in the README's Strike bench). In the sign-off run at f421c85, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
+     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike_hold.sp and benches/strike_read.sp, described in the README's Strike bench). In the sign-off run at f421c85, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
      - fixed, in the sign-off run at ebd5c6b (S1 and S2)
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
@@ -301,7 +301,7 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - Recounted, the strike campaign holds the 48 main cases at 11 corners, both window ends and 40 samples, the 192 cases of the new sets, the 6T peer and the m8_narrow faults. Each case needs its own write and read, so it costs at least 5 ns of a 16-cell column, which ran at 0.23 s per ns. That is about 150 core-minutes, against about 110 for all simulation on 2 cores within the hour.
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
-     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases in one deck on reduced columns, with a larger step in its hold transient and the KLU solver (the README's Strike bench), and tests/test_strike.py::test_reduced_batched_deck_agrees_with_full_columns checks it against one full 16-cell column per case at tt.
+     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in two decks, one for the hold cases and one for the cases before a read, with a larger step in the hold transient and the KLU solver (the README's Strike bench and Run times), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
      - strike bench built; the strikex bench is not built yet, under hard11t:spec:strike_flips_*
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.

@@ -120,20 +120,6 @@ def test_prim_out_is_a_file(capsys, tmp_path):
     assert blocker.read_text() == "not a folder\n"
 
 
-@pytest.mark.skipif(hasattr(os, "geteuid") and os.geteuid() == 0,
-                    reason="root writes into a folder whatever its mode, so chmod can't make one read-only")
-def test_prim_out_read_only(capsys, tmp_path):
-    locked = tmp_path / "locked"
-    locked.mkdir()
-    locked.chmod(0o555)
-    try:
-        out = locked / "prims"
-        refused(capsys, ["prim", "tgate", "--w", "0.6", "--out", str(out)], f"no permission to write in {locked}")
-        assert list(locked.iterdir()) == []
-    finally:
-        locked.chmod(0o755)
-
-
 def test_prim_out_denied(capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(cli.os, "access", lambda path, mode: False)
     out = tmp_path / "prims"

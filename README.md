@@ -114,7 +114,7 @@ Every case also prints a line `case COLUMN CASE END flip F restore R charge C be
 
 ### Run times
 
-We timed the benches at tt on the schematic of the redesign sizes, at commit 0ea5655, one ngspice at a time on core 7 while other jobs ran on the other cores. Each bench ran once through virsel.sim, for example
+We timed the benches at tt on the schematic of the redesign sizes, at commit 0ea5655, one ngspice at a time on core 7 while other jobs ran on the other cores. The strike bench was then one deck of both groups. Each bench ran once through virsel.sim, for example
 
     taskset -c 7 .venv/bin/python -m virsel.sim strike --sizes sizes/trials/redesign.json --corners tt --workers 1
 
@@ -131,11 +131,13 @@ which took 95.6 s for the strike bench, 19.8 s for the write bench and 4.5 s for
 | write | whole run, of which the transient 19.1 s | 23.2 | 6 | 3.9 |
 | read | whole run, of which the transient 3.4 s | 4.4 | 2 | 2.2 |
 
-Both transients carry all 96 columns, but each decides only its own group. The hold transient decides the 24 hold cases, 1.46 and 1.51 s per case, and the short transient the 72 read cases, 0.57 and 0.52 s per case. The hold group's share of the whole run, its transient and measures, is 41% and 44%. To see what each group costs on its own, we also rendered the deck with only the read cases and with only the hold cases (render_strike with a case list) and timed each in the same way. The read group's deck of 72 columns took 37.1 s, of which 30.5 s its short transient, and the hold group's deck of 24 columns took 12.2 s, of which 5.8 s its hold transient and 4.8 s its short transient.
+Both transients of that deck carried all 96 columns, but each decided only its own group. The hold transient decides the 24 hold cases, 1.46 and 1.51 s per case, and the short transient the 72 read cases, 0.57 and 0.52 s per case. The hold group's share of the whole run, its transient and measures, is 41% and 44%. To see what each group costs on its own, we also rendered the deck with only the read cases and with only the hold cases (render_strike with a case list) and timed each in the same way. The read group's deck of 72 columns took 37.1 s, of which 30.5 s its short transient, and the hold group's deck of 24 columns took 12.2 s, of which 5.8 s its hold transient and 4.8 s its short transient.
 
-Splitting the groups into two decks would save about 45% of the strike bench, but it is not used. All 72 read case lines came out the same, while 7 of the 24 hold case lines differed in the sixth digit of the excursion beyond the rail (by at most 0.04 mV), because the hold transient then takes other steps. The one saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the strike bench took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
+The bench has been split into those two decks since commit 53ebb3d. A deck of one group takes other solver steps than the deck of both, so the figures can't be the same to every digit, and we compared the two on the extracted cell before the split was made. The one deck and the two decks, rendered from the same templates and sizes, ran at tt and at ss_hot on the extracted netlist of the layout at 8b287bf (`signoff extract`), each on a core of its own at once (cores 1 to 6), from a scratch script that is not committed. The one deck took 82.3 and 81.3 s, the hold deck 13.7 and 12.6 s and the read deck 34.7 and 33.9 s, 41% less in all. All 72 read case lines came out the same at both corners. Of the 24 hold case lines, 17 at tt and 20 at ss_hot differed: the restore error by at most 0.0002 points of VDD, the margin and the excursion beyond the rail by at most 0.07 mV, and the time beyond the rail by up to 1.1 ns of 101 ns, about the hold transient's largest step of 1 ns. Each difference lies well inside the hold transient's own step check, hold_compare_mv, which was 1.3 mV in the one deck at tt. No flip changed. `signoff sim signoff/hard11t.toml strike --corner tt` on the tree of 53ebb3d then gave the bench's figures at tt equal to those of the sign-off run at ebd5c6b to every printed digit, except margin_mv (184.916 against 184.9 mV) and hold_compare_mv (2.02 against 1.34 mV, now a comparison within the hold deck alone). tests/test_strikerun.py runs the one deck and the two decks on the schematic at tt in every CI run, and requires the same flips and every case line within about ten times the differences above. So the split gives the same case lines for the read group only, and hold case lines within those bounds.
 
-The CI run of the whole project on a clean clone at ebd5c6b (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s. That is over the hour that CI is allowed. A sign-off run on the other six cores overlapped its first 36 minutes.
+The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. The hold deck's buffers and columns are drawn as the read deck's first ones, so in each sample the cell of the k-th hold case has the variations of the k-th read case's cell: a sample tries 72 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
+
+The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. CI_SPLIT_PLACEHOLDER
 
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
