@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
 NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/hard11t.spice.j2
 LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
-BENCHES := write read strike_hold strike_read
+BENCHES := write read strike_hold strike_read strikex_near_refresh strikex_after_write strikex_write_column strikex_write_row
 BENCH_SOURCES := $(SIZES) virsel/benches.py virsel/strike.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
 
 .PHONY: all schematic schematic-check benches benches-check klvs datasheet test signoff clean

@@ -65,13 +65,11 @@ def test_prim_stack_refuses_unequal_widths(capsys, tmp_path, ws):
 # planned commands
 
 @pytest.mark.parametrize("argv", [
-    ["strike"],
-    ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "slow"],
     ["size"],
     ["size", "hard11t", "--trials", "60", "--seed", "7", "--out", "sizes/lowleak.json"],
     ["array"],
     ["array", "--rows", "8", "--cols", "8", "--with", "refresh_gen"],
-    ["strike", "--help"],
+    ["size", "--help"],
 ])
 def test_planned_command(capsys, monkeypatch, tmp_path, argv):
     monkeypatch.chdir(tmp_path)
@@ -83,11 +81,11 @@ def test_planned_command(capsys, monkeypatch, tmp_path, argv):
 
 
 def test_planned_command_exit_status(tmp_path):
-    argv = ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "slow"]
+    argv = ["array", "--rows", "8", "--cols", "8"]
     result = subprocess.run([sys.executable, "-m", "virsel.cli", *argv], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 2
     assert result.stdout == ""
-    assert result.stderr == "virsel: strike is planned and not built yet\n"
+    assert result.stderr == "virsel: array is planned and not built yet\n"
     assert list(tmp_path.iterdir()) == []
 
 
@@ -98,7 +96,49 @@ def test_help_lists_planned_commands(capsys):
     listing = capsys.readouterr().out
     for name in ("prim", "signoff", "strike", "size", "array"):
         assert f"    {name} " in listing
-    assert listing.count("planned, not built yet") == 3
+    assert listing.count("planned, not built yet") == 2
+
+
+# strike
+
+@pytest.mark.parametrize("argv, message", [
+    (["--node", "a1", "--polarity", "-"], "-a1 is not a legal case"),
+    (["--node", "a2", "--polarity", "+"], "+a2 is not a legal case"),
+    (["--node", "q"], "no strike node 'q'"),
+    (["--node", "a2", "--polarity", "up"], "polarity 'up' is +, - or both"),
+    (["--node", "a2", "--charge", "20x"], "charge '20x' is not a number"),
+    (["--node", "a2", "--charge", "0f"], "must lie above 0"),
+    (["--node", "a2", "--corner", "nokit"], "unknown corner 'nokit'"),
+    (["--node", "a2", "--corner", "tt,"], "unknown corner ''"),
+    (["--node", "a2", "--sets", "main,nearby"], "unknown case set nearby"),
+    (["--node", "a2", "--ends", "middle"], "no window end 'middle'"),
+    (["--node", "a2", "--workers", "0"], "--workers must be at least 1"),
+], ids=["a1 negative", "a2 positive", "unknown node", "garbled polarity", "garbled charge", "no charge",
+        "unknown corner", "empty corner", "unknown set", "unknown end", "no workers"])
+def test_strike_refuses_bad_input_and_writes_nothing(capsys, monkeypatch, tmp_path, argv, message):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["strike", "hard11t", *argv, "--out", str(tmp_path / "runs")]) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err and captured.out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_strike_refuses_an_unknown_cell(capsys, tmp_path):
+    assert cli.main(["strike", "sram6t", "--node", "d", "--out", str(tmp_path / "runs")]) == 2
+    assert "no cell 'sram6t' to strike; the cells are hard11t" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_strike_runs_a_node_and_prints_its_table(capsys, tmp_path):
+    # the write_row set of a2 at the low end: a negative strike in both states at three onsets
+    argv = ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "tt", "--sets", "write_row",
+            "--ends", "low", "--workers", "1", "--out", str(tmp_path / "runs")]
+    assert cli.main(argv) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["corner", "set", "case", "end", "flip", "restore", "%", "margin", "mV"]
+    rows = [line.split() for line in lines[1:-1]]
+    assert len(rows) == 6 and all(row[0] == "tt" and row[1] == "write_row" and row[2].startswith("a2n_") for row in rows)
+    assert lines[-1].startswith("6 cases, 0 flipped")
 
 
 # --out

@@ -186,7 +186,7 @@ def fake(tmp_path):
 
 
 def command(environment):
-    return subprocess.run([sys.executable, "-m", "virsel.strikerun"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "virsel.strikerun", "strike"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -220,10 +220,12 @@ def test_command_fails_on_a_broken_run(fake, spoil, message):
     assert message in result.stderr and "flips =" not in result.stdout
 
 
-def test_command_takes_no_arguments():
-    result = subprocess.run([sys.executable, "-m", "virsel.strikerun", "--corner", "tt"], cwd=ROOT,
+@pytest.mark.parametrize("argv", [[], ["stroke"], ["strike", "--corner", "tt"]],
+                         ids=["no bench", "unknown bench", "more arguments"])
+def test_command_takes_one_bench(argv):
+    result = subprocess.run([sys.executable, "-m", "virsel.strikerun"] + argv, cwd=ROOT,
                             capture_output=True, text=True)
-    assert result.returncode == 2 and "takes no arguments" in result.stderr
+    assert result.returncode == 2 and "give one bench, strike or strikex" in result.stderr
 
 
 # against one deck of both groups, on the schematic at tt
@@ -275,3 +277,46 @@ def test_two_decks_agree_with_one_deck_of_both_groups(tmp_path):
     for name in benches.FIGURES["strike"]:
         if name.startswith("stim_onset") or name in ("stim_lead_ps", "stim_hold_ps"):
             assert two.figures[name] == one.figures[name]
+
+
+# `virsel strike` from Python
+
+@pytest.mark.parametrize("text, value", [("20f", 20e-15), ("20fC", 20e-15), ("0.02p", 20e-15), ("2e-14", 2e-14),
+                                         ("1p", 1e-12), (" 5 f", 5e-15)])
+def test_charge_is_read_with_its_prefix(text, value):
+    assert strikerun.parse_charge(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["20x", "f20", "", "1.0001p", "0", "--5f"])
+def test_charge_out_of_range_or_garbled_is_refused(text):
+    with pytest.raises(strike.StrikeError):
+        strikerun.parse_charge(text)
+
+
+def test_corner_groups_and_names_give_each_corner_once_in_order():
+    assert strikerun.parse_corners("slow") == ["ss_cold", "ss_hot"]
+    assert strikerun.parse_corners("ss_hot,tt,slow") == ["tt", "ss_cold", "ss_hot"]
+    assert len(strikerun.parse_corners("all")) == 11
+    with pytest.raises(strike.StrikeError, match="nokit"):
+        strikerun.parse_corners("tt,nokit")
+
+
+def test_node_cases_take_the_legal_polarities_in_both_states():
+    found = strikerun.node_cases("d")
+    assert len(found["main"]) == 16 and {case.sign for case in found["main"]} == {1, -1}
+    assert sum(len(cases) for cases in found.values()) == 16 + 2 * 2 * 19
+    assert len(strikerun.node_cases("d", -1)["write_row"]) == 6
+    with pytest.raises(strike.StrikeError):
+        strikerun.node_cases("a1", -1)
+
+
+def test_campaign_from_python(tmp_path):
+    rows = strikerun.campaign("hard11t", "a1", 20e-15, ["tt"], sets=["main"], ends=["low"], workers=1,
+                              sizes_path=ROOT / "sizes" / "default.json", out=tmp_path / "runs")
+    assert len(rows) == 8 and {row["set"] for row in rows} == {"main"}
+    assert all(row["case"].startswith("a1p_") and row["flip"] == 0 for row in rows)
+    # the charge reaches the deck: half of it moves the struck node less far
+    half = strikerun.campaign("hard11t", "a1", 10e-15, ["tt"], sets=["main"], ends=["low"], workers=1,
+                              sizes_path=ROOT / "sizes" / "default.json", out=tmp_path / "half")
+    assert (tmp_path / "half" / "tt" / "main" / "deck.sp").read_text().count(".param q_strike=1e-14") == 1
+    assert sum(row["restore_pct"] for row in half) < sum(row["restore_pct"] for row in rows)

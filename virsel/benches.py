@@ -53,6 +53,17 @@ HOLD_TMAX = 1.0
 RISE_SPACING = 0.01
 RISE_WINDOW = (-0.025, 0.2)
 
+# strikex bench (ns): a periodic refresh's 50% rise from the start of its cycle, and how long RF
+# and RFB stay at their levels before the release edge (the PERIODIC strobe's width, at least
+# 0.4 ns by the plan); WCT's buffer delays at tt, rising and falling, as WL_DELAY is the
+# wordline's (measured in the strikex decks' stim_ figures at tt)
+PERIODIC_AT = 1.2
+# WCT falls this long after the start of a write cycle (ns)
+WCT_FALL = 0.1
+PERIODIC_HOLD = 0.5
+WCT_DELAY = 0.108
+WCT_FALL_DELAY = 0.117
+
 # kit device diffusion length at ng=1 (z1 of sg13_lv_nmos and sg13_lv_pmos, um)
 DIFFUSION = 0.34
 
@@ -69,6 +80,15 @@ FIGURES = {
                "stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps", "stim_hold_after_ns",
                "stim_lead_ps", "stim_hold_ps"],
 }
+# the strikex bench: flips of each review set at the worse window end and at each end, the least
+# margin of each set, the restore error after a write, and the onsets against their events
+FIGURES["strikex"] = (
+    [f"flips_{name}" for name in strike.SETS]
+    + [f"flips_{name}_{end}" for name in strike.SETS for end in strike.WINDOW]
+    + ["restore_pct_after_write", "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "margin_mv"]
+    + [f"margin_{name}_mv" for name in strike.SETS]
+    + [f"stim_{strike.SET_NAMES[name]}_{strike.EVENT_NAMES[event]}{('%g' % lead).replace('.', 'p')}_ps"
+       for name, onsets in strike.SETS.items() for event, lead in onsets])
 
 
 class BenchError(Exception):
@@ -113,6 +133,11 @@ class Cycle:
         if self.kind == "write":
             return self.after_write + ASSERT_EDGE + AFTER_WRITE_WL
         return self.wl_rise + READ_WIDTH
+
+    @property
+    def periodic_rise(self):
+        """A periodic refresh's 50% rise, in a cycle of kind periodic (no wordline)."""
+        return self.start + PERIODIC_AT
 
     @property
     def end(self):
@@ -237,6 +262,100 @@ def strike_bench(cases=None, ends=tuple(strike.WINDOW), full=False):
             "hold_t0": hold_t0, "hold_after": hold_t0 - refresh_release}
 
 
+@dataclass
+class ReviewColumn:
+    """A column of the strikex bench: one review case at one window end, struck at t0."""
+    name: str
+    case: strike.ReviewCase
+    end: str
+    group: str
+    t0: float
+    roles: list
+
+    @property
+    def start(self):
+        """The struck cell starts from the opposite of its first write."""
+        return 1 - int(self.roles[0][-1])
+
+    @property
+    def others(self):
+        return 1 - self.case.state
+
+
+def review_sequence(name):
+    """Cycles of a review set, and each column's roles in them, from the stored state s.
+
+    Every set starts as the second review asked: a write that changes the data and one access, here a
+    read of row 1, so the struck cell carries the release kick of a refresh with its loop open. The
+    third cycle is the one the set strikes around, and the fourth reads the struck cell (row 0),
+    whose wordline the flip check and the restore error follow."""
+    if name == "near_refresh":
+        cycles = sequence(["write", "read", "periodic", "read"])
+        roles = lambda s: [f"write{s}", "read", "periodic", "read"]
+    elif name == "after_write":
+        # the struck cell is written across its data twice, so the write it is struck around
+        # changes the data of a cell that an earlier write and an access left in the array's state
+        cycles = sequence(["write", "read", "write", "read"])
+        roles = lambda s: [f"write{1 - s}", "read", f"write{s}", "read"]
+    elif name == "write_column":
+        # row 1 of the same column is written with the opposite data; row 0 is unaccessed
+        cycles = sequence(["write", "read", "write", "read"])
+        cycles[2].row = 1
+        roles = lambda s: [f"write{s}", "read", f"write{1 - s}", "read"]
+    elif name == "write_row":
+        # another column is written on row 0, so this one is half-selected with its bitline floating
+        cycles = sequence(["write", "read", "write", "read"])
+        roles = lambda s: [f"write{s}", "read", "float", "read"]
+    else:
+        raise BenchError(f"no review set {name!r}; the sets are {', '.join(strike.SETS)}")
+    cycles[1].row = 1
+    return cycles, roles
+
+
+def review_event(name, event, cycles):
+    """When an event of a review set reaches the struck cell (ns), from the stimulus and the
+    buffers' delays at tt."""
+    cycle = cycles[2]
+    times = {
+        ("near_refresh", "periodic"): lambda: cycle.periodic_rise,
+        ("after_write", "wct_rise"): lambda: cycle.wct_rise + WCT_DELAY,
+        ("after_write", "post_refresh"): lambda: cycle.after_write,
+        ("after_write", "wl_fall"): lambda: cycle.wl_fall + WL_DELAY,
+        ("after_write", "read"): lambda: cycles[3].wl_rise + WL_DELAY,
+        ("write_column", "wct_fall"): lambda: cycle.start + WCT_FALL + WCT_FALL_DELAY,
+        ("write_column", "write_wl"): lambda: cycle.wl_rise + WL_DELAY,
+        ("write_row", "write_wl"): lambda: cycle.wl_rise + WL_DELAY,
+    }
+    if (name, event) not in times:
+        raise BenchError(f"the {name} set's sequence has no event {event!r}")
+    return times[(name, event)]()
+
+
+def strikex_bench(name, cases=None, ends=tuple(strike.WINDOW)):
+    """Columns of one review set struck in one run, each case at each window end."""
+    cases = strike.review_cases([name]) if cases is None else list(cases)
+    if not cases:
+        raise BenchError("a strikex deck needs at least one case")
+    if len(set(cases)) != len(cases):
+        raise BenchError("a strike case is listed twice")
+    for end in ends:
+        if end not in strike.WINDOW:
+            raise BenchError(f"no window end {end!r}; the ends are {', '.join(strike.WINDOW)}")
+    others = sorted({case.set for case in cases if case.set != name})
+    if others:
+        raise BenchError(f"the {name} deck can't hold cases of {', '.join(others)}")
+    cycles, roles = review_sequence(name)
+    columns = []
+    for end in ends:
+        for case in cases:
+            t0 = review_event(name, case.event, cycles) - case.lead
+            columns.append(ReviewColumn(f"c{len(columns)}", case, end, name, round(t0, 4), roles(case.state)))
+    measured = cycles[3]
+    group = {"cycles": cycles, "columns": columns, "measured": measured,
+             "stop": measured.wl_fall + FLIP_CHECK + TAIL, "events": sorted({case.event for case in cases})}
+    return {"groups": {name: group}, "ends": list(ends), "first_stop": group["stop"]}
+
+
 def strike_marks(rises=(), strikes=(), edges=(), spacing=0.05, fine=()):
     """Breakpoints so that the solver steps through the rise of each strike in rises, the rise
     and fall of each in strikes, every stimulus edge in edges (start and end, ns), and each
@@ -266,11 +385,12 @@ def edges(waves):
     return sorted(found)
 
 
-def access_load(sizes_path="sizes/default.json"):
-    """Widths and diffusion of M1 and M2, the part of a cell that loads the bitline."""
+def access_load(sizes_path="sizes/default.json", names=("M1", "M2")):
+    """Widths and diffusion of M1 and M2, the part of a cell that loads the bitline (and of M11,
+    the part that loads WCT, where asked)."""
     devices = sizing.load(sizes_path)
     load = {}
-    for name in ("M1", "M2"):
+    for name in names:
         device = devices[name]
         if device["fingers"] != 1:
             raise BenchError(f"the access load assumes one finger for {name}")
@@ -323,6 +443,40 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
                            tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, **plan)
 
 
+def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02):
+    """The strikex deck of one review set, its columns reduced as in the strike bench."""
+    plan = strikex_bench(name, cases, ends)
+    group = plan["groups"][name]
+    sources = {}
+    group["rows"] = {}
+    group["lines"] = {}
+    for end in plan["ends"]:
+        columns = [column for column in group["columns"] if column.end == end]
+        wordlines, lines = stimuli(columns, group["cycles"], vpp="{vpp_" + end + "}", vnn="{vnn_" + end + "}")
+        for row, wave in wordlines.items():
+            group["rows"][row] = wave
+        for column in columns:
+            group["lines"][column.name] = {}
+            for kind, wave in lines[column.name].items():
+                key = (kind, wave.spice())
+                sources.setdefault(key, f"{kind}{len(sources)}")
+                group["lines"][column.name][kind] = sources[key]
+    # every column has a row 1 with a wordline of its own, accessed or not
+    group["rows"].setdefault(1, Waveform(0))
+    group["wct"] = sorted({group["lines"][column.name]["wct"] for column in group["columns"]})
+    if len(group["wct"]) != 1:
+        raise BenchError(f"the columns of the {name} set need one WCT waveform")
+    waves = {source: text for (kind, text), source in sources.items()}
+    measured = group["measured"]
+    marks = strike_marks(rises=sorted({column.t0 for column in group["columns"]}),
+                         fine=[(measured.wl_rise + RISE_WINDOW[0], measured.wl_rise + RISE_WINDOW[1])])
+    template = environment().get_template("strikex.sp.j2")
+    return with_saves(template.render(name=name, group=group, rows=ROWS, waves=waves, marks=marks,
+                                      load=access_load(sizes_path, ("M1", "M2", "M11")), diffusion=DIFFUSION,
+                                      window=strike.WINDOW,
+                                      flip_check=FLIP_CHECK, tmax=tmax, **plan))
+
+
 def sequence(kinds, first=0.2):
     cycles = []
     start = first
@@ -349,6 +503,21 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
         kinds = {column.roles[index] for column in columns}
         if cycle.kind == "read" and kinds != {"read"}:
             raise BenchError(f"cycle {index} is a read, so every column must read")
+        if cycle.kind == "periodic":
+            # a periodic refresh of every column, with no wordline: RF and RFB held for the strobe's
+            # width and released on its falling edge with the slow release edge
+            if kinds != {"periodic"}:
+                raise BenchError(f"cycle {index} is a periodic refresh, so every column must take it")
+            for column in columns:
+                wave = lines[column.name]
+                wave["rf"].move(cycle.periodic_rise, vpp, ASSERT_EDGE)
+                wave["rfb"].move(cycle.periodic_rise, vnn, ASSERT_EDGE)
+                release = cycle.periodic_rise + ASSERT_EDGE / 2 + PERIODIC_HOLD + RELEASE_EDGE / 2
+                wave["rf"].move(release, 0, RELEASE_EDGE)
+                wave["rfb"].move(release, vdd, RELEASE_EDGE)
+            continue
+        if "periodic" in kinds:
+            raise BenchError(f"cycle {index} is a {cycle.kind}, not a periodic refresh")
 
         wordlines[cycle.row].move(cycle.wl_rise, vdd)
         wordlines[cycle.row].move(cycle.wl_fall, 0)
@@ -378,7 +547,7 @@ def stimuli(columns, cycles, vdd="{vdd}", vpp="{vpp}", vnn="{vnn}"):
                 on = vdd if role == "write0" else 0
                 off = 0 if role == "write0" else vdd
                 wave["preb"].move(cycle.start + 0.05, vdd)
-                wave["wct"].move(cycle.start + 0.1, 0)
+                wave["wct"].move(cycle.start + WCT_FALL, 0)
                 wave[driver].move(cycle.start + 0.15, on)
                 wave["wct"].move(cycle.wct_rise, vdd)
                 wave[driver].move(cycle.wct_rise, off)
@@ -416,7 +585,9 @@ def with_saves(text):
 # merges: a deck of one group takes other solver steps than one of both, but saves each group the
 # other's columns (README, Run times)
 STRIKE_DECKS = {"strike_hold": "hold", "strike_read": "read"}
-DECKS = ["write", "read"] + list(STRIKE_DECKS)
+# the strikex bench: one deck for each review set
+STRIKEX_DECKS = {f"strikex_{name}": name for name in strike.SETS}
+DECKS = ["write", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
 
 
 def strike_group(case):
@@ -436,6 +607,8 @@ def render(name, sizes_path="sizes/default.json"):
     benches = {"write": write_bench, "read": read_bench}
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)
+    if name in STRIKEX_DECKS:
+        return render_strikex(STRIKEX_DECKS[name], sizes_path=sizes_path)
     if name not in benches:
         raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
     plan = benches[name]()

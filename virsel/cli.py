@@ -18,7 +18,6 @@ LENGTH = "0.13"
 PRIMS_OUT = "build/prims"
 
 PLANNED = {
-    "strike": "strike one node of a cell in both states at the named corners",
     "size": "size a cell for least leakage with every binding row held",
     "array": "build the tile's GDS and netlist",
 }
@@ -190,6 +189,34 @@ def signoff(args):
     return run(["signoff", "run", f"signoff/{args.cell}.toml"], root)
 
 
+def strike_command(args):
+    """virsel strike: every input is checked before anything is written or run."""
+    from . import sim, strike, strikerun
+
+    try:
+        polarity = {"+": 1, "-": -1, "both": None}.get(args.polarity, "bad")
+        if polarity == "bad":
+            raise strike.StrikeError(f"polarity {args.polarity!r} is +, - or both")
+        charge = strikerun.parse_charge(args.charge)
+        corners = strikerun.parse_corners(args.corner)
+        sets = [name.strip() for name in args.sets.split(",")]
+        ends = [end.strip() for end in args.ends.split(",")]
+        if args.cell not in strikerun.CELLS:
+            raise strike.StrikeError(f"no cell {args.cell!r} to strike; the cells are {', '.join(strikerun.CELLS)}")
+        strikerun.node_cases(args.node, polarity, sets)
+        if args.workers < 1:
+            raise strike.StrikeError("--workers must be at least 1")
+        rows = strikerun.campaign(args.cell, args.node, charge, corners, polarity, sets, ends, args.workers,
+                                  args.sizes, args.out)
+    except strike.StrikeError as error:
+        raise CommandError(str(error)) from None
+    except sim.SimError as error:
+        print(f"virsel: strike failed: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(strikerun.table(rows))
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="virsel", description="Soft-error-hardened SRAM cells on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -235,6 +262,29 @@ def parser():
     check = commands.add_parser("signoff", help="build, then run signoff on a configuration")
     check.add_argument("cell", help="configuration name under signoff/, for example hard11t")
     check.set_defaults(action=signoff)
+
+    # strike
+    cores = len(os.sched_getaffinity(0))
+    hit = commands.add_parser("strike", help="strike one node of a cell in both states at the named corners",
+                              description="Strike one node of a cell, with each of its legal polarities or the one "
+                                          "given, in both stored states, over the main cases of rows 1 and 2 and the "
+                                          "four review sets, at both ends of the boost window, on the schematic of "
+                                          "the sizes. Each case set runs as one ngspice deck on one thread, at most "
+                                          "--workers at a time, and the table gives each case's flip, restore error "
+                                          "and margin.")
+    hit.add_argument("cell", help="the cell to strike: hard11t")
+    hit.add_argument("--node", required=True, help="a1, a2, d or db")
+    hit.add_argument("--polarity", default="both", help="+, - or both legal ones (default both)")
+    hit.add_argument("--charge", default="20f", help="charge, such as 20f or 0.02p (default 20f)")
+    hit.add_argument("--corner", default="tt",
+                     help="corners or groups (typical, slow, fast, all), comma separated (default tt)")
+    hit.add_argument("--sets", default=",".join(("main", "near_refresh", "after_write", "write_column", "write_row")),
+                     help="case sets, comma separated (default all five)")
+    hit.add_argument("--ends", default="low,high", help="ends of the boost window (default low,high)")
+    hit.add_argument("--workers", type=int, default=cores, help=f"ngspice runs at a time (default {cores})")
+    hit.add_argument("--sizes", default="sizes/default.json", help="device sizes in JSON")
+    hit.add_argument("--out", default="build/strike", help="run folder (default build/strike)")
+    hit.set_defaults(action=strike_command)
 
     # planned commands, listed for --help and answered in main
     for name, purpose in PLANNED.items():

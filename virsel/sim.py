@@ -84,8 +84,10 @@ def check_log(log, where):
         raise SimError(f"ngspice reported an error in {where}: {match.group(0).strip()}")
 
 
-def prepare(deck, netlist, corner, folder):
-    """Copy of the deck for one corner, with the kit's corner sections and the given cell netlist."""
+def prepare(deck, netlist, corner, folder, params=None):
+    """Copy of the deck for one corner, with the kit's corner sections and the given cell netlist.
+
+    params replaces some of the corner's parameters from the specification, such as q_strike."""
     if corner not in CORNERS:
         raise SimError(f"unknown corner {corner}; the corners are {', '.join(CORNERS)}")
     process, temp = CORNERS[corner]
@@ -101,7 +103,12 @@ def prepare(deck, netlist, corner, folder):
             found["include"] += 1
         if line.startswith(".param vdd="):
             # the specification's parameters come first, as signoff places them
-            lines.extend(f".param {name}={value!r}" for name, value in corner_parameters(corner).items())
+            values = corner_parameters(corner)
+            unknown = sorted(set(params or {}) - set(values))
+            if unknown:
+                raise SimError(f"no corner parameter {', '.join(unknown)}; the parameters are {', '.join(values)}")
+            values.update(params or {})
+            lines.extend(f".param {name}={value!r}" for name, value in values.items())
             lines.append(line)
             lines.append(f".temp {temp}")
             found["vdd"] += 1
@@ -117,11 +124,11 @@ def prepare(deck, netlist, corner, folder):
     return folder / "deck.sp"
 
 
-def run(deck, names, corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/run"):
+def run(deck, names, corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/run", params=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    path = prepare(deck, netlist, corner, folder)
+    path = prepare(deck, netlist, corner, folder, params)
     environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
@@ -171,15 +178,16 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         cell = folder / "hard11t.spice"
         cell.write_text(netlist.hard11t(args.sizes))
-        if args.bench == "strike":
-            # two decks, merged by virsel.strikerun as under signoff
+        if args.bench in ("strike", "strikex"):
+            # several decks, merged by virsel.strikerun as under signoff
             from . import strikerun
             decks = {}
-            for name in benches.STRIKE_DECKS:
+            for name in strikerun.BENCH_DECKS[args.bench]:
                 decks[name] = folder / f"{name}.sp"
                 decks[name].write_text(benches.render(name, args.sizes))
             with ThreadPoolExecutor(max_workers=args.workers) as pool:
-                runs = list(pool.map(lambda corner: strikerun.run(corner, cell, folder / corner, decks), corners))
+                runs = list(pool.map(lambda corner: strikerun.run(corner, cell, folder / corner, decks, args.bench),
+                                     corners))
         else:
             deck = folder / f"{args.bench}.sp"
             deck.write_text(benches.render(args.bench, args.sizes))

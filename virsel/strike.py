@@ -26,6 +26,21 @@ class StrikeError(ValueError):
     """A strike case that the cell can't see or that the bench can't run."""
 
 
+def check_strike(node, sign, state):
+    """Refuse a node, polarity or state that the cell can't see."""
+    if node not in POLARITIES:
+        raise StrikeError(f"no strike node {node!r}; the nodes are {', '.join(POLARITIES)}")
+    if sign not in (1, -1):
+        raise StrikeError(f"a strike's sign is +1 or -1, not {sign!r}")
+    if sign not in POLARITIES[node]:
+        kind = "p+" if node == "a1" else "n+"
+        way = "raise" if node == "a1" else "lower"
+        raise StrikeError(f"{node} touches only {kind} diffusion, so a strike can only {way} it; "
+                          f"{'+' if sign > 0 else '-'}{node} is not a legal case")
+    if state not in (0, 1):
+        raise StrikeError(f"a stored state is 0 or 1, not {state!r}")
+
+
 @dataclass(frozen=True)
 class Case:
     node: str
@@ -34,17 +49,7 @@ class Case:
     onset: object
 
     def __post_init__(self):
-        if self.node not in POLARITIES:
-            raise StrikeError(f"no strike node {self.node!r}; the nodes are {', '.join(POLARITIES)}")
-        if self.sign not in (1, -1):
-            raise StrikeError(f"a strike's sign is +1 or -1, not {self.sign!r}")
-        if self.sign not in POLARITIES[self.node]:
-            kind = "p+" if self.node == "a1" else "n+"
-            way = "raise" if self.node == "a1" else "lower"
-            raise StrikeError(f"{self.node} touches only {kind} diffusion, so a strike can only {way} it; "
-                              f"{'+' if self.sign > 0 else '-'}{self.node} is not a legal case")
-        if self.state not in (0, 1):
-            raise StrikeError(f"a stored state is 0 or 1, not {self.state!r}")
+        check_strike(self.node, self.sign, self.state)
         if self.onset != HOLD and self.onset not in ONSETS:
             onsets = ", ".join(f"{onset:g}" for onset in ONSETS)
             raise StrikeError(f"onset {self.onset!r} is neither {HOLD!r} nor one of {onsets} ns before the wordline")
@@ -76,3 +81,80 @@ def main_cases():
             for onset in (HOLD,) + ONSETS
             for state in (0, 1)
             for node, sign in pairs()]
+
+
+# The four case sets of the reviews (Strike model), each struck at events of its own sequence:
+# the event that the onset is taken from and how long before it the strike starts (ns).
+#   near_refresh   an unaccessed cell, around a periodic refresh's 50% rise
+#   after_write    the cell just written, read next: at WCT's rise, 0.2 ns before the post-write
+#                  refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the read's wordline
+#   write_column   an unaccessed cell of the column being written: at WCT's fall, 0.2 ns before the
+#                  write's wordline rise and at it, each once with a PERIODIC inside the write
+#   write_row      a half-selected cell of the written row, its bitline floating, before the write's wordline
+SETS = {
+    "near_refresh": (("periodic", 1.0), ("periodic", 0.5), ("periodic", 0.2), ("periodic", 0.0)),
+    "after_write": (("wct_rise", 0.0), ("post_refresh", 0.2), ("wl_fall", 0.0),
+                    ("read", 1.0), ("read", 0.5), ("read", 0.2)),
+    "write_column": (("wct_fall", 0.0), ("write_wl", 0.2), ("write_wl", 0.0)),
+    "write_row": (("write_wl", 1.0), ("write_wl", 0.5), ("write_wl", 0.2)),
+}
+SET_NAMES = {"near_refresh": "nr", "after_write": "aw", "write_column": "wc", "write_row": "wr"}
+EVENT_NAMES = {"periodic": "pr", "wct_rise": "wctr", "post_refresh": "rf", "wl_fall": "wlf", "read": "rd",
+               "wct_fall": "wctf", "write_wl": "wl"}
+# the sets that are struck once without and once with a PERIODIC inside the write
+PERIODIC_VARIANTS = {"write_column": (False, True)}
+# restore_error_after_write reads the cases whose charge is delivered by the read's wordline rise
+RESTORED_EVENTS = {("after_write", "read", 1.0)}
+
+
+@dataclass(frozen=True)
+class ReviewCase:
+    node: str
+    sign: int
+    state: int
+    set: str
+    event: str
+    lead: float
+    periodic: bool = False
+
+    def __post_init__(self):
+        check_strike(self.node, self.sign, self.state)
+        if self.set not in SETS:
+            raise StrikeError(f"no case set {self.set!r}; the sets are {', '.join(SETS)}")
+        if (self.event, self.lead) not in SETS[self.set]:
+            onsets = ", ".join(f"{lead:g} ns before {event}" for event, lead in SETS[self.set])
+            raise StrikeError(f"the {self.set} set has no onset {self.lead!r} ns before {self.event!r}; "
+                              f"its onsets are {onsets}")
+        if self.periodic not in PERIODIC_VARIANTS.get(self.set, (False,)):
+            raise StrikeError(f"the {self.set} set has no case with a PERIODIC inside the write")
+
+    @property
+    def name(self):
+        sign = "p" if self.sign > 0 else "n"
+        lead = f"{self.lead:g}".replace(".", "p")
+        periodic = "_per" if self.periodic else ""
+        return f"{self.node}{sign}_s{self.state}_{SET_NAMES[self.set]}_{EVENT_NAMES[self.event]}{lead}{periodic}"
+
+    @property
+    def restored(self):
+        return (self.set, self.event, self.lead) in RESTORED_EVENTS
+
+    def describe(self):
+        sign = "+" if self.sign > 0 else "-"
+        at = f"{self.lead:g} ns before" if self.lead else "at"
+        periodic = ", with a PERIODIC inside the write" if self.periodic else ""
+        return f"{sign}strike on {self.node}, storing {self.state}, {self.set} set, {at} {self.event}{periodic}"
+
+
+def review_cases(sets=tuple(SETS)):
+    """The 228 cases of the four review sets: six node-polarity pairs, two states, each onset."""
+    cases = []
+    for name in sets:
+        if name not in SETS:
+            raise StrikeError(f"no case set {name!r}; the sets are {', '.join(SETS)}")
+        for periodic in PERIODIC_VARIANTS.get(name, (False,)):
+            for event, lead in SETS[name]:
+                for state in (0, 1):
+                    for node, sign in pairs():
+                        cases.append(ReviewCase(node, sign, state, name, event, lead, periodic))
+    return cases

@@ -1,13 +1,16 @@
-"""The strike bench as two decks, run one after the other on one thread, and their figures merged.
+"""The strike benches as several decks, run one after the other on one thread, and their figures merged.
 
-The hold deck decides the 24 hold cases and the read deck the 72 cases struck before a read. Each
-prints its case lines and the totals of its own cases; the merge gives the figures that one deck of
-both groups prints, by the same rules: flips and restore errors at the worse window end, the
-greatest excursion, charge error and step difference, and the least margin over the cases that
-held, or over all cases when every case flipped (README, Strike bench).
+The strike bench has two decks: the hold deck decides the 24 hold cases and the read deck the 72
+cases struck before a read. The strikex bench has one deck for each review set. Each deck prints
+its case lines and the totals of its own cases. For the strike bench the merge gives the figures
+that one deck of both groups prints, by the same rules: flips and restore errors at the worse
+window end, the greatest excursion, charge error and step difference, and the least margin over the
+cases that held, or over all cases when every case flipped (README, Strike bench). For the strikex
+bench it gives each set's flips and margin, the restore error after a write, and the same greatest
+and least figures over all sets.
 
-signoff runs `python3 -m virsel.strikerun` once for each corner and sample, with its header and
-cell netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST; `python -m virsel.sim strike` runs the same
+signoff runs `python3 -m virsel.strikerun BENCH` once for each corner (and sample), with its header
+and cell netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST; `python -m virsel.sim strike` runs the same
 decks on a schematic through run()."""
 
 import os
@@ -22,6 +25,8 @@ from . import benches, sim, strike
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {name: ROOT / "benches" / f"{name}.sp" for name in benches.STRIKE_DECKS}
+STRIKEX_DECKS = {name: ROOT / "benches" / f"{name}.sp" for name in benches.STRIKEX_DECKS}
+BENCH_DECKS = {"strike": DECKS, "strikex": STRIKEX_DECKS}
 ENDS = list(strike.WINDOW)
 
 # totals that each deck prints, and how two of them combine
@@ -37,8 +42,21 @@ STIMULI = {"strike_hold": ["stim_hold_after_ns"],
 CASE = re.compile(r"^case (c\d+) (\S+) (\S+) flip \S+ restore \S+ charge \S+ beyond \S+ for \S+ margin \S+$")
 
 
+def stimuli(name):
+    """The timing figures that a deck prints of its own stimulus."""
+    if name in STIMULI:
+        return STIMULI[name]
+    if name in benches.STRIKEX_DECKS:
+        short = strike.SET_NAMES[benches.STRIKEX_DECKS[name]]
+        return [figure for figure in benches.FIGURES["strikex"] if figure.startswith(f"stim_{short}_")]
+    raise sim.SimError(f"no strike deck named {name}")
+
+
 def expected_cases(name, ends=ENDS):
     """(case, end) pairs that a deck decides."""
+    if name in benches.STRIKEX_DECKS:
+        cases = strike.review_cases([benches.STRIKEX_DECKS[name]])
+        return {(case.name, end) for end in ends for case in cases}
     group = benches.STRIKE_DECKS[name]
     return {(case.name, end) for end in ends for case in strike.main_cases() if benches.strike_group(case) == group}
 
@@ -65,31 +83,61 @@ def case_lines(name, log, ends=ENDS):
     return list(found.values())
 
 
-def merge(parts):
-    """The strike bench's figures from each deck's totals and timing; parts maps deck to figures."""
-    missing = [name for name in DECKS if name not in parts]
+def check_parts(parts, decks):
+    missing = [name for name in decks if name not in parts]
     if missing:
         raise sim.SimError(f"no figures from the {', '.join(missing)} deck")
     for name, figures in parts.items():
-        absent = [figure for figure in TOTALS + STIMULI[name] if figure not in figures]
+        absent = [figure for figure in TOTALS + stimuli(name) if figure not in figures]
         if absent:
             raise sim.SimError(f"{name}: no value for {', '.join(absent)}")
+
+
+def combine(parts):
+    """Totals over several decks, and the figures that one deck of all their cases would print."""
     totals = {}
     for figure in SUMMED:
-        totals[figure] = sum(figures[figure] for figures in parts.values())
+        totals[figure] = sum(figures[figure] for figures in parts)
     for figure in GREATEST:
-        totals[figure] = max(figures[figure] for figures in parts.values())
+        totals[figure] = max(figures[figure] for figures in parts)
     for figure in LEAST:
-        totals[figure] = min(figures[figure] for figures in parts.values())
+        totals[figure] = min(figures[figure] for figures in parts)
+    totals["flips"] = max(totals[f"flips_{end}"] for end in ENDS)
+    totals["restore_pct"] = max(totals[f"restore_pct_{end}"] for end in ENDS)
+    totals["margin_mv"] = totals["margin_held_mv"] if totals["held_cases"] > 0 else totals["margin_lost_mv"]
+    return totals
 
-    merged = dict(totals)
-    merged["flips"] = max(totals[f"flips_{end}"] for end in ENDS)
-    merged["restore_pct"] = max(totals[f"restore_pct_{end}"] for end in ENDS)
-    merged["margin_mv"] = totals["margin_held_mv"] if totals["held_cases"] > 0 else totals["margin_lost_mv"]
-    for name, names in STIMULI.items():
-        for figure in names:
+
+def merge(parts):
+    """The strike bench's figures from each deck's totals and timing; parts maps deck to figures."""
+    check_parts(parts, DECKS)
+    merged = combine([parts[name] for name in DECKS])
+    for name in DECKS:
+        for figure in stimuli(name):
             merged[figure] = parts[name][figure]
     return {figure: merged[figure] for figure in benches.FIGURES["strike"]}
+
+
+def merge_strikex(parts):
+    """The strikex bench's figures: each set's own, and the greatest and least over all sets."""
+    check_parts(parts, STRIKEX_DECKS)
+    overall = combine([parts[name] for name in STRIKEX_DECKS])
+    merged = {figure: overall[figure] for figure in ("restore_pct_late", "excursion_v", "excursion_ns",
+                                                     "charge_error_pct", "margin_mv")}
+    for name, deck in benches.STRIKEX_DECKS.items():
+        own = combine([parts[name]])
+        merged[f"flips_{deck}"] = own["flips"]
+        for end in ENDS:
+            merged[f"flips_{deck}_{end}"] = own[f"flips_{end}"]
+        merged[f"margin_{deck}_mv"] = own["margin_mv"]
+        if deck == "after_write":
+            merged["restore_pct_after_write"] = own["restore_pct"]
+        for figure in stimuli(name):
+            merged[figure] = parts[name][figure]
+    return {figure: merged[figure] for figure in benches.FIGURES["strikex"]}
+
+
+MERGES = {"strike": merge, "strikex": merge_strikex}
 
 
 def report(lines, figures):
@@ -97,16 +145,16 @@ def report(lines, figures):
     return "\n".join(lines + [f"{name} = {value:.6g}" for name, value in figures.items()]) + "\n"
 
 
-def run(corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/strike", decks=None):
-    """Both decks at one corner through virsel.sim, on the given cell netlist."""
-    decks = decks or DECKS
+def run(corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/strike", decks=None, bench="strike"):
+    """A bench's decks at one corner through virsel.sim, on the given cell netlist."""
+    decks = decks or BENCH_DECKS[bench]
     folder = Path(folder)
     parts, lines = {}, []
-    for name in DECKS:
-        result = sim.run(decks[name], TOTALS + STIMULI[name], corner, netlist, folder / name)
+    for name in BENCH_DECKS[bench]:
+        result = sim.run(decks[name], TOTALS + stimuli(name), corner, netlist, folder / name)
         lines += case_lines(name, result.log)
         parts[name] = result.figures
-    figures = merge(parts)
+    figures = MERGES[bench](parts)
     log = report(lines, figures)
     (folder / "run.log").write_text(log)
     return sim.Run(corner, figures, folder, log)
@@ -139,8 +187,8 @@ def signoff_deck(text, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_signoff(environment):
-    """Both decks under signoff's header and netlist; the report and each deck's seconds."""
+def run_signoff(environment, bench="strike"):
+    """A bench's decks under signoff's header and netlist; the report and each deck's seconds."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     absent = [name for name in names if not environment.get(name)]
     if absent:
@@ -153,7 +201,7 @@ def run_signoff(environment):
     init = sim.kit_root() / "libs.tech/ngspice/.spiceinit"
     child = dict(environment, PDK_ROOT=str(sim.kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     parts, lines, seconds = {}, [], {}
-    for name, deck in DECKS.items():
+    for name, deck in BENCH_DECKS[bench].items():
         if not deck.is_file():
             raise sim.SimError(f"no deck {deck}; `make benches` writes it")
         folder = where / name
@@ -174,17 +222,18 @@ def run_signoff(environment):
             raise sim.SimError(f"ngspice exited with {result.returncode} in {folder}")
         sim.check_log(log, folder)
         lines += case_lines(name, log)
-        parts[name] = sim.parse_figures(log, TOTALS + STIMULI[name])
-    return report(lines, merge(parts)), seconds
+        parts[name] = sim.parse_figures(log, TOTALS + stimuli(name))
+    return report(lines, MERGES[bench](parts)), seconds
 
 
 def main(argv=None):
-    if argv:
-        print("virsel.strikerun: error: takes no arguments; signoff runs it with its SIGNOFF_ settings",
-              file=sys.stderr)
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCH_DECKS:
+        print(f"virsel.strikerun: error: give one bench, {' or '.join(BENCH_DECKS)}; signoff runs it with its "
+              "SIGNOFF_ settings", file=sys.stderr)
         return 2
     try:
-        text, seconds = run_signoff(os.environ)
+        text, seconds = run_signoff(os.environ, argv[0])
     except (sim.SimError, OSError) as error:
         print(f"virsel.strikerun: error: {error}", file=sys.stderr)
         return 1
@@ -195,4 +244,129 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main(sys.argv[1:]))
+    raise SystemExit(main())
+
+
+# `virsel strike`: one node's legal polarities in both states, over the main and review cases
+
+CELLS = ("hard11t",)
+CORNER_GROUPS = {"typical": ["tt"], "slow": ["ss_cold", "ss_hot"], "fast": ["ff_cold", "ff_hot"],
+                 "all": list(sim.CORNERS)}
+CASE_SETS = ("main",) + tuple(strike.SETS)
+CHARGE = re.compile(r"^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*([afpn]?)C?$")
+PREFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def parse_charge(text):
+    """A strike's charge in coulombs from 20f, 20fC, 0.02p or 2e-14."""
+    match = CHARGE.match(text.strip())
+    if not match:
+        raise strike.StrikeError(f"charge {text!r} is not a number with an optional a, f, p or n prefix, such as 20f")
+    value = float(match.group(1) + (match.group(2) or "")) * PREFIX[match.group(3)]
+    if value <= 0 or value > 1e-12:
+        raise strike.StrikeError(f"charge {text!r} must lie above 0 and at most 1 pC; the polarity gives its sign")
+    return value
+
+
+def parse_corners(text):
+    """Corner names and groups, comma separated, each corner once, in the specification's order."""
+    wanted = set()
+    for name in (part.strip() for part in text.split(",")):
+        if name in CORNER_GROUPS:
+            wanted.update(CORNER_GROUPS[name])
+        elif name in sim.CORNERS:
+            wanted.add(name)
+        else:
+            raise strike.StrikeError(f"unknown corner {name!r}; the corners are {', '.join(sim.CORNERS)}, "
+                                     f"and the groups {', '.join(CORNER_GROUPS)}")
+    return [corner for corner in sim.CORNERS if corner in wanted]
+
+
+def node_cases(node, polarity=None, sets=CASE_SETS):
+    """The cases of one node: its legal polarities, or the one given, in both states."""
+    signs = strike.POLARITIES.get(node)
+    if signs is None:
+        raise strike.StrikeError(f"no strike node {node!r}; the nodes are {', '.join(strike.POLARITIES)}")
+    if polarity is not None:
+        strike.check_strike(node, polarity, 0)
+        signs = (polarity,)
+    unknown = [name for name in sets if name not in CASE_SETS]
+    if unknown:
+        raise strike.StrikeError(f"unknown case set {', '.join(unknown)}; the sets are {', '.join(CASE_SETS)}")
+    found = {}
+    if "main" in sets:
+        found["main"] = [case for case in strike.main_cases() if case.node == node and case.sign in signs]
+    for name in strike.SETS:
+        if name in sets:
+            found[name] = [case for case in strike.review_cases([name]) if case.node == node and case.sign in signs]
+    return found
+
+
+def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity=None, sets=CASE_SETS,
+             ends=tuple(strike.WINDOW), workers=None, sizes_path="sizes/default.json", out="build/strike"):
+    """Strike one node at the given corners, each deck in its own ngspice on one thread, at most
+    workers at a time; one row for each case, end and corner: flip, restore error and margin."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import netlist
+
+    if cell not in CELLS:
+        raise strike.StrikeError(f"no cell {cell!r} to strike; the cells are {', '.join(CELLS)}")
+    cases = node_cases(node, polarity, sets)
+    for end in ends:
+        if end not in strike.WINDOW:
+            raise strike.StrikeError(f"no window end {end!r}; the ends are {', '.join(strike.WINDOW)}")
+    unknown = [corner for corner in corners if corner not in sim.CORNERS]
+    if unknown:
+        raise strike.StrikeError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(sim.CORNERS)}")
+    if not corners:
+        raise strike.StrikeError("no corner to run")
+
+    folder = Path(out)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{cell}.spice"
+    schematic.write_text(netlist.hard11t(sizes_path))
+    decks = {}
+    for name, listed in cases.items():
+        if not listed:
+            continue
+        deck = folder / f"{name}.sp"
+        if name == "main":
+            deck.write_text(benches.with_saves(benches.render_strike(listed, ends, sizes_path=sizes_path)))
+        else:
+            deck.write_text(benches.render_strikex(name, listed, ends, sizes_path=sizes_path))
+        decks[name] = deck
+
+    def one(job):
+        corner, name = job
+        result = sim.run(decks[name], ["flips"], corner, schematic, folder / corner / name, {"q_strike": charge})
+        rows = []
+        for line in result.log.splitlines():
+            if line.startswith("case "):
+                words = line.split()
+                values = dict(zip(words[4::2], words[5::2]))
+                rows.append({"corner": corner, "set": name, "case": words[2], "end": words[3],
+                             "flip": int(float(values["flip"])), "restore_pct": float(values["restore"]),
+                             "margin_mv": float(values["margin"])})
+        expected = sum(len(cases[name]) for _ in ends)
+        if len(rows) != expected:
+            raise sim.SimError(f"{folder / corner / name}: {len(rows)} case lines for {expected} cases")
+        return rows
+
+    jobs = [(corner, name) for corner in corners for name in decks]
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        return [row for rows in pool.map(one, jobs) for row in rows]
+
+
+def table(rows):
+    """The campaign's rows as a text table, one line for each case, end and corner."""
+    lines = [f"{'corner':8} {'set':13} {'case':24} {'end':4} {'flip':>4} {'restore %':>9} {'margin mV':>9}"]
+    for row in rows:
+        lines.append(f"{row['corner']:8} {row['set']:13} {row['case']:24} {row['end']:4} {row['flip']:4d} "
+                     f"{row['restore_pct']:9.2f} {row['margin_mv']:9.1f}")
+    flips = sum(row["flip"] for row in rows)
+    least = min((row["margin_mv"] for row in rows if not row["flip"]), default=None)
+    lines.append(f"{len(rows)} cases, {flips} flipped" +
+                 (f", least margin of those held {least:.1f} mV" if least is not None else ", none held"))
+    return "\n".join(lines) + "\n"

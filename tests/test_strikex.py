@@ -1,0 +1,194 @@
+"""The review case sets of the strikex bench: the case list, each set's sequence and onsets, and
+each onset against its event at tt."""
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from virsel import benches, sim, strike, strikerun
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_review_cases_are_228_legal_and_distinct():
+    cases = strike.review_cases()
+    assert len(cases) == 228 and len({case.name for case in cases}) == 228
+    assert Counter(case.set for case in cases) == {"near_refresh": 48, "after_write": 72, "write_column": 72,
+                                                   "write_row": 36}
+    assert sum(case.periodic for case in cases) == 36
+    assert sum(case.restored for case in cases) == 12
+    for case in cases:
+        assert (case.node, case.sign) in strike.pairs()
+
+
+@pytest.mark.parametrize("args", [
+    ("a1", -1, 0, "near_refresh", "periodic", 1.0),
+    ("a2", 1, 1, "after_write", "read", 1.0),
+    ("q", 1, 0, "write_row", "write_wl", 1.0),
+    ("d", 1, 0, "near_write", "periodic", 1.0),
+    ("d", 1, 0, "near_refresh", "read", 1.0),
+    ("d", 1, 0, "write_row", "write_wl", 0.3),
+    ("d", 1, 0, "after_write", "read", 1.0, True),
+], ids=["a1 negative", "a2 positive", "unknown node", "unknown set", "event of another set", "lead off the list",
+        "periodic in the wrong set"])
+def test_illegal_review_case_is_refused(args):
+    with pytest.raises(strike.StrikeError):
+        strike.ReviewCase(*args)
+
+
+def test_every_set_starts_from_a_changing_write_and_one_access_and_ends_with_a_read():
+    for name in strike.SETS:
+        plan = benches.strikex_bench(name)
+        group = plan["groups"][name]
+        kinds = [cycle.kind for cycle in group["cycles"]]
+        assert kinds[1] == "read" and kinds[3] == "read" and group["cycles"][1].row == 1
+        assert group["measured"] is group["cycles"][3] and group["measured"].row == 0
+        assert len(group["columns"]) == 2 * len(strike.review_cases([name]))
+        for column in group["columns"]:
+            assert column.roles[0].startswith("write") and column.start != int(column.roles[0][-1])
+            # the cell read at the end holds the case's state
+            written = [role for role in column.roles if role.startswith("write")]
+            if name != "write_column":
+                assert written[-1] == f"write{column.case.state}"
+
+
+@pytest.mark.parametrize("name, event, when", [
+    ("near_refresh", "periodic", lambda cycles: cycles[2].start + benches.PERIODIC_AT),
+    ("after_write", "wct_rise", lambda cycles: cycles[2].wct_rise + benches.WCT_DELAY),
+    ("after_write", "post_refresh", lambda cycles: cycles[2].after_write),
+    ("after_write", "read", lambda cycles: cycles[3].wl_rise + benches.WL_DELAY),
+    ("write_column", "wct_fall", lambda cycles: cycles[2].start + benches.WCT_FALL + benches.WCT_FALL_DELAY),
+    ("write_row", "write_wl", lambda cycles: cycles[2].wl_rise + benches.WL_DELAY),
+])
+def test_onsets_are_taken_from_their_events(name, event, when):
+    plan = benches.strikex_bench(name)
+    group = plan["groups"][name]
+    for column in group["columns"]:
+        if column.case.event == event:
+            assert when(group["cycles"]) - column.t0 == pytest.approx(column.case.lead)
+
+
+def test_event_that_the_sequence_lacks_is_refused():
+    cycles, _ = benches.review_sequence("near_refresh")
+    with pytest.raises(benches.BenchError, match="no event"):
+        benches.review_event("near_refresh", "wct_rise", cycles)
+
+
+def test_deck_refuses_cases_of_another_set():
+    case = strike.ReviewCase("d", 1, 0, "write_row", "write_wl", 1.0)
+    with pytest.raises(benches.BenchError, match="write_row"):
+        benches.strikex_bench("near_refresh", [case])
+    with pytest.raises(benches.BenchError):
+        benches.strikex_bench("near_refresh", [])
+    with pytest.raises(benches.BenchError):
+        benches.strikex_bench("near_refresh", ends=("middle",))
+
+
+# at tt, one case for each onset of each set, at the low end
+
+def one_per_onset(name):
+    return [strike.ReviewCase("d", -1, 1, name, event, lead) for event, lead in strike.SETS[name]]
+
+
+@pytest.mark.parametrize("name", list(strike.SETS))
+def test_each_onset_lands_at_its_event_within_one_step(tmp_path, name):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(benches.render_strikex(name, one_per_onset(name), ["low"],
+                                           sizes_path=ROOT / "sizes" / "default.json"))
+    labels = [figure for figure in benches.FIGURES["strikex"] if figure.startswith(f"stim_{strike.SET_NAMES[name]}_")]
+    run = sim.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
+    for (event, lead), label in zip(strike.SETS[name], labels):
+        # each onset lead is printed as the time from the strike to its event; one step is 20 ps
+        assert run.figures[label] == pytest.approx(lead * 1000, abs=20), label
+
+
+def test_an_event_that_never_comes_fails(tmp_path, monkeypatch):
+    # the periodic refresh taken out of the stimulus, so its cycle has no rise to measure
+    original = benches.stimuli
+
+    def without_periodic(columns, cycles, **levels):
+        wordlines, lines = original(columns, cycles, **levels)
+        for cycle in cycles:
+            if cycle.kind == "periodic":
+                for line in lines.values():
+                    for kind in ("rf", "rfb"):
+                        pulse = (cycle.periodic_rise - 0.1, cycle.periodic_rise + 1.2)
+                        line[kind].points = [(time, level) for time, level in line[kind].points
+                                             if not pulse[0] < time < pulse[1]]
+        return wordlines, lines
+
+    monkeypatch.setattr(benches, "stimuli", without_periodic)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(benches.render_strikex("near_refresh", one_per_onset("near_refresh")[:1], ["low"],
+                                           sizes_path=ROOT / "sizes" / "default.json"))
+    assert "meas tran ev_periodic" in deck.read_text()
+    with pytest.raises(sim.SimError):
+        sim.run(deck, ["stim_nr_pr1_ps", "flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
+
+
+@pytest.mark.parametrize("name", list(benches.STRIKEX_DECKS))
+def test_committed_decks_are_the_rendered_ones(name):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == benches.render(name)
+
+
+# the merge of the four decks
+
+def deck_figures(name, **changes):
+    figures = {"flips_low": 0, "flips_high": 0, "restore_pct_low": 0.0, "restore_pct_high": 0.0,
+               "restore_pct_late": 5.0, "excursion_v": 0.5, "excursion_ns": 7.0, "charge_error_pct": 0.03,
+               "hold_compare_mv": 0.0, "held_cases": 10, "margin_held_mv": 300.0, "margin_lost_mv": 1e9}
+    for label in strikerun.stimuli(name):
+        figures[label] = 100.0
+    figures.update(changes)
+    return figures
+
+
+def decks(**changes):
+    return {name: deck_figures(name, **changes.get(name, {})) for name in benches.STRIKEX_DECKS}
+
+
+def test_strikex_merge_gives_every_figure_of_each_set():
+    merged = strikerun.merge_strikex(decks(strikex_write_row={"flips_high": 2, "flips_low": 1},
+                                           strikex_after_write={"restore_pct_low": 7.5, "restore_pct_high": 6.0}))
+    assert list(merged) == benches.FIGURES["strikex"]
+    assert merged["flips_write_row"] == 2 and merged["flips_write_row_low"] == 1
+    assert merged["flips_near_refresh"] == 0
+    assert merged["restore_pct_after_write"] == 7.5
+
+
+@pytest.mark.parametrize("order", ["first less", "last less"])
+def test_strikex_margin_is_the_least_over_the_sets_and_each_set_keeps_its_own(order):
+    first, last = (20.0, 90.0) if order == "first less" else (90.0, 20.0)
+    merged = strikerun.merge_strikex(decks(strikex_near_refresh={"margin_held_mv": first},
+                                           strikex_write_row={"margin_held_mv": last}))
+    assert merged["margin_mv"] == 20.0
+    assert merged["margin_near_refresh_mv"] == first and merged["margin_write_row_mv"] == last
+
+
+@pytest.mark.parametrize("figure", ["restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct"])
+@pytest.mark.parametrize("order", ["first greater", "last greater"])
+def test_strikex_takes_the_greatest_over_the_sets(figure, order):
+    first, last = (9.0, 2.0) if order == "first greater" else (2.0, 9.0)
+    merged = strikerun.merge_strikex(decks(strikex_near_refresh={figure: first}, strikex_write_row={figure: last}))
+    assert merged[figure] == 9.0
+
+
+def test_strikex_set_with_every_case_flipped_gives_a_lost_margin():
+    merged = strikerun.merge_strikex(decks(strikex_write_column={"held_cases": 0, "margin_held_mv": 1e9,
+                                                                 "margin_lost_mv": -300.0, "flips_low": 72,
+                                                                 "flips_high": 72}))
+    assert merged["margin_write_column_mv"] == -300.0 and merged["flips_write_column"] == 72
+    # the other sets held, so the bench's margin is the least held one
+    assert merged["margin_mv"] == 300.0
+
+
+def test_strikex_merge_without_a_deck_or_a_figure_fails():
+    parts = decks()
+    del parts["strikex_after_write"]
+    with pytest.raises(sim.SimError, match="strikex_after_write"):
+        strikerun.merge_strikex(parts)
+    parts = decks()
+    del parts["strikex_near_refresh"]["stim_nr_pr0_ps"]
+    with pytest.raises(sim.SimError, match="stim_nr_pr0_ps"):
+        strikerun.merge_strikex(parts)
