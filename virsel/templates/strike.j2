@@ -179,3 +179,42 @@ echo "held_cases = $&held_cases"
 echo "margin_held_mv = $&margin_held_mv"
 echo "margin_lost_mv = $&margin_lost_mv"
 {%- endmacro %}
+
+
+{% macro head(window, load, diffusion) -%}
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.include ../signoff/hard11t.spice
+
+.param vdd=1.2{% for end, levels in window.items() %} vpp_{{ end }}={{ levels.vpp }} vnn_{{ end }}={{ levels.vnn }}{% endfor %}
+
+* kit-device buffer and inverter, repeated by the kit devices' own multiplier for each column they drive
+.subckt strike_buffer in out vdd vss scale=1
+XN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={scale}
+XP1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={scale}
+XN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={scale}
+XP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={scale}
+.ends strike_buffer
+
+.subckt strike_inverter in out vdd vss scale=1
+XN out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={scale}
+XP out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={scale}
+.ends strike_inverter
+{%- set m1 = load.M1 %}
+{%- set m2 = load.M2 %}
+
+* access devices of the cells that no case touches, as many rows as given in one pair of devices
+* with the junctions of that many single devices
+.subckt strike_access bl wl wlb level vdd vss rows=1
+XM1 bl wl level vss {{ m1.type }} w={rows*{{ m1.w }}e-6} l={{ m1.l }}u ng=1
++ as={rows*{{ m1.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m1.w }}e-6*{{ diffusion }}e-6}
++ ps={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)}
+XM2 bl wlb level vdd {{ m2.type }} w={rows*{{ m2.w }}e-6} l={{ m2.l }}u ng=1
++ as={rows*{{ m2.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m2.w }}e-6*{{ diffusion }}e-6}
++ ps={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)}
+.ends strike_access
+
+* supply, and the strike charge as a level the control block can read
+Vvdd vdd 0 {vdd}
+Vq_strike q_strike_level 0 {q_strike}
+{%- endmacro %}

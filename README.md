@@ -1,6 +1,6 @@
 # virsel
 
-virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist, a layout and three benches: writes and reads on 16-cell columns, and strikes on reduced columns. The leakage and refresh benches are not built yet.
+virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist is rendered from a template, and every bench is to run in batch ngspice at each corner. So far the hard11t cell has a netlist, a layout and four benches: writes and reads on 16-cell columns, the strikes of rows 1 and 2 on reduced columns, and the strikes of the reviews' case sets (strikex), which is built and run but not yet in the sign-off configuration, because CI's hour can't hold it yet (Strikex bench below). The leakage and refresh benches are not built yet.
 
 ## The hard11t cell
 
@@ -112,6 +112,34 @@ The decks run with the KLU solver. A copy of the one deck of both groups that th
 
 Every case also prints a line `case COLUMN CASE END flip F restore R charge C beyond V for T margin M` in the log, where CASE is the node and sign, the state and the timing (a2n_s0_0p2 is a negative strike on a2 of a cell storing 0, 0.2 ns before the wordline).
 
+### Strikex bench
+
+The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each set (benches/strikex_near_refresh.sp, strikex_after_write.sp, strikex_write_column.sp and strikex_write_row.sp), on the strike bench's reduced columns, at a tmax of 20 ps with breakpoints through each strike's rise and the measured wordline's rise. `python3 -m virsel.strikerun strikex` runs the four decks one after the other under signoff, and `python -m virsel.sim strikex` on a schematic.
+
+Every column runs four cycles. The first two are the same in every set, as the second review asked: a write that changes the data of the struck cell (row 0) and one access, a read of row 1, so that the cell carries the release kick of a refresh with its loop open. The third cycle is the one that the set strikes around, and the fourth reads the struck cell, 3 ns after whose wordline fall the flip is checked.
+
+| set | third cycle | struck cell | onsets (ns before the event, where it reaches the cell) |
+| --- | --- | --- | --- |
+| near_refresh | a periodic refresh of every column, with no wordline: RF and RFB asserted 1.2 ns into the cycle, held 0.5 ns and released over 0.5 ns | row 0, unaccessed | 1.0, 0.5, 0.2 and 0 before RF's 50% rise |
+| after_write | a write of row 0 across the data that the first cycle wrote | row 0, just written | 0 before WCT's 50% rise, 0.2 before the post-write refresh's 50% rise, 0 before the wordline's 50% fall, and 1.0, 0.5 and 0.2 before the read's wordline 50% rise |
+| write_column | a write of row 1 of the same column with the opposite data | row 0, unaccessed on the written column | 0 before WCT's 50% fall and 0.2 and 0 before row 1's wordline 50% rise, each once with a PERIODIC inside the write |
+| write_row | a write on row 0 in which this column is half-selected, its bitline precharged and then floating | row 0, half-selected | 1.0, 0.5 and 0.2 before the wordline's 50% rise |
+
+Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints each onset's lead as stim_SET_EVENTLEAD_ps; a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
+
+The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same RF and RFB as the 36 without one. They are kept as cases of their own, and they differ only once the refresh generator drives the lines.
+
+| figure | definition |
+| --- | --- |
+| strikex.flips_SET, strikex.flips_SET_low, strikex.flips_SET_high | flips of a set's cases, at the worse window end and at each end |
+| strikex.restore_pct_after_write | the restore error of the after-write cases struck 1.0 ns before the read's wordline, at the worse end |
+| strikex.margin_mv, strikex.margin_SET_mv | the least margin of d over the cases that held, over every set and in each set, as in the strike bench |
+| strikex.restore_pct_late, strikex.excursion_v, strikex.excursion_ns, strikex.charge_error_pct | as in the strike bench, the greatest over every set |
+
+The strikex bench ran on the schematic of sizes/default.json at all 11 corners (`python -m virsel.sim strikex --corners all --workers 6`, at commit 27a69c4, cores 2 to 7). No case of any set flipped at either end at any corner. The least margins over the corners were -107.8 mV near a refresh and -107.8 mV on the written row (both ss_cold, a negative strike on d of a stored 1), 12.5 mV after a write (ss_hot) and -1301.7 mV on the written column (ss_cold). A negative margin means that d crossed VDD/2 and came back before the flip check: on the written column that is the expected case, because M11 is off while WCT is low and a strike on d of an unaccessed cell moves d freely until WCT returns, as the second review's case 1 found. The near-refresh and write-row sets reach the same least margin because their weakest case is the same: the strike comes about 2 ns after the release of the previous access's refresh, which left a1 kicked up, so M3 holds d weakly, whatever event follows. The strike bench's hold cases come 5 ns after that release, and their least margin was 185 mV at tt against 23 mV here. strikex.restore_pct_after_write was at most 7.15% (tt_hot), and the onsets lay within 31 ps of their events over the corners (the buffers' delays move with the corner; at tt within 2 ps).
+
+The bench is not in signoff/hard11t.toml yet. Its four decks took 44.6, 108.7, 72.4 and 34.0 s at tt on one core each (near refresh, after write, write column, write row; runs on cores 3 and 6 to 7 before the WCT gate load was added), about 260 s a corner or 0.57 s a case at one window end, so its 11 corners need about 48 core-minutes, which CI's two cores can't hold beside the strike bench's 40 samples and the m8_narrow faults within the hour (Run times). The after-write deck costs most per column (0.75 s), because its six onsets are spread over two cycles. Its own rows (strike_flips_near_refresh, strike_flips_after_write, restore_error_after_write, strike_flips_write_column and strike_flips_write_row) read strikex figures and stay in signoff/pending until the bench fits.
+
 ### Run times
 
 We timed the benches at tt on the schematic of the redesign sizes, at commit 0ea5655, one ngspice at a time on core 7 while other jobs ran on the other cores. The strike bench was then one deck of both groups. Each bench ran once through virsel.sim, for example
@@ -137,7 +165,7 @@ The bench has been split into those two decks since commit 53ebb3d. A deck of on
 
 The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. The hold deck's buffers and columns are drawn as the read deck's first ones, so in each sample the cell of the k-th hold case has the variations of the k-th read case's cell: a sample tries 72 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
 
-The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. CI_SPLIT_PLACEHOLDER
+The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it.
 
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
@@ -187,4 +215,8 @@ The virsel command is installed in .venv/bin:
 
 `virsel prim` writes one primitive's GDS and netlist under build/prims/ (or --out). Sizes are in um. A size that the kit's PCell would draw broken is refused before anything is written. For example, a width under 0.3 um must be a multiple of 10 nm. `virsel signoff hard11t` builds and then runs signoff on that configuration, and passes its output and exit status through unchanged.
 
-An --out folder that can't be written is refused with a message, and nothing is left half-written. `virsel strike`, `virsel size` and `virsel array` are planned and not built yet, so they print that and exit with status 2, whatever follows them.
+An --out folder that can't be written is refused with a message, and nothing is left half-written. `virsel size` and `virsel array` are planned and not built yet, so they print that and exit with status 2, whatever follows them.
+
+    virsel strike hard11t --node a2 --charge 20f --corner slow
+
+`virsel strike` strikes one node of the cell with each of its legal polarities (or the one given by --polarity + or -) in both stored states, over the 48 main cases and the four review sets (--sets), at both ends of the boost window (--ends), on the schematic of the sizes (--sizes), at the named corners. --corner takes corner names and the groups typical (tt), slow (ss_cold, ss_hot), fast (ff_cold, ff_hot) and all, comma separated. Each case set runs at each corner as one ngspice deck on one thread, at most --workers at a time (default: the cores this process may use), in folders under build/strike (or --out), and the command prints one line for each case, end and corner with its flip, restore error and margin, and a count at the end. The charge replaces the specification's 20 fC in the decks, and takes the prefixes a, f, p and n. A node or polarity that the cell can't see (a1 negative, a2 positive, an unknown node), a garbled or non-positive charge, an unknown corner, set or end, and a cell other than hard11t are refused with a message before anything is written. The same campaign runs from Python as virsel.strikerun.campaign(cell, node, charge, corners, ...), which returns the rows, and virsel.strikerun.table(rows) prints them. At commit 27a69c4 the example above ran its 184 cases (a2 negative in both states: 8 main cases and 38 of the review sets, at both ends and two corners) in 19 s on cores 2 to 7, and none flipped; the least margin of the cases was 167.9 mV.
