@@ -167,6 +167,8 @@ The command printed each deck's seconds in the same signoff sim, 41 runs at tt a
 
 The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it.
 
+Where the rest of a strike run's time goes, and which of the plan's other levers help, we measured at tt on the schematic at commit dfcacff, one ngspice per core on cores 2 to 7 with CI on cores 0 and 1, from copies of the committed decks (scratch scripts, not committed). The read deck with `rusage all` took 20.2 s in all: 2.2 s to load and expand the deck and models, 17.9 s of transient and 0.8 s of measures. The transient took 943 accepted time points (42 rejected) and 2,869 Newton iterations, about three a point, and 16.4 s of it went into loading the matrix, that is into evaluating the kit's PSP devices, about 1,300 of them. A larger tmax does not help these decks: the strikex after-write and write-row decks with tmax 50 ps and 100 ps (and breakpoints through each strike's rise and fall in place of its rise alone) took 73.1 and 70.6 s, and 27.1 and 28.3 s, against 73.4 and 28.8 s at 20 ps, because truncation error and the stimulus corners, not tmax, set their steps. On the strike bench's read deck a tmax of 100 ps did cut the time points from 943 to 616, because its last 3 ns, after the read, had run at the 20 ps limit, but the run took only 17% less (19.4 against 23.4 s) and the least margin, 22.9 mV for a negative strike on d of a stored 1 at 1.0 ns, moved by 3.5 mV. Options `method=gear`, `trtol=10` and `xmu=0.4` changed the read deck's case lines but not its time (24.4 to 24.7 s against 24.4 s). Keeping only a breakpoint at each strike's onset, without the eight more through its first 160 ps, saved 15% and 10% on the same two decks, but it moved margins by up to 4.8 mV and beyond-the-rail excursions by up to 14 mV, and raised the charge error from 0.03% to 0.33%, so the breakpoints stay.
+
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
 ## Planned cells
