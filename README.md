@@ -165,7 +165,7 @@ The bench has been split into those two decks since commit 53ebb3d. A deck of on
 
 The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. The hold deck's buffers and columns are drawn as the read deck's first ones, so in each sample the cell of the k-th hold case has the variations of the k-th read case's cell: a sample tries 72 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
 
-The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it.
+The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it. At 1b298fd, with nothing else running on the machine, it took 2,119 s (35 minutes): the tests 278 s, the spec check 1,303 s and the faults check 532 s. In that run the strike command's hold deck took 9.2 s and its read deck 22.4 s on average over the 51 runs of the spec check (from the seconds that the command prints), 31.6 s a run. The strikex bench at its 48 core-minutes would add about 24 minutes on two cores, which would take CI to about 59 minutes, too close to the hour to join yet.
 
 Where the rest of a strike run's time goes, and which of the plan's other levers help, we measured at tt on the schematic at commit dfcacff, one ngspice per core on cores 2 to 7 with CI on cores 0 and 1, from copies of the committed decks (scratch scripts, not committed). The read deck with `rusage all` took 20.2 s in all: 2.2 s to load and expand the deck and models, 17.9 s of transient and 0.8 s of measures. The transient took 943 accepted time points (42 rejected) and 2,869 Newton iterations, about three a point, and 16.4 s of it went into loading the matrix, that is into evaluating the kit's PSP devices, about 1,300 of them. A larger tmax does not help these decks: the strikex after-write and write-row decks with tmax 50 ps and 100 ps (and breakpoints through each strike's rise and fall in place of its rise alone) took 73.1 and 70.6 s, and 27.1 and 28.3 s, against 73.4 and 28.8 s at 20 ps, because truncation error and the stimulus corners, not tmax, set their steps. On the strike bench's read deck a tmax of 100 ps did cut the time points from 943 to 616, because its last 3 ns, after the read, had run at the 20 ps limit, but the run took only 17% less (19.4 against 23.4 s) and the least margin, 22.9 mV for a negative strike on d of a stored 1 at 1.0 ns, moved by 3.5 mV. Options `method=gear`, `trtol=10` and `xmu=0.4` changed the read deck's case lines but not its time (24.4 to 24.7 s against 24.4 s). Keeping only a breakpoint at each strike's onset, without the eight more through its first 160 ps, saved 15% and 10% on the same two decks, but it moved margins by up to 4.8 mV and beyond-the-rail excursions by up to 14 mV, and raised the charge error from 0.03% to 0.33%, so the breakpoints stay.
 
