@@ -168,15 +168,15 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 1
      - While a column is written, WCT has cut the pull-down of all its cells, and the refresh closes their loops. A strike on d of an unaccessed cell storing 0 is then copied into a1 and a2.
      - case1.sp flips the cell with the plan's timing (``case1.write.flip = 1``, d at 1.20 V at the end). The same strike before a read of row 0 in place of the write does not (``case1.read.flip = 0``), and neither does a write whose refresh comes after WCT has returned high (``case1.moved.flip = 0``, d back at 0.00 V 0.1 ns after WCT rises).
-     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*), and under virsel:cell:refresh_gen.
+     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. On the extracted cell (sign-off run on the tree of 6cc8936, branch strikex-config) none flipped either. Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*), and under virsel:cell:refresh_gen.
    * - 2
      - A write releases the refresh before d has settled, so a1 of a freshly written 1 stays high, and a strike before the next read flips the cell. Every strike case starts after a full access, which hides this.
      - case2.sp: after the write a1 holds 0.70 V (``case2.next.a1_after_write_v``), and the strike 1.0 ns before the next read flips the cell (``case2.next.flip = 1``, restore error 95%). After one full access a1 is at 0.29 V and the cell holds (``case2.accessed.flip = 0``). With the refresh after the write of case 1, a1 is at 0.24 V and the cell holds (``case2.refreshed.flip = 0``, restore error 5.9%).
-     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*, hard11t:spec:restore_error_after_write), and under virsel:cell:refresh_gen.
+     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); on the extracted cell (sign-off run on the tree of 6cc8936) none flipped, the least margin was 26.8 mV (ss_cold) and the restore error at most 9.60% (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*, hard11t:spec:restore_error_after_write), and under virsel:cell:refresh_gen.
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
-     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), because the strike comes about 2 ns after the release kick of the previous access. Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*).
+     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), because the strike comes about 2 ns after the release kick of the previous access. On the extracted cell (sign-off run on the tree of 6cc8936) none flipped and the least margin was 75.5 mV (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*).
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet
@@ -302,7 +302,7 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
      - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in two decks, one for the hold cases and one for the cases before a read, with a larger step in the hold transient and the KLU solver (the README's Strike bench and Run times), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
-     - strike bench built and split into two decks (41% less time for the same figures within the bounds in the README's Run times); the strikex bench is built but not in the configuration, because its 48 core-minutes don't fit yet, under hard11t:spec:strike_flips_*
+     - strike bench built and split into two decks (41% less time for the same figures within the bounds in the README's Run times); the strikex bench is built but not in the configuration: with it CI on 2 cores took 3,510 s (branch strikex-config, 2c1d3be), 90 s inside the hour, under hard11t:spec:strike_flips_*
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.
      - medium
@@ -350,7 +350,7 @@ The sign-off run at f421c85 left rows 1 and 2 unmet with the first window and si
      - With the write, read and strike benches the CI run at 8be8181 took 2,870 s on 2 cores, of which signoff took 2,644 s (the plan, Budgets). The strikex bench, now 228 cases at two window ends, would add about 50 core-minutes at the strike bench's 0.6 s a case, which takes the CI past its hour.
      - Before strikex joins the configuration, its issue measures where the strike bench's time goes (the short and hold transients, and the columns per deck) and gains it back with the levers of the plan's Budgets, in their order. No case, corner, sample or window end is dropped.
      - The 2-core CI time in the closing note of every issue that adds a bench. The redesign's runs at 0ea5655 are runs of virsel.sim outside CI and give no CI time.
-     - Open. The strike bench's split into two decks gained back 41% of its time; the strikex bench is built and needs about 48 core-minutes over 11 corners, which does not fit yet, under hard11t:spec:strike_flips_*.
+     - Open. The strike bench's split into two decks gained back 41% of its time, and CI on 2 cores went from 4,129 s at 042db53 to 2,119 s at 1b298fd. The strikex bench is built and takes about 39 core-minutes over the 11 corners; with it CI took 3,510 s (2c1d3be, branch strikex-config), 90 s inside the hour, too close to keep, so it stays out, under hard11t:spec:strike_flips_*.
 
 The review also drew eight size mutants with seed 20261223, each with one device at the kit's minimum width, at twice its length or at three times its width. All eight held the write and read rows at tt, ss_cold, ff_hot and sf_hot, because those rows have wide margins. On the redesigned cell the strike bench caught M8 at 0.3 um (row 1) and let M2 at 0.15 um, M6 at 0.15 um, M5 at 0.3 um and M11 at twice its length through. These were the review's runs and were not repeated here. We keep the draw as a score, not a gate, and draw again with a new seed at each review.
 
