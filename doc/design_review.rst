@@ -176,7 +176,7 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
-     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), because the strike comes about 2 ns after the release kick of the previous access. On the extracted cell (sign-off run on the tree of 6cc8936) none flipped and the least margin was 75.5 mV (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*).
+     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), the same strike that is weakest among the strike bench's hold cases (22.3 mV for dn_s1_hold against 22.9 mV here at tt on the schematic). On the extracted cell (sign-off run on the tree of 6cc8936) none flipped and the least margin was 75.5 mV (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*).
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet

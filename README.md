@@ -136,7 +136,7 @@ The written column's RF and RFB follow the generator's contract in the plan (Ref
 | strikex.margin_mv, strikex.margin_SET_mv | the least margin of d over the cases that held, over every set and in each set, as in the strike bench |
 | strikex.restore_pct_late, strikex.excursion_v, strikex.excursion_ns, strikex.charge_error_pct | as in the strike bench, the greatest over every set |
 
-The strikex bench ran on the schematic of sizes/default.json at all 11 corners (`python -m virsel.sim strikex --corners all --workers 6`, at commit 27a69c4, cores 2 to 7). No case of any set flipped at either end at any corner. The least margins over the corners were -107.8 mV near a refresh and -107.8 mV on the written row (both ss_cold, a negative strike on d of a stored 1), 12.5 mV after a write (ss_hot) and -1301.7 mV on the written column (ss_cold). A negative margin means that d crossed VDD/2 and came back before the flip check: on the written column that is the expected case, because M11 is off while WCT is low and a strike on d of an unaccessed cell moves d freely until WCT returns, as the second review's case 1 found. The near-refresh and write-row sets reach the same least margin because their weakest case is the same: the strike comes about 2 ns after the release of the previous access's refresh, which left a1 kicked up, so M3 holds d weakly, whatever event follows. The strike bench's hold cases come 5 ns after that release, and their least margin was 185 mV at tt against 23 mV here. strikex.restore_pct_after_write was at most 7.15% (tt_hot), and the onsets lay within 31 ps of their events over the corners (the buffers' delays move with the corner; at tt within 2 ps).
+The strikex bench ran on the schematic of sizes/default.json at all 11 corners (`python -m virsel.sim strikex --corners all --workers 6`, at commit 27a69c4, cores 2 to 7). No case of any set flipped at either end at any corner. The least margins over the corners were -107.8 mV near a refresh and -107.8 mV on the written row (both ss_cold, a negative strike on d of a stored 1), 12.5 mV after a write (ss_hot) and -1301.7 mV on the written column (ss_cold). A negative margin means that d crossed VDD/2 and came back before the flip check: on the written column that is the expected case, because M11 is off while WCT is low and a strike on d of an unaccessed cell moves d freely until WCT returns, as the second review's case 1 found. The near-refresh and write-row sets reach the same least margin because their weakest case is the same, a negative strike on d of a stored 1, which moves d furthest before the set's event comes. The strike bench's own cases give the same figure for it on the schematic: in the schematic run at tt of tests/test_strikerun.py within the CI run of 2c1d3be (whose code is that of 7b48dd3), dn_s1_hold and dn_s1_1 at the high end held with 22.3 and 22.9 mV, against 22.9 mV near a refresh at tt here, so these sets find no weaker state than the strike bench at tt. strikex.restore_pct_after_write was at most 7.15% (tt_hot), and the onsets lay within 31 ps of their events over the corners (the buffers' delays move with the corner; at tt within 2 ps).
 
 The bench is not in signoff/hard11t.toml yet. We tried it there on the branch strikex-config (commits 6cc8936 and 2c1d3be, which add the bench to the configuration and drop its pending rows). In a sign-off run on the tree of 6cc8936 (the extracted cell, cores 2 to 7, while a CI run used cores 0 and 1) every strikex row was met at every corner: no case of any set flipped at either end, and strikex.restore_pct_after_write was at most 9.60% (ss_hot). The least margins were 75.5 mV near a refresh (ss_hot), 26.8 mV after a write (ss_cold) and 75.6 mV on the written row (ss_hot); on the written column d crossed VDD/2 and came back, as above (-1267.0 mV). The extracted cell holds far more margin than the schematic, because the wiring adds capacitance to d and db, and its restore error after a write is higher (9.60% against 7.15%), for the same reason on a1 and a2. The four decks took 39.0, 75.4, 67.4 and 30.4 s on average in that run (near refresh, after write, write column, write row), about 212 s a corner or 0.47 s a case at one window end, 39 core-minutes over the 11 corners. CI on a clean clone of 2c1d3be (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running) then passed in 3,510 s: the tests 290 s, the spec check 2,663 s and the faults check 552 s. That is 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stays out of the configuration and its rows stay in signoff/pending until more of the budget is gained back. The after-write deck costs most per column, because its six onsets are spread over two cycles.
 
