@@ -10,7 +10,6 @@ export PDK_ROOT ?= /opt/pdk
 KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
 NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/hard11t.spice.j2
 LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
-BENCHES := write read strike_hold strike_read strikex_near_refresh strikex_after_write strikex_write_column strikex_write_row
 BENCH_SOURCES := $(SIZES) virsel/benches.py virsel/strike.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
 
 .PHONY: all schematic schematic-check benches benches-check klvs datasheet test signoff clean
@@ -44,22 +43,25 @@ schematic-check: build/hard11t.spice
 schematic: $(STAMP)
 	$(PY) -m virsel.netlist --sizes $(SIZES) --out signoff/hard11t.spice
 
-# benches
+# benches: every deck that virsel.benches renders, and no other, is committed
 build/benches/.stamp: $(STAMP) $(BENCH_SOURCES)
+	rm -rf $(@D)
 	@mkdir -p $(@D)
-	$(PY) -m virsel.benches --out $(@D) $(BENCHES)
+	$(PY) -m virsel.benches --out $(@D)
 	touch $@
 
 benches-check: build/benches/.stamp
-	@for bench in $(BENCHES); do \
-	  cmp -s build/benches/$$bench.sp benches/$$bench.sp || { \
-	    echo "make: benches/$$bench.sp is missing or differs from the deck rendered by virsel.benches." >&2; \
-	    echo "make: run 'make benches' to rewrite it, then commit it." >&2; \
+	@for deck in build/benches/*.sp benches/*.sp; do \
+	  name=$$(basename $$deck); \
+	  cmp -s build/benches/$$name benches/$$name || { \
+	    echo "make: benches/$$name is missing, left over or differs from the deck rendered by virsel.benches." >&2; \
+	    echo "make: run 'make benches' to rewrite the decks, then commit them." >&2; \
 	    exit 1; }; \
 	done
 
 benches: $(STAMP)
-	$(PY) -m virsel.benches --out benches $(BENCHES)
+	rm -f benches/*.sp
+	$(PY) -m virsel.benches --out benches
 
 # kit LVS
 klvs: $(STAMP) build/hard11t.gds

@@ -168,20 +168,21 @@ def test_committed_decks_are_the_rendered_ones(name):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == benches.render(name)
 
 
-def test_the_two_decks_hold_each_case_once():
+def test_each_deck_holds_one_onset_and_together_every_case_once():
     decided = {}
-    for name, group in benches.STRIKE_DECKS.items():
-        cases = [case for case in strike.main_cases() if benches.strike_group(case) == group]
-        plan = benches.strike_bench(cases)
+    for name, onset in benches.STRIKE_DECKS.items():
+        group = "hold" if onset == strike.HOLD else "read"
+        plan = benches.strike_bench(benches.deck_cases(name))
         assert list(plan["groups"]) == [group]
+        assert {column.case.onset for column in plan["groups"][group]["columns"]} == {onset}
         decided[name] = {(column.case.name, column.end) for column in plan["groups"][group]["columns"]}
-    assert len(decided["strike_hold"]) == 24 and len(decided["strike_read"]) == 72
-    assert not decided["strike_hold"] & decided["strike_read"]
-    assert decided["strike_hold"] | decided["strike_read"] == {
+    assert [len(cases) for cases in decided.values()] == [24, 24, 24, 24]
+    assert sum(len(cases) for cases in decided.values()) == len(set().union(*decided.values()))
+    assert set().union(*decided.values()) == {
         (column.case.name, column.end) for group in benches.strike_bench()["groups"].values() for column in group["columns"]}
     # only the hold deck waits a refresh interval
     assert "tran 5p 113.8n" in benches.render("strike_hold")
-    assert "113.8n" not in benches.render("strike_read")
+    assert "113.8n" not in benches.render("strike_read_1p0")
 
 
 # decisions on drawn waveforms
@@ -325,7 +326,7 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
 
 
 def run_bench(folder):
-    """The strike bench as signoff runs it: its two decks, merged, on the schematic at tt."""
+    """The strike bench as signoff runs it: its decks, merged, on the schematic at tt."""
     folder.mkdir(parents=True, exist_ok=True)
     decks = {}
     for name in benches.STRIKE_DECKS:

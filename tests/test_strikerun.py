@@ -1,5 +1,5 @@
-"""The strike bench's two decks: the merge of their figures, their case lines, the command that
-signoff runs, and the merged figures against one deck of both groups at tt."""
+"""The strike bench's decks: the merge of their figures, their case lines, the command that
+signoff runs, and the merged figures against one deck of all cases at tt."""
 
 import os
 import stat
@@ -13,6 +13,7 @@ import pytest
 from virsel import benches, sim, strike, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
+READS = ["strike_read_1p0", "strike_read_0p5", "strike_read_0p2"]
 
 
 def part(**changes):
@@ -24,11 +25,14 @@ def part(**changes):
     return figures
 
 
-def parts(hold=None, read=None):
-    hold_figures = part(stim_hold_after_ns=5.0, **(hold or {}))
-    read_figures = part(**{"held_cases": 72, "stim_onset_1p0_ps": 1000.1, "stim_onset_0p5_ps": 500.1,
-                           "stim_onset_0p2_ps": 200.1, "stim_lead_ps": 393.0, "stim_hold_ps": 80.0, **(read or {})})
-    return {"strike_hold": hold_figures, "strike_read": read_figures}
+def parts(hold=None, read=None, deck="strike_read_0p5"):
+    """Totals of the four decks; read changes the named read deck."""
+    made = {"strike_hold": part(stim_hold_after_ns=5.0, **(hold or {}))}
+    for name in READS:
+        label = name.removeprefix("strike_read_")
+        made[name] = part(**{f"stim_onset_{label}_ps": float(label.replace("p", ".")) * 1000 + 0.1,
+                             "stim_lead_ps": 393.0, "stim_hold_ps": 80.0, **((read or {}) if name == deck else {})})
+    return made
 
 
 # the merge
@@ -38,12 +42,13 @@ def test_merge_gives_every_figure_of_the_bench():
     assert list(merged) == benches.FIGURES["strike"]
     assert merged["flips"] == 0 and merged["margin_mv"] == 300.0
     assert merged["stim_hold_after_ns"] == 5.0 and merged["stim_lead_ps"] == 393.0
+    assert merged["stim_onset_1p0_ps"] == 1000.1 and merged["stim_onset_0p2_ps"] == 200.1
 
 
 @pytest.mark.parametrize("figure", strikerun.GREATEST)
 @pytest.mark.parametrize("order", ["hold greater", "read greater"])
 def test_merge_takes_the_greater(figure, order):
-    big, small = 7.25, 3.5
+    big, small = 27.25, 3.5
     hold, read = (big, small) if order == "hold greater" else (small, big)
     assert strikerun.merge(parts({figure: hold}, {figure: read}))[figure] == big
 
@@ -55,21 +60,31 @@ def test_merge_takes_the_least_held_margin(order):
     assert merged["margin_mv"] == 120.0
 
 
+@pytest.mark.parametrize("figure", strikerun.REFRESH)
+@pytest.mark.parametrize("deck", ["strike_read_1p0", "strike_read_0p2"])
+def test_refresh_timing_is_the_least_of_the_read_decks(figure, deck):
+    assert strikerun.merge(parts(read={figure: 12.5}, deck=deck))[figure] == 12.5
+
+
 def test_held_cases_in_one_deck_give_the_held_margin():
-    # every read case flipped, so the read deck's margin is a lost one; the hold cases still held
+    # every case of one read deck flipped, so its margin is a lost one; the others still held
     merged = strikerun.merge(parts({"margin_held_mv": 250.0},
-                                   {"held_cases": 0, "flips_low": 36, "flips_high": 36, "margin_held_mv": 1e9,
+                                   {"held_cases": 0, "flips_low": 12, "flips_high": 12, "margin_held_mv": 1e9,
                                     "margin_lost_mv": -400.0}))
     assert merged["margin_mv"] == 250.0
-    assert merged["flips"] == 36
+    assert merged["flips"] == 12
 
 
 @pytest.mark.parametrize("order", ["hold less", "read less"])
 def test_every_case_flipped_gives_the_least_lost_margin(order):
     hold, read = (-500.0, -20.0) if order == "hold less" else (-20.0, -500.0)
-    merged = strikerun.merge(parts({"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": hold},
-                                   {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": read}))
-    assert merged["margin_mv"] == -500.0
+    flipped = {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": -30.0}
+    made = parts({"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": hold},
+                 {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": read})
+    for name in READS:
+        made[name].update({key: value for key, value in flipped.items() if name != "strike_read_0p5" or
+                           key != "margin_lost_mv"})
+    assert strikerun.merge(made)["margin_mv"] == -500.0
 
 
 @pytest.mark.parametrize("worse", ["low", "high"])
@@ -91,15 +106,21 @@ def test_restore_reads_the_worse_end(worse):
 
 def test_a_missing_total_or_deck_fails():
     broken = parts()
-    del broken["strike_read"]["margin_lost_mv"]
+    del broken["strike_read_0p2"]["margin_lost_mv"]
     with pytest.raises(sim.SimError, match="margin_lost_mv"):
         strikerun.merge(broken)
     broken = parts()
     del broken["strike_hold"]["stim_hold_after_ns"]
     with pytest.raises(sim.SimError, match="stim_hold_after_ns"):
         strikerun.merge(broken)
-    with pytest.raises(sim.SimError, match="strike_hold"):
-        strikerun.merge({"strike_read": parts()["strike_read"]})
+    broken = parts()
+    del broken["strike_read_1p0"]["stim_lead_ps"]
+    with pytest.raises(sim.SimError, match="stim_lead_ps"):
+        strikerun.merge(broken)
+    broken = parts()
+    del broken["strike_read_0p5"]
+    with pytest.raises(sim.SimError, match="strike_read_0p5"):
+        strikerun.merge(broken)
 
 
 # case lines
@@ -113,19 +134,33 @@ def lines_of(name, drop=0, extra=()):
 
 def test_case_lines_are_each_case_once():
     assert len(strikerun.case_lines("strike_hold", lines_of("strike_hold"))) == 24
-    assert len(strikerun.case_lines("strike_read", lines_of("strike_read"))) == 72
+    for name in READS:
+        assert len(strikerun.case_lines(name, lines_of(name))) == 24
+
+
+def test_the_decks_hold_each_main_case_once():
+    decided = [pair for name in benches.STRIKE_DECKS for pair in strikerun.expected_cases(name)]
+    assert len(decided) == 96
+    assert set(decided) == {(case.name, end) for case in strike.main_cases() for end in strike.WINDOW}
 
 
 @pytest.mark.parametrize("name, text, message", [
     ("strike_hold", lines_of("strike_hold", drop=1), "missing"),
     ("strike_hold", lines_of("strike_hold", extra=["case c99 dp_s0_1p0 low flip 0 restore 1 charge 0 beyond 0 for 0 margin 3"]),
      "not its own"),
-    ("strike_read", lines_of("strike_read", extra=[lines_of("strike_read").splitlines()[0]]), "twice"),
-    ("strike_read", lines_of("strike_read", extra=["case c1 dp_s0_1p0 low flip 0 restore"]), "garbled"),
-], ids=["a case missing", "a case of the other deck", "a case twice", "a garbled line"])
+    ("strike_read_1p0", lines_of("strike_read_1p0", extra=["case c99 dp_s0_0p5 low flip 0 restore 1 charge 0 beyond 0 "
+                                                           "for 0 margin 3"]), "not its own"),
+    ("strike_read_0p5", lines_of("strike_read_0p5", extra=[lines_of("strike_read_0p5").splitlines()[0]]), "twice"),
+    ("strike_read_0p2", lines_of("strike_read_0p2", extra=["case c1 dp_s0_0p2 low flip 0 restore"]), "garbled"),
+], ids=["a case missing", "a case of another deck", "a case of another onset", "a case twice", "a garbled line"])
 def test_wrong_case_lines_fail(name, text, message):
     with pytest.raises(sim.SimError, match=message):
         strikerun.case_lines(name, text)
+
+
+def test_an_unknown_deck_fails():
+    with pytest.raises(sim.SimError, match="no strike deck named strike_read"):
+        strikerun.expected_cases("strike_read")
 
 
 # the deck under signoff's header
@@ -156,8 +191,8 @@ def test_signoff_deck_without_a_part_fails(line):
 # the command, with a stand-in for ngspice that prints the lines of each deck
 
 FAKE = """#!/bin/sh
-# stand-in for ngspice: prints the canned log of the deck whose title it finds
-if grep -q "struck in hold" deck.sp; then cat "$FAKE_DIR/hold.txt"; else cat "$FAKE_DIR/read.txt"; fi
+# stand-in for ngspice: prints the canned log of the deck that its run folder is named after
+cat "$FAKE_DIR/$(basename "$PWD").txt"
 exit "${FAKE_EXIT:-0}"
 """
 
@@ -174,8 +209,8 @@ def fake(tmp_path):
     script.write_text(FAKE)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     made = parts({"flips_high": 1, "restore_pct_low": 9.25}, {"margin_held_mv": 88.5})
-    (tmp_path / "hold.txt").write_text(lines_of("strike_hold") + totals_text(made["strike_hold"]))
-    (tmp_path / "read.txt").write_text(lines_of("strike_read") + totals_text(made["strike_read"]))
+    for name in benches.STRIKE_DECKS:
+        (tmp_path / f"{name}.txt").write_text(lines_of(name) + totals_text(made[name]))
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     (tmp_path / "run").mkdir()
@@ -200,15 +235,16 @@ def test_command_prints_the_merged_figures_and_every_case(fake):
     # each deck ran in its own folder with signoff's header in place of the kit sections
     deck = (folder / "run" / "strike_hold" / "deck.sp").read_text()
     assert f".include {folder / 'header.spice'}" in deck and ".lib cornerMOSlv.lib" not in deck
-    assert (folder / "run" / "strike_read" / "run.log").is_file()
+    for name in READS:
+        assert (folder / "run" / name / "run.log").is_file()
 
 
 @pytest.mark.parametrize("spoil, message", [
     (lambda folder, environment: environment.update(FAKE_EXIT="1"), "exited with 1"),
-    (lambda folder, environment: (folder / "read.txt").write_text(
-        "Error: no such vector v(xc0_0.d)\n" + (folder / "read.txt").read_text()), "error"),
-    (lambda folder, environment: (folder / "hold.txt").write_text(
-        (folder / "hold.txt").read_text().replace("held_cases = 24\n", "")), "held_cases"),
+    (lambda folder, environment: (folder / "strike_read_0p2.txt").write_text(
+        "Error: no such vector v(xc0_0.d)\n" + (folder / "strike_read_0p2.txt").read_text()), "error"),
+    (lambda folder, environment: (folder / "strike_hold.txt").write_text(
+        (folder / "strike_hold.txt").read_text().replace("held_cases = 24\n", "")), "held_cases"),
     (lambda folder, environment: environment.pop("SIGNOFF_HEADER"), "SIGNOFF_HEADER not set"),
     (lambda folder, environment: (folder / "cells.spice").unlink(), "no file"),
 ], ids=["ngspice fails", "an error in the log", "a total missing", "no header", "no netlist"])
@@ -228,12 +264,12 @@ def test_command_takes_one_bench(argv):
     assert result.returncode == 2 and "give one bench, strike or strikex" in result.stderr
 
 
-# against one deck of both groups, on the schematic at tt
+# against one deck of all cases, on the schematic at tt
 
-# how far a hold case line of the two decks may lie from that of one deck: about ten times the
-# largest difference of the comparison runs in the README (Run times), and far inside each figure's
-# distance to its limit; flips must agree
-TOLERANCE = {"restore": 0.01, "charge": 0.01, "beyond": 0.0005, "for": 2.0, "margin": 0.5}
+# how far a case line of the four decks may lie from that of one deck: about ten times the largest
+# difference of the comparison run in the README (Run times) for restore, charge, beyond and for,
+# and half of 1% of VDD for the margin; flips must agree
+TOLERANCE = {"restore": 0.02, "charge": 0.05, "beyond": 0.01, "for": 0.5, "margin": 6.0}
 
 
 def fields(log):
@@ -245,7 +281,7 @@ def fields(log):
     return found
 
 
-def test_two_decks_agree_with_one_deck_of_both_groups(tmp_path):
+def test_the_decks_agree_with_one_deck_of_all_cases(tmp_path):
     sizes = ROOT / "sizes" / "default.json"
     netlist = ROOT / "signoff" / "hard11t.spice"
     (tmp_path / "one").mkdir()
@@ -258,25 +294,26 @@ def test_two_decks_agree_with_one_deck_of_both_groups(tmp_path):
     with ThreadPoolExecutor(max_workers=2) as pool:
         one = pool.submit(sim.run, tmp_path / "one" / "strike.sp", benches.FIGURES["strike"], "tt", netlist,
                           tmp_path / "one" / "tt")
-        two = pool.submit(strikerun.run, "tt", netlist, tmp_path / "two", decks)
-        one, two = one.result(), two.result()
+        split = pool.submit(strikerun.run, "tt", netlist, tmp_path / "split", decks)
+        one, split = one.result(), split.result()
 
-    single, split = fields(one.log), fields(two.log)
-    assert len(single) == 96 and single.keys() == split.keys()
+    single, lines = fields(one.log), fields(split.log)
+    assert len(single) == 96 and single.keys() == lines.keys()
     differences = []
     for key, line in single.items():
         for name, value in line.items():
             limit = 0 if name == "flip" else TOLERANCE[name]
-            if abs(value - split[key][name]) > limit:
-                differences.append(f"{key} {name}: one deck {value}, two decks {split[key][name]}")
+            if abs(value - lines[key][name]) > limit:
+                differences.append(f"{key} {name}: one deck {value}, four decks {lines[key][name]}")
     assert not differences, "\n".join(differences)
     for name in ("flips", "flips_low", "flips_high"):
-        assert two.figures[name] == one.figures[name]
-    assert two.figures["restore_pct"] == pytest.approx(one.figures["restore_pct"], abs=TOLERANCE["restore"])
-    assert two.figures["margin_mv"] == pytest.approx(one.figures["margin_mv"], abs=TOLERANCE["margin"])
+        assert split.figures[name] == one.figures[name]
+    assert split.figures["restore_pct"] == pytest.approx(one.figures["restore_pct"], abs=TOLERANCE["restore"])
+    assert split.figures["margin_mv"] == pytest.approx(one.figures["margin_mv"], abs=TOLERANCE["margin"])
     for name in benches.FIGURES["strike"]:
         if name.startswith("stim_onset") or name in ("stim_lead_ps", "stim_hold_ps"):
-            assert two.figures[name] == one.figures[name]
+            # the crossings are interpolated between other solver steps, so they agree within 1 ps
+            assert split.figures[name] == pytest.approx(one.figures[name], abs=1.0)
 
 
 # `virsel strike` from Python

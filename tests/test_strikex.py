@@ -88,7 +88,7 @@ def test_deck_refuses_cases_of_another_set():
 # at tt, one case for each onset of each set, at the low end
 
 def one_per_onset(name):
-    return [strike.ReviewCase("d", -1, 1, name, event, lead) for event, lead in strike.SETS[name]]
+    return [strike.ReviewCase("d", -1, 1, *onset) for onset in strike.review_onsets([name])]
 
 
 @pytest.mark.parametrize("name", list(strike.SETS))
@@ -96,9 +96,10 @@ def test_each_onset_lands_at_its_event_within_one_step(tmp_path, name):
     deck = tmp_path / "deck.sp"
     deck.write_text(benches.render_strikex(name, one_per_onset(name), ["low"],
                                            sizes_path=ROOT / "sizes" / "default.json"))
-    labels = [figure for figure in benches.FIGURES["strikex"] if figure.startswith(f"stim_{strike.SET_NAMES[name]}_")]
+    labels = [f"stim_{strike.onset_label(*onset)}_ps" for onset in strike.review_onsets([name])]
+    assert set(labels) <= set(benches.FIGURES["strikex"])
     run = sim.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
-    for (event, lead), label in zip(strike.SETS[name], labels):
+    for (_, event, lead, _), label in zip(strike.review_onsets([name]), labels):
         # each onset lead is printed as the time from the strike to its event; one step is 20 ps
         assert run.figures[label] == pytest.approx(lead * 1000, abs=20), label
 
@@ -132,7 +133,7 @@ def test_committed_decks_are_the_rendered_ones(name):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == benches.render(name)
 
 
-# the merge of the four decks
+# the merge of the decks of each set
 
 def deck_figures(name, **changes):
     figures = {"flips_low": 0, "flips_high": 0, "restore_pct_low": 0.0, "restore_pct_high": 0.0,
@@ -148,47 +149,82 @@ def decks(**changes):
     return {name: deck_figures(name, **changes.get(name, {})) for name in benches.STRIKEX_DECKS}
 
 
+def test_each_set_is_split_into_one_deck_for_each_onset():
+    assert len(benches.STRIKEX_DECKS) == 19
+    decided = [pair for name in benches.STRIKEX_DECKS for pair in strikerun.expected_cases(name)]
+    assert len(decided) == 456
+    assert set(decided) == {(case.name, end) for case in strike.review_cases() for end in strike.WINDOW}
+    for name in benches.STRIKEX_DECKS:
+        assert len({case.label for case in benches.deck_cases(name)}) == 1
+        assert strikerun.stimuli(name) == [f"stim_{name.removeprefix('strikex_')}_ps"]
+
+
 def test_strikex_merge_gives_every_figure_of_each_set():
-    merged = strikerun.merge_strikex(decks(strikex_write_row={"flips_high": 2, "flips_low": 1},
-                                           strikex_after_write={"restore_pct_low": 7.5, "restore_pct_high": 6.0}))
+    merged = strikerun.merge_strikex(decks(strikex_wr_wl1={"flips_high": 2, "flips_low": 1},
+                                           strikex_wr_wl0p2={"flips_high": 1},
+                                           strikex_aw_rd1={"restore_pct_low": 7.5, "restore_pct_high": 6.0},
+                                           strikex_wc_wl0_per={"stim_wc_wl0_per_ps": 3.5}))
     assert list(merged) == benches.FIGURES["strikex"]
-    assert merged["flips_write_row"] == 2 and merged["flips_write_row_low"] == 1
+    assert merged["flips_write_row"] == 3 and merged["flips_write_row_low"] == 1
+    assert merged["flips_write_row_high"] == 3
     assert merged["flips_near_refresh"] == 0
     assert merged["restore_pct_after_write"] == 7.5
+    assert merged["stim_wc_wl0_per_ps"] == 3.5 and merged["stim_wc_wl0_ps"] == 100.0
 
 
 @pytest.mark.parametrize("order", ["first less", "last less"])
 def test_strikex_margin_is_the_least_over_the_sets_and_each_set_keeps_its_own(order):
     first, last = (20.0, 90.0) if order == "first less" else (90.0, 20.0)
-    merged = strikerun.merge_strikex(decks(strikex_near_refresh={"margin_held_mv": first},
-                                           strikex_write_row={"margin_held_mv": last}))
+    merged = strikerun.merge_strikex(decks(strikex_nr_pr1={"margin_held_mv": first},
+                                           strikex_wr_wl0p2={"margin_held_mv": last}))
     assert merged["margin_mv"] == 20.0
     assert merged["margin_near_refresh_mv"] == first and merged["margin_write_row_mv"] == last
+
+
+@pytest.mark.parametrize("order", ["first less", "last less"])
+def test_a_set_margin_is_the_least_over_its_decks(order):
+    first, last = (40.0, 70.0) if order == "first less" else (70.0, 40.0)
+    merged = strikerun.merge_strikex(decks(strikex_aw_wctr0={"margin_held_mv": first},
+                                           strikex_aw_rd0p2={"margin_held_mv": last}))
+    assert merged["margin_after_write_mv"] == 40.0 and merged["margin_near_refresh_mv"] == 300.0
 
 
 @pytest.mark.parametrize("figure", ["restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct"])
 @pytest.mark.parametrize("order", ["first greater", "last greater"])
 def test_strikex_takes_the_greatest_over_the_sets(figure, order):
     first, last = (9.0, 2.0) if order == "first greater" else (2.0, 9.0)
-    merged = strikerun.merge_strikex(decks(strikex_near_refresh={figure: first}, strikex_write_row={figure: last}))
+    merged = strikerun.merge_strikex(decks(strikex_nr_pr1={figure: first}, strikex_wr_wl1={figure: last}))
     assert merged[figure] == 9.0
 
 
+@pytest.mark.parametrize("order", ["first greater", "last greater"])
+def test_restore_after_a_write_is_the_greatest_of_the_sets_decks(order):
+    first, last = (9.0, 2.0) if order == "first greater" else (2.0, 9.0)
+    merged = strikerun.merge_strikex(decks(strikex_aw_wctr0={"restore_pct_high": first},
+                                           strikex_aw_rd1={"restore_pct_high": last},
+                                           strikex_nr_pr1={"restore_pct_low": 11.0}))
+    assert merged["restore_pct_after_write"] == 9.0
+
+
 def test_strikex_set_with_every_case_flipped_gives_a_lost_margin():
-    merged = strikerun.merge_strikex(decks(strikex_write_column={"held_cases": 0, "margin_held_mv": 1e9,
-                                                                 "margin_lost_mv": -300.0, "flips_low": 72,
-                                                                 "flips_high": 72}))
+    flipped = {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": -300.0, "flips_low": 12, "flips_high": 12}
+    changes = {name: dict(flipped) for name, onset in benches.STRIKEX_DECKS.items() if onset[0] == "write_column"}
+    merged = strikerun.merge_strikex(decks(**changes))
     assert merged["margin_write_column_mv"] == -300.0 and merged["flips_write_column"] == 72
     # the other sets held, so the bench's margin is the least held one
     assert merged["margin_mv"] == 300.0
+    # one deck of the set held, so the set's margin is a held one
+    changes["strikex_wc_wl0p2"] = {}
+    merged = strikerun.merge_strikex(decks(**changes))
+    assert merged["margin_write_column_mv"] == 300.0 and merged["flips_write_column"] == 60
 
 
 def test_strikex_merge_without_a_deck_or_a_figure_fails():
     parts = decks()
-    del parts["strikex_after_write"]
-    with pytest.raises(sim.SimError, match="strikex_after_write"):
+    del parts["strikex_aw_rd1"]
+    with pytest.raises(sim.SimError, match="strikex_aw_rd1"):
         strikerun.merge_strikex(parts)
     parts = decks()
-    del parts["strikex_near_refresh"]["stim_nr_pr0_ps"]
+    del parts["strikex_nr_pr0"]["stim_nr_pr0_ps"]
     with pytest.raises(sim.SimError, match="stim_nr_pr0_ps"):
         strikerun.merge_strikex(parts)

@@ -87,8 +87,7 @@ FIGURES["strikex"] = (
     + [f"flips_{name}_{end}" for name in strike.SETS for end in strike.WINDOW]
     + ["restore_pct_after_write", "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "margin_mv"]
     + [f"margin_{name}_mv" for name in strike.SETS]
-    + [f"stim_{strike.SET_NAMES[name]}_{strike.EVENT_NAMES[event]}{('%g' % lead).replace('.', 'p')}_ps"
-       for name, onsets in strike.SETS.items() for event, lead in onsets])
+    + [f"stim_{strike.onset_label(*onset)}_ps" for onset in strike.review_onsets()])
 
 
 class BenchError(Exception):
@@ -581,12 +580,13 @@ def with_saves(text):
     return head + CONTROL_START + "\n".join(saves) + "\n" + control
 
 
-# the strike bench runs as two decks, one for each group of cases, whose figures virsel.strikerun
-# merges: a deck of one group takes other solver steps than one of both, but saves each group the
-# other's columns (README, Run times)
-STRIKE_DECKS = {"strike_hold": "hold", "strike_read": "read"}
-# the strikex bench: one deck for each review set
-STRIKEX_DECKS = {f"strikex_{name}": name for name in strike.SETS}
+# The strike bench runs as one deck of the hold cases and one for each onset before the read, and
+# the strikex bench as one deck for each onset of each review set, and virsel.strikerun merges their
+# figures. The solver steps finely through every strike of a deck in all of its columns, so a deck
+# of one onset costs far less than its share of a deck of all of them (README, Run times).
+STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
+                                              for onset in strike.ONSETS}
+STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset)}": onset for onset in strike.review_onsets()}
 DECKS = ["write", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
 
 
@@ -594,12 +594,22 @@ def strike_group(case):
     return "hold" if case.onset == strike.HOLD else "read"
 
 
+def deck_cases(name):
+    """The cases that one strike or strikex deck decides."""
+    if name in STRIKE_DECKS:
+        return [case for case in strike.main_cases() if case.onset == STRIKE_DECKS[name]]
+    if name in STRIKEX_DECKS:
+        onset = STRIKEX_DECKS[name]
+        return [case for case in strike.review_cases([onset[0]])
+                if (case.set, case.event, case.lead, case.periodic) == onset]
+    raise BenchError(f"no strike deck named {name}; the decks are {', '.join(list(STRIKE_DECKS) + list(STRIKEX_DECKS))}")
+
+
 def render_strike_deck(name, sizes_path="sizes/default.json", ends=tuple(strike.WINDOW), full=False, **steps):
-    """One of the strike bench's two decks: the main cases of its group, at the given window ends."""
+    """One of the strike bench's decks: the main cases of its onset, at the given window ends."""
     if name not in STRIKE_DECKS:
         raise BenchError(f"no strike deck named {name}; the decks are {', '.join(STRIKE_DECKS)}")
-    cases = [case for case in strike.main_cases() if strike_group(case) == STRIKE_DECKS[name]]
-    return with_saves(render_strike(cases, ends, full, sizes_path=sizes_path, **steps))
+    return with_saves(render_strike(deck_cases(name), ends, full, sizes_path=sizes_path, **steps))
 
 
 def render(name, sizes_path="sizes/default.json"):
@@ -608,7 +618,7 @@ def render(name, sizes_path="sizes/default.json"):
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)
     if name in STRIKEX_DECKS:
-        return render_strikex(STRIKEX_DECKS[name], sizes_path=sizes_path)
+        return render_strikex(STRIKEX_DECKS[name][0], deck_cases(name), sizes_path=sizes_path)
     if name not in benches:
         raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
     plan = benches[name]()

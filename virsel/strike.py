@@ -131,9 +131,11 @@ class ReviewCase:
     @property
     def name(self):
         sign = "p" if self.sign > 0 else "n"
-        lead = f"{self.lead:g}".replace(".", "p")
-        periodic = "_per" if self.periodic else ""
-        return f"{self.node}{sign}_s{self.state}_{SET_NAMES[self.set]}_{EVENT_NAMES[self.event]}{lead}{periodic}"
+        return f"{self.node}{sign}_s{self.state}_{self.label}"
+
+    @property
+    def label(self):
+        return onset_label(self.set, self.event, self.lead, self.periodic)
 
     @property
     def restored(self):
@@ -146,15 +148,24 @@ class ReviewCase:
         return f"{sign}strike on {self.node}, storing {self.state}, {self.set} set, {at} {self.event}{periodic}"
 
 
-def review_cases(sets=tuple(SETS)):
-    """The 228 cases of the four review sets: six node-polarity pairs, two states, each onset."""
-    cases = []
+def onset_label(name, event, lead, periodic=False):
+    """Short name of a review set's onset, such as aw_rd0p5 or wc_wl0_per."""
+    lead = f"{lead:g}".replace(".", "p")
+    return f"{SET_NAMES[name]}_{EVENT_NAMES[event]}{lead}{'_per' if periodic else ''}"
+
+
+def review_onsets(sets=tuple(SETS)):
+    """(set, event, lead, periodic) of every onset of the review sets, in case order."""
+    onsets = []
     for name in sets:
         if name not in SETS:
             raise StrikeError(f"no case set {name!r}; the sets are {', '.join(SETS)}")
         for periodic in PERIODIC_VARIANTS.get(name, (False,)):
-            for event, lead in SETS[name]:
-                for state in (0, 1):
-                    for node, sign in pairs():
-                        cases.append(ReviewCase(node, sign, state, name, event, lead, periodic))
-    return cases
+            onsets += [(name, event, lead, periodic) for event, lead in SETS[name]]
+    return onsets
+
+
+def review_cases(sets=tuple(SETS)):
+    """The 228 cases of the four review sets: six node-polarity pairs, two states, each onset."""
+    return [ReviewCase(node, sign, state, name, event, lead, periodic)
+            for name, event, lead, periodic in review_onsets(sets) for state in (0, 1) for node, sign in pairs()]

@@ -35,30 +35,30 @@ GREATEST = [f"restore_pct_{end}" for end in ENDS] + ["restore_pct_late", "excurs
                                                      "charge_error_pct", "hold_compare_mv"]
 LEAST = ["margin_held_mv", "margin_lost_mv"]
 TOTALS = SUMMED + GREATEST + LEAST
-# the deck's own timing, which only one deck measures
-STIMULI = {"strike_hold": ["stim_hold_after_ns"],
-           "strike_read": ["stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps", "stim_lead_ps",
-                           "stim_hold_ps"]}
+# the deck's own timing, which only one deck measures; the refresh of the read is measured by every
+# read deck, and the least of them is the bench's
+REFRESH = ["stim_lead_ps", "stim_hold_ps"]
 CASE = re.compile(r"^case (c\d+) (\S+) (\S+) flip \S+ restore \S+ charge \S+ beyond \S+ for \S+ margin \S+$")
 
 
 def stimuli(name):
     """The timing figures that a deck prints of its own stimulus."""
-    if name in STIMULI:
-        return STIMULI[name]
+    if name == "strike_hold":
+        return ["stim_hold_after_ns"]
+    if name in benches.STRIKE_DECKS:
+        return [f"stim_onset_{name.removeprefix('strike_read_')}_ps"] + REFRESH
     if name in benches.STRIKEX_DECKS:
-        short = strike.SET_NAMES[benches.STRIKEX_DECKS[name]]
-        return [figure for figure in benches.FIGURES["strikex"] if figure.startswith(f"stim_{short}_")]
+        return [f"stim_{strike.onset_label(*benches.STRIKEX_DECKS[name])}_ps"]
     raise sim.SimError(f"no strike deck named {name}")
 
 
 def expected_cases(name, ends=ENDS):
     """(case, end) pairs that a deck decides."""
-    if name in benches.STRIKEX_DECKS:
-        cases = strike.review_cases([benches.STRIKEX_DECKS[name]])
-        return {(case.name, end) for end in ends for case in cases}
-    group = benches.STRIKE_DECKS[name]
-    return {(case.name, end) for end in ends for case in strike.main_cases() if benches.strike_group(case) == group}
+    try:
+        cases = benches.deck_cases(name)
+    except benches.BenchError as error:
+        raise sim.SimError(str(error)) from None
+    return {(case.name, end) for end in ends for case in cases}
 
 
 def case_lines(name, log, ends=ENDS):
@@ -114,7 +114,11 @@ def merge(parts):
     merged = combine([parts[name] for name in DECKS])
     for name in DECKS:
         for figure in stimuli(name):
-            merged[figure] = parts[name][figure]
+            if figure not in REFRESH:
+                merged[figure] = parts[name][figure]
+    reads = [name for name in DECKS if name != "strike_hold"]
+    for figure in REFRESH:
+        merged[figure] = min(parts[name][figure] for name in reads)
     return {figure: merged[figure] for figure in benches.FIGURES["strike"]}
 
 
@@ -124,14 +128,15 @@ def merge_strikex(parts):
     overall = combine([parts[name] for name in STRIKEX_DECKS])
     merged = {figure: overall[figure] for figure in ("restore_pct_late", "excursion_v", "excursion_ns",
                                                      "charge_error_pct", "margin_mv")}
-    for name, deck in benches.STRIKEX_DECKS.items():
-        own = combine([parts[name]])
+    for deck in strike.SETS:
+        own = combine([parts[name] for name, onset in benches.STRIKEX_DECKS.items() if onset[0] == deck])
         merged[f"flips_{deck}"] = own["flips"]
         for end in ENDS:
             merged[f"flips_{deck}_{end}"] = own[f"flips_{end}"]
         merged[f"margin_{deck}_mv"] = own["margin_mv"]
         if deck == "after_write":
             merged["restore_pct_after_write"] = own["restore_pct"]
+    for name in STRIKEX_DECKS:
         for figure in stimuli(name):
             merged[figure] = parts[name][figure]
     return {figure: merged[figure] for figure in benches.FIGURES["strikex"]}
