@@ -228,3 +228,58 @@ def test_strikex_merge_without_a_deck_or_a_figure_fails():
     del parts["strikex_nr_pr0"]["stim_nr_pr0_ps"]
     with pytest.raises(sim.SimError, match="stim_nr_pr0_ps"):
         strikerun.merge_strikex(parts)
+
+
+# the after-write cases against the probe of V1 (doc/probes/v1.sp), at its sizes, levels and timing
+
+V1_CASES = {"dn_s1_aw_wctr0": "v1.dn_s1_wct", "dn_s1_aw_rf0p2": "v1.dn_s1_refresh",
+            "dp_s0_aw_wctr0": "v1.dp_s0_wct", "dp_s0_aw_rf0p2": "v1.dp_s0_refresh"}
+
+
+def v1_timing(monkeypatch):
+    """The probe's write: a 1.5 ns wordline that falls 0.2 ns before WCT rises, and the refresh
+    after the write 0.5 ns after WCT's rise, in 5 ns cycles."""
+    def wl_fall(cycle):
+        return cycle.wct_rise - 0.2 if cycle.kind == "write" else cycle.wl_rise + benches.READ_WIDTH
+
+    monkeypatch.setattr(benches.Cycle, "wl_fall", property(wl_fall))
+    for name, value in {"WRITE_WINDOW": 1.7, "AFTER_WRITE": 0.5, "RELEASE_AFTER_FALL": 1.1, "CYCLE": 5.0}.items():
+        monkeypatch.setattr(benches, name, value)
+
+
+def test_after_write_cases_flip_as_the_v1_probe(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from virsel import netlist
+
+    sizes = ROOT / "sizes" / "trials" / "m8_0p3.json"
+    cell = tmp_path / "hard11t.spice"
+    cell.write_text(netlist.hard11t(sizes))
+    v1_timing(monkeypatch)
+    cases = [case for case in strike.review_cases(["after_write"]) if case.name in V1_CASES]
+    text = benches.render_strikex("after_write", cases, ["low"], sizes_path=sizes)
+    assert text.count("vpp_low=2.4 vnn_low=-1.5") == 1
+    deck = tmp_path / "strikex.sp"
+    deck.write_text(text.replace("vpp_low=2.4 vnn_low=-1.5", "vpp_low=2.0 vnn_low=-1.05"))
+    probe_figures = [f"{name}.{figure}" for name in V1_CASES.values() for figure in ("flip", "d_low_v", "d_high_v")]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bench = pool.submit(sim.run, deck, ["flips", "stim_aw_wctr0_ps", "stim_aw_rf0p2_ps"], "tt", cell,
+                            tmp_path / "bench")
+        probe = pool.submit(sim.run, ROOT / "doc" / "probes" / "v1.sp", probe_figures, "tt", cell,
+                            tmp_path / "probe")
+        bench, probe = bench.result(), probe.result()
+
+    lines = {line.split()[2]: line.split() for line in bench.log.splitlines() if line.startswith("case ")}
+    assert sorted(lines) == sorted(V1_CASES)
+    flips = {name: int(float(lines[name][5])) for name in lines}
+    # the probe flips as the review found (the stored 1 at both onsets, the stored 0 at the refresh's),
+    # and holds the stored 0 struck at WCT's rise
+    assert {name: int(probe.figures[f"{label}.flip"]) for name, label in V1_CASES.items()} == {
+        "dn_s1_aw_wctr0": 1, "dn_s1_aw_rf0p2": 1, "dp_s0_aw_wctr0": 0, "dp_s0_aw_rf0p2": 1}
+    assert flips == {name: int(probe.figures[f"{label}.flip"]) for name, label in V1_CASES.items()}
+    # the case that held came as close in both: d's furthest rise above VDD/2
+    held = lines["dp_s0_aw_wctr0"]
+    assert float(held[-1]) == pytest.approx(600 - probe.figures["v1.dp_s0_wct.d_high_v"] * 1000, abs=10)
+    assert bench.figures["stim_aw_wctr0_ps"] == pytest.approx(0, abs=20)
+    assert bench.figures["stim_aw_rf0p2_ps"] == pytest.approx(200, abs=20)

@@ -119,3 +119,27 @@ moved    1        -0.03       -0.05             -0.33        1.53
 =======  =======  ==========  ================  ===========  ==================
 
 a1 is still coupled below 0 V during the write, so M3's gate-to-source voltage stays above 1.5 V in both runs. That belongs to the stress row, which is not built yet. The tables of cases 1 to 3 above were not rerun on the new sizes.
+
+V1: the cell just written, waiting for its refresh
+---------------------------------------------------
+
+::
+
+    .venv/bin/python -m pytest tests/test_strikex.py -k v1
+
+The review of the revised plan (V1 in doc/design_review.rst) found that the cell just written flips when it is struck between the write and the refresh that follows it. Its deck is not in the project, so v1.sp rebuilds the case from the review's description on the column and stimuli of case 2, in its ``case2.refreshed`` form. Row 0 is written, read, and written across its data at 11 ns. The wordline falls at 12.5 ns, WCT rises at 12.7 ns, and the written column gets its only refresh at 13.2 ns. The deck strikes d at WCT's rise and 0.2 ns before the refresh, negative for a stored 1 and positive for a stored 0, and reads row 0 at 16 ns. The review's sizes were those of issue 12 (M1 at 0.9 um, M2 and M3 at 0.5 um, sizes/trials/m8_0p3.json), so the test renders that netlist and runs the deck through virsel.sim at tt. ngspice's ``compose`` reads ``values -20f -20f`` as one difference, -40 fC, so the deck switches the strike's sign with a parameter instead.
+
+The figures below come from one run of the deck on core 2 with the issue 12 netlist, on the tree of commit 40cf3d3 with the deck added. The test runs the same deck and requires these flips.
+
+==============  ======  ========  ==========================  =================  ========  ====
+run             stored  onset     a1, a2 after WL fall (V)    a1, a2 at t0 (V)   d (V)     flip
+==============  ======  ========  ==========================  =================  ========  ====
+dn_s1_wct       1       12.7 ns   0.63, -0.20                 0.64, -0.16        -0.18     1
+dn_s1_refresh   1       13.0 ns   0.63, -0.20                 0.64, -0.25        -0.12     1
+dp_s0_wct       0       12.7 ns   1.38, 0.49                  1.38, 0.53         0.78      0
+dp_s0_refresh   0       13.0 ns   1.38, 0.49                  1.39, 0.55         1.29      1
+==============  ======  ========  ==========================  =================  ========  ====
+
+The d column gives the lowest d after the strike for a stored 1 and the highest for a stored 0. The three flips are the review's: a1 stands at 0.63 V after the wordline's fall, within the review's 0.63 to 0.70 V. The stored 0 struck at WCT's rise comes back, with d up to 0.78 V.
+
+The test also renders the strikex bench's after-write deck for the same four cases with the probe's timing (a 1.5 ns write wordline, WCT back 0.2 ns after it falls, the refresh 0.5 ns later, 5 ns cycles), the same sizes and RF and RFB at 2.0 and -1.05 V, and requires the same flips. The bench flipped the same three cases and held the fourth with a margin of -176.7 mV, against 600 - 776 = -176 mV from the probe's d. With the committed sizes of the redesign, in the same conditions, the probe and the bench both flip the stored 1 at both onsets and hold the stored 0 at both (margins -38.9 and -34.5 mV in the bench, -35.6 and -38.4 mV from the probe). The plan's timing, in which the refresh after the write starts while the wordline is still high, is what the strikex bench runs in the configuration, at the redesign's window.
