@@ -84,9 +84,9 @@ A cell holds its data when d and db are on the right sides of VDD/2. The decks c
 
 ### Strike bench
 
-The strike bench runs the 48 cases of rows 1 and 2, each at both ends of the boost window (VPP 2.4 V with VNN -1.5 V, and VPP 2.6 V with VNN -1.7 V), so it has 96 columns, one case each. The rows read the worse end. It is two decks: benches/strike_hold.sp holds the 24 columns struck in hold and benches/strike_read.sp the 72 struck before a read. signoff runs the bench as a command, `python3 -m virsel.strikerun`, once for each corner and sample. The command writes each deck into its run folder with signoff's header (models, temperature, seed and the corner's parameters) and extracted cell in place of the deck's own, runs the two decks one after the other on one thread, and prints every case line and the bench's figures, merged from the totals that each deck prints by the same rules as one deck of both groups would use. `python -m virsel.sim strike` runs the same two decks on a schematic. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
+The strike bench runs the 48 cases of rows 1 and 2, each at both ends of the boost window (VPP 2.4 V with VNN -1.5 V, and VPP 2.6 V with VNN -1.7 V), so it has 96 columns, one case each. The rows read the worse end. It is four decks, one for each timing: benches/strike_hold.sp holds the 24 columns struck in hold, and benches/strike_read_1p0.sp, strike_read_0p5.sp and strike_read_0p2.sp the 24 struck at each onset before a read. signoff runs the bench as a command, `python3 -m virsel.strikerun strike`, once for each corner and sample. The command writes each deck into its run folder with signoff's header (models, temperature, seed and the corner's parameters) and extracted cell in place of the deck's own, runs the four decks one after the other on one thread, and prints every case line and the bench's figures. They are merged from the totals that each deck prints by the same rules as one deck of all cases would use, and the refresh timing before the read (stim_lead_ps and stim_hold_ps), which every read deck measures, is the least of the three. `python -m virsel.sim strike` runs the same four decks on a schematic. A case is a node and polarity (a1 positive, a2 negative, d and db either sign), a stored state and a timing, which is either hold or an onset 1.0, 0.5 or 0.2 ns before the read's wordline 50% rise. virsel.strike holds the case list and refuses an illegal case, such as a negative strike on a1.
 
-The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 of the sizing (sizes/default.json for the committed deck), their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py (test_reduced_batched_decks_agree_with_full_columns) runs the 48 cases once more at tt at the low end of the window, each in a deck of its own with a full 16-cell column, and requires that each case gives the same flip as in the two batched, reduced decks at that end and a restore error within 1% of VDD of it. The test uses the sizes in sizes/default.json.
+The columns are reduced. Row 0 is the struck hard11t cell, and the other 15 rows keep only their access devices as bitline load: kit devices with the widths of M1 and M2 of the sizing (sizes/default.json for the committed deck), their cell side tied to the opposite data. Row 1 is a pair of its own with a wordline, so the access to another row is a real access on the bitline, and rows 2 to 15 are one pair 14 times as wide with the junction area and perimeter of 14 single devices. The wordline, WLB and WCT buffers are kit devices whose own multiplier (m) is the number of columns that they drive, so each column sees the edges of a buffer of its own. tests/test_strike.py (test_reduced_batched_decks_agree_with_full_columns) runs the 48 cases once more at tt at the low end of the window, each in a deck of its own with a full 16-cell column, and requires that each case gives the same flip as in the batched, reduced decks at that end and a restore error within 1% of VDD of it. The test uses the sizes in sizes/default.json.
 
 Each column is written across its data in the first cycle, because its cell starts from .ic at the opposite value. The second cycle reads row 1, so the struck cell is refreshed with its loop open and carries the release kick. The third cycle reads row 0.
 
@@ -97,7 +97,7 @@ Each column is written across its data in the first cycle, because its cell star
 
 The buffers' 93 ps is the strike bench's stim_lead_ps (393 ps) less the 300 ps lead, in the tt run of Run times below, where the three onsets came out at 1000.06, 500.06 and 200.06 ps (stim_onset_ figures). t_ref is 100 ns until the strike study sets it. The strike is a behavioural current into the node, Q / (tau_fall - tau_rise) (exp(-(t - t0)/tau_fall) - exp(-(t - t0)/tau_rise)) for t >= t0, with Q, tau_rise and tau_fall from the corner's parameters in the specification. It flows through a 0 V source that measures its charge.
 
-The decks run with the KLU solver. A copy of the one deck of both groups that the bench used before it was split (tt run of Run times below), without `option klu`, ran on ngspice's default solver (Sparse 1.3) on the same core and gave the same 96 case lines and figures in 101.5 s, against 85.7 and 90.1 s with KLU. The read deck runs one transient, to 10.85 ns at a tmax of 20 ps. The hold deck runs two: the hold transient first, to 113.8 ns with steps of up to 1 ns, in which breakpoints force steps of at most 50 ps through every stimulus edge, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast; then a short transient to 10.8 ns at a tmax of 20 ps. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients of the hold deck 1.5 ns after the strike, so it checks the hold transient's larger steps in every run.
+The decks run with the KLU solver. A copy of the one deck of both groups that the bench used before it was split (tt run of Run times below), without `option klu`, ran on ngspice's default solver (Sparse 1.3) on the same core and gave the same 96 case lines and figures in 101.5 s, against 85.7 and 90.1 s with KLU. Each read deck runs one transient, to 10.85 ns at a tmax of 20 ps. The hold deck runs two: the hold transient first, to 113.8 ns with steps of up to 1 ns, in which breakpoints force steps of at most 50 ps through every stimulus edge, through each hold strike until 1.5 ns after its onset, and at 10 ps through the measured wordline rise, where a1 and a2 move fast; then a short transient to 10.8 ns at a tmax of 20 ps. hold_compare_mv compares the hold columns' d, db, a1 and a2 between the two transients of the hold deck 1.5 ns after the strike, so it checks the hold transient's larger steps in every run.
 
 | figure | definition |
 | --- | --- |
@@ -114,7 +114,7 @@ Every case also prints a line `case COLUMN CASE END flip F restore R charge C be
 
 ### Strikex bench
 
-The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each set (benches/strikex_near_refresh.sp, strikex_after_write.sp, strikex_write_column.sp and strikex_write_row.sp), on the strike bench's reduced columns, at a tmax of 20 ps with breakpoints through each strike's rise and the measured wordline's rise. `python3 -m virsel.strikerun strikex` runs the four decks one after the other under signoff, and `python -m virsel.sim strikex` on a schematic.
+The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each onset of each set, 19 in all, on the strike bench's reduced columns, at a tmax of 20 ps with breakpoints through each strike's rise and the measured wordline's rise. A deck is named by its set, event and lead, so benches/strikex_aw_rd0p5.sp holds the after-write cases struck 0.5 ns before the read, and the write-column decks with a PERIODIC inside the write end in _per (strikex_wc_wl0_per.sp). signoff runs the bench as a command, `python3 -m virsel.strikerun strikex`, once for each corner, which runs the 19 decks one after the other and merges each set's figures over its decks. `python -m virsel.sim strikex` runs the same decks on a schematic.
 
 Every column runs four cycles. The first two are the same in every set, as the second review asked: a write that changes the data of the struck cell (row 0) and one access, a read of row 1, so that the cell carries the release kick of a refresh with its loop open. The third cycle is the one that the set strikes around, and the fourth reads the struck cell, 3 ns after whose wordline fall the flip is checked.
 
@@ -125,7 +125,7 @@ Every column runs four cycles. The first two are the same in every set, as the s
 | write_column | a write of row 1 of the same column with the opposite data | row 0, unaccessed on the written column | 0 before WCT's 50% fall and 0.2 and 0 before row 1's wordline 50% rise, each once with a PERIODIC inside the write |
 | write_row | a write on row 0 in which this column is half-selected, its bitline precharged and then floating | row 0, half-selected | 1.0, 0.5 and 0.2 before the wordline's 50% rise |
 
-Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints each onset's lead as stim_SET_EVENTLEAD_ps; a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
+Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints its onset's lead as stim_SET_EVENTLEAD_ps (with _per for the write-column decks with a PERIODIC); a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
 
 The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same RF and RFB as the 36 without one. They are kept as cases of their own, and they differ only once the refresh generator drives the lines.
 
