@@ -64,6 +64,11 @@ PERIODIC_HOLD = 0.5
 WCT_DELAY = 0.108
 WCT_FALL_DELAY = 0.117
 
+# strikex bench: largest step (ns). Against 20 ps, at tt and ss_hot on the extracted cell, it gave
+# the same flips, restore errors within 0.011 points of VDD and margins within 2.9 mV, in about
+# a fifth less time (README, Run times)
+STRIKEX_TMAX = 0.04
+
 # kit device diffusion length at ng=1 (z1 of sg13_lv_nmos and sg13_lv_pmos, um)
 DIFFUSION = 0.34
 
@@ -442,7 +447,7 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
                            tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, **plan)
 
 
-def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02):
+def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=STRIKEX_TMAX):
     """The strikex deck of one review set, its columns reduced as in the strike bench."""
     plan = strikex_bench(name, cases, ends)
     group = plan["groups"][name]
