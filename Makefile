@@ -72,22 +72,10 @@ datasheet: $(STAMP)
 	$(PY) -m virsel.datasheet --report build/signoff/hard11t --out doc/datasheet.rst
 
 # tests
-# tests: the strike files, whose runs already use two workers, beside the rest, so that the two
-# cores stay busy; the first half's output follows the second's
-TESTS_FIRST := tests/test_strike.py tests/test_strikerun.py
-TESTS_SECOND = $(filter-out $(TESTS_FIRST),$(wildcard tests/test_*.py))
-
 test: $(STAMP)
-	@mkdir -p build
-	@$(PY) -m pytest -q -p no:cacheprovider $(TESTS_FIRST) > build/tests_first.log 2>&1 & first=$$!; \
-	$(PY) -m pytest -q -p no:cacheprovider $(TESTS_SECOND); second=$$?; \
-	wait $$first; first=$$?; \
-	cat build/tests_first.log; \
-	for status in $$first $$second; do \
-	  if [ $$status -eq 5 ]; then echo "make: pytest collected no tests in one half" >&2; fi; \
-	done; \
-	if [ $$first -ne 0 ]; then exit $$first; fi; \
-	exit $$second
+	@$(PY) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests" >&2; fi; \
+	exit $$status
 
 # sign-off
 signoff: all

@@ -250,11 +250,11 @@ The rows below are in the hard11t configuration beside the locked rows, except t
 
 The figures are defined as follows.
 
-- strike.flips_write_column counts flips of the unaccessed cells of a written column, struck on every legal node and polarity in both states at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write.
+- strikex.flips_write_column counts flips of the unaccessed cells of a written column, struck on every legal node and polarity in both states at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write.
 - refresh.after_write_ps runs from the 50% rise of WCT to the 50% point of the first refresh that follows the fall of WCT. A refresh while WCT is low makes it negative.
 - refresh.after_write_wl_ps runs from the post-write refresh at 90% of its swing to the 50% fall of the written row's wordline. A wordline that falls first makes it negative.
-- strike.flips_after_write counts flips of the cell just written, struck at the six onsets of case 2 and read next with no access between. strike.restore_pct_after_write is the restore error of its 1.0 ns onset.
-- strike.flips_near_refresh counts the near-refresh cases of case 3.
+- strikex.flips_after_write counts flips of the cell just written, struck at the six onsets of case 2 and read next with no access between. strikex.restore_pct_after_write is the restore error of its 1.0 ns onset.
+- strikex.flips_near_refresh counts the near-refresh cases of case 3.
 - refresh.periodic_release_ps runs from the 50% fall of PERIODIC to the first release edge of RF or RFB at 50%. It is the window length when there is no release.
 - refresh.periodic_width_ps is the time that RF and RFB spend beyond 90% of their swing in a periodic refresh, with PERIODIC at its least width.
 - boost.vpp_max_v and boost.vnn_deepest_v are the unloaded levels after they have settled.
@@ -262,12 +262,12 @@ The figures are defined as follows.
 
 The limits of vpp_level_max and vnn_level_max above, and the configuration's vpp_level (at least 2.0 V) and vnn_level (at most -1.05 V), are still those of the first window. The redesign's window sets them at 2.6 V, -1.7 V, 2.4 V and -1.5 V, and they change when the configuration takes the redesign.
 
-The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row, which is not in the configuration yet and falls under hard11t:spec:strike_flips_* by its name. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
+The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
 
 Review of the revised plan
 --------------------------
 
-After the plan took the fixes above, one reviewer read its revised parts against the specification and worked the commonest sequences first. V1 and V2 come from that reviewer's short transients at tt on a 16-cell column with PWL refresh at 2.0 and -1.05 V, the low ends of the first window, and V3 to V5 from arithmetic on the plan's own figures. None of these runs was repeated in this project, so the figures below are the review's. We rate a finding high when a single strike or an ordinary sequence loses data or leaves the design outside its limits in silicon, and medium when only the verification would miss or drop something.
+After the plan took the fixes above, one reviewer read its revised parts against the specification and worked the commonest sequences first. V1 and V2 come from that reviewer's short transients at tt on a 16-cell column with PWL refresh at 2.0 and -1.05 V, the low ends of the first window, and V3 to V5 from arithmetic on the plan's own figures. The review's decks are not in this project. V1 was rebuilt from its description as doc/probes/v1.sp (the probes' README, V1), which gave the same flips, and the other figures below are the review's. We rate a finding high when a single strike or an ordinary sequence loses data or leaves the design outside its limits in silicon, and medium when only the verification would miss or drop something.
 
 .. list-table::
    :header-rows: 1

@@ -314,10 +314,15 @@ def run_strike(folder, cases, ends, full=False, **steps):
                    folder=folder / "tt")
 
 
-def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
+@pytest.mark.parametrize("case, steps", [
     # a hold case, so the larger step of the long wait is checked as well
-    case = [strike.Case("a1", 1, 1, strike.HOLD)]
-    coarse = case_lines(run_strike(tmp_path / "coarse", case, ["low"]).log)
+    (strike.Case("a1", 1, 1, strike.HOLD), {}),
+    # a case of the read decks, at their step
+    (strike.Case("a1", 1, 1, 1.0), {"tmax": benches.ONSET_TMAX}),
+], ids=["hold", "1.0 ns"])
+def test_restore_error_agrees_with_a_5_ps_run(tmp_path, case, steps):
+    case = [case]
+    coarse = case_lines(run_strike(tmp_path / "coarse", case, ["low"], **steps).log)
     fine = case_lines(run_strike(tmp_path / "fine", case, ["low"], tmax=0.005, hold_tmax=0.005).log)
     key = (case[0].name, "low")
     assert coarse[key]["restore"] > 1.0
@@ -325,20 +330,10 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
     assert coarse[key]["flip"] == fine[key]["flip"]
 
 
-def run_bench(folder):
-    """The strike bench as signoff runs it: its decks, merged, on the schematic at tt."""
-    folder.mkdir(parents=True, exist_ok=True)
-    decks = {}
-    for name in benches.STRIKE_DECKS:
-        decks[name] = folder / f"{name}.sp"
-        decks[name].write_text(benches.render_strike_deck(name, ROOT / "sizes" / "default.json"))
-    return strikerun.run("tt", ROOT / "signoff" / "hard11t.spice", folder / "tt", decks)
-
-
-def test_reduced_batched_decks_agree_with_full_columns(tmp_path):
+def test_reduced_batched_decks_agree_with_full_columns(tmp_path, strike_tt):
     # the full decks run at the low end of the window, where most cases are closest to their limits
     cases = strike.main_cases()
-    batched = case_lines(run_bench(tmp_path / "batched").log)
+    batched = case_lines(strike_tt["split"].log)
     assert len(batched) == 96
     ends = ["low"]
 

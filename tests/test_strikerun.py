@@ -5,7 +5,6 @@ import os
 import stat
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -266,9 +265,9 @@ def test_command_takes_one_bench(argv):
 
 # against one deck of all cases, on the schematic at tt
 
-# how far a case line of the four decks may lie from that of one deck: about ten times the largest
-# difference of the comparison run in the README (Run times) for restore, charge, beyond and for,
-# and half of 1% of VDD for the margin; flips must agree
+# how far a case line of the four decks may lie from that of one deck at the same step: about ten
+# times the largest difference of the comparison run in the README (Run times) for restore, charge,
+# beyond and for, and half of 1% of VDD for the margin; flips must agree
 TOLERANCE = {"restore": 0.02, "charge": 0.05, "beyond": 0.01, "for": 0.5, "margin": 6.0}
 
 
@@ -281,22 +280,8 @@ def fields(log):
     return found
 
 
-def test_the_decks_agree_with_one_deck_of_all_cases(tmp_path):
-    sizes = ROOT / "sizes" / "default.json"
-    netlist = ROOT / "signoff" / "hard11t.spice"
-    (tmp_path / "one").mkdir()
-    (tmp_path / "one" / "strike.sp").write_text(benches.with_saves(benches.render_strike(sizes_path=sizes)))
-    decks = {}
-    for name in benches.STRIKE_DECKS:
-        decks[name] = tmp_path / f"{name}.sp"
-        decks[name].write_text(benches.render_strike_deck(name, sizes))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        one = pool.submit(sim.run, tmp_path / "one" / "strike.sp", benches.FIGURES["strike"], "tt", netlist,
-                          tmp_path / "one" / "tt")
-        split = pool.submit(strikerun.run, "tt", netlist, tmp_path / "split", decks)
-        one, split = one.result(), split.result()
-
+def test_the_decks_agree_with_one_deck_of_all_cases(strike_tt):
+    one, split = strike_tt["one"], strike_tt["split"]
     single, lines = fields(one.log), fields(split.log)
     assert len(single) == 96 and single.keys() == lines.keys()
     differences = []

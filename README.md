@@ -114,7 +114,7 @@ Every case also prints a line `case COLUMN CASE END flip F restore R charge C be
 
 ### Strikex bench
 
-The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each onset of each set, 19 in all, on the strike bench's reduced columns, at a tmax of 20 ps with breakpoints through each strike's rise and the measured wordline's rise. A deck is named by its set, event and lead, so benches/strikex_aw_rd0p5.sp holds the after-write cases struck 0.5 ns before the read, and the write-column decks with a PERIODIC inside the write end in _per (strikex_wc_wl0_per.sp). signoff runs the bench as a command, `python3 -m virsel.strikerun strikex`, once for each corner, which runs the 19 decks one after the other and merges each set's figures over its decks. `python -m virsel.sim strikex` runs the same decks on a schematic.
+The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each onset of each set, 19 in all, on the strike bench's reduced columns, at a tmax of 40 ps with breakpoints through each strike's rise and the measured wordline's rise (Run times gives the comparison with 20 ps). A deck is named by its set, event and lead, so benches/strikex_aw_rd0p5.sp holds the after-write cases struck 0.5 ns before the read, and the write-column decks with a PERIODIC inside the write end in _per (strikex_wc_wl0_per.sp). signoff runs the bench as a command, `python3 -m virsel.strikerun strikex`, once for each corner, which runs the 19 decks one after the other and merges each set's figures over its decks. `python -m virsel.sim strikex` runs the same decks on a schematic.
 
 Every column runs four cycles. The first two are the same in every set, as the second review asked: a write that changes the data of the struck cell (row 0) and one access, a read of row 1, so that the cell carries the release kick of a refresh with its loop open. The third cycle is the one that the set strikes around, and the fourth reads the struck cell, 3 ns after whose wordline fall the flip is checked.
 
@@ -163,11 +163,25 @@ Both transients of that deck carried all 96 columns, but each decided only its o
 
 The bench has been split into those two decks since commit 53ebb3d. A deck of one group takes other solver steps than the deck of both, so the figures can't be the same to every digit, and we compared the two on the extracted cell before the split was made. The one deck and the two decks, rendered from the same templates and sizes, ran at tt and at ss_hot on the extracted netlist of the layout at 8b287bf (`signoff extract`), each on a core of its own at once (cores 1 to 6), from a scratch script that is not committed. The one deck took 82.3 and 81.3 s, the hold deck 13.7 and 12.6 s and the read deck 34.7 and 33.9 s, 41% less in all. All 72 read case lines came out the same at both corners. Of the 24 hold case lines, 17 at tt and 20 at ss_hot differed: the restore error by at most 0.0002 points of VDD, the margin and the excursion beyond the rail by at most 0.07 mV, and the time beyond the rail by up to 1.1 ns of 101 ns, about the hold transient's largest step of 1 ns. Each difference lies well inside the hold transient's own step check, hold_compare_mv, which was 1.3 mV in the one deck at tt. No flip changed. `signoff sim signoff/hard11t.toml strike --corner tt` on the tree of 53ebb3d then gave the bench's figures at tt equal to those of the sign-off run at ebd5c6b to every printed digit, except margin_mv (184.916 against 184.9 mV) and hold_compare_mv (2.02 against 1.34 mV, now a comparison within the hold deck alone). tests/test_strikerun.py runs the one deck and the two decks on the schematic at tt in every CI run, and requires the same flips and every case line within about ten times the differences above. So the split gives the same case lines for the read group only, and hold case lines within those bounds.
 
-The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. The hold deck's buffers and columns are drawn as the read deck's first ones, so in each sample the cell of the k-th hold case has the variations of the k-th read case's cell: a sample tries 72 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
+The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. Since the split by onset (below) the four decks have the same buffers and 24 columns in the same order, so in each sample the k-th column of every deck has the same variations: a sample tries 24 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
 
 The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it. At 1b298fd, with nothing else running on the machine, it took 2,119 s (35 minutes): the tests 278 s, the spec check 1,303 s and the faults check 532 s. In that run the strike command's hold deck took 9.2 s and its read deck 22.4 s on average over the 51 runs of the spec check (from the seconds that the command prints), 31.6 s a run. With the strikex bench added to the configuration (branch strikex-config, 2c1d3be) the same CI took 3,510 s, 90 s inside the hour, so the bench is not added yet (Strikex bench above).
 
-Where the rest of a strike run's time goes, and which of the plan's other levers help, we measured at tt on the schematic at commit dfcacff, one ngspice per core on cores 2 to 7 with CI on cores 0 and 1, from copies of the committed decks (scratch scripts, not committed). The read deck with `rusage all` took 20.2 s in all: 2.2 s to load and expand the deck and models, 17.9 s of transient and 0.8 s of measures. The transient took 943 accepted time points (42 rejected) and 2,869 Newton iterations, about three a point, and 16.4 s of it went into loading the matrix, that is into evaluating the kit's PSP devices, about 1,300 of them. A larger tmax does not help these decks: the strikex after-write and write-row decks with tmax 50 ps and 100 ps (and breakpoints through each strike's rise and fall in place of its rise alone) took 73.1 and 70.6 s, and 27.1 and 28.3 s, against 73.4 and 28.8 s at 20 ps, because truncation error and the stimulus corners, not tmax, set their steps. On the strike bench's read deck a tmax of 100 ps did cut the time points from 943 to 616, because its last 3 ns, after the read, had run at the 20 ps limit, but the run took only 17% less (19.4 against 23.4 s) and the least margin, 22.9 mV for a negative strike on d of a stored 1 at 1.0 ns, moved by 3.5 mV. Options `method=gear`, `trtol=10` and `xmu=0.4` changed the read deck's case lines but not its time (24.4 to 24.7 s against 24.4 s). Keeping only a breakpoint at each strike's onset, without the eight more through its first 160 ps, saved 15% and 10% on the same two decks, but it moved margins by up to 4.8 mV and beyond-the-rail excursions by up to 14 mV, and raised the charge error from 0.03% to 0.33%, so the breakpoints stay.
+Where the rest of a strike run's time goes, and which of the plan's other levers help, we measured at tt on the schematic at commit dfcacff, one ngspice per core on cores 2 to 7 with CI on cores 0 and 1, from copies of the committed decks (scratch scripts, not committed). The read deck with `rusage all` took 20.2 s in all: 2.2 s to load and expand the deck and models, 17.9 s of transient and 0.8 s of measures. The transient took 943 accepted time points (42 rejected) and 2,869 Newton iterations, about three a point, and 16.4 s of it went into loading the matrix, that is into evaluating the kit's PSP devices, about 1,300 of them. A larger tmax does not help these decks: the strikex after-write and write-row decks with tmax 50 ps and 100 ps (and breakpoints through each strike's rise and fall in place of its rise alone) took 73.1 and 70.6 s, and 27.1 and 28.3 s, against 73.4 and 28.8 s at 20 ps, because truncation error and the stimulus corners, not tmax, set their steps in a deck that strikes at several onsets (in a deck of one onset half of the steps sit at the limit, below). On the strike bench's read deck a tmax of 100 ps did cut the time points from 943 to 616, because its last 3 ns, after the read, had run at the 20 ps limit, but the run took only 17% less (19.4 against 23.4 s) and the least margin, 22.9 mV for a negative strike on d of a stored 1 at 1.0 ns, moved by 3.5 mV. Options `method=gear`, `trtol=10` and `xmu=0.4` changed the read deck's case lines but not its time (24.4 to 24.7 s against 24.4 s). Keeping only a breakpoint at each strike's onset, without the eight more through its first 160 ps, saved 15% and 10% on the same two decks, but it moved margins by up to 4.8 mV and beyond-the-rail excursions by up to 14 mV, and raised the charge error from 0.03% to 0.33%, so the breakpoints stay.
+
+Since commit 40cf3d3 every strike and strikex deck holds the cases of one onset. The solver steps finely through the first 160 ps of every strike and the tail that follows, and in a deck of several onsets every column pays for the fine steps of all of them. A strikex deck of one onset (24 columns, after a write, 0.2 ns before the refresh that follows it) took 1,017 accepted time points at tt on the extracted cell, 533 of them at the 20 ps limit, and 7.0 s of its 7.9 s in the transient. Before the split was made we ran the decks of all onsets and the decks of one onset, rendered from the same templates and sizes, at tt on the extracted cell of the sign-off run within the CI run at 1b298fd (the layout is unchanged since), six at a time on cores 2 to 7, from scratch scripts that are not committed.
+
+| bench | decks | seconds, one deck of all onsets | seconds, one deck for each onset |
+| --- | --- | --- | --- |
+| strike, cases before a read | 3 | 22.5 | 18.7 |
+| strikex, near a refresh | 4 | 41.6 | 29.9 |
+| strikex, after a write | 6 | 76.5 | 47.0 |
+| strikex, written column | 6 | 69.5 | 49.4 |
+| strikex, written row | 3 | 28.9 | 23.3 |
+
+The strikex bench went from 216.5 to 149.6 s a corner, 31% less, and the strike bench's read cases 17% less. No case line came out the same to every digit, and no flip changed. Over the 72 strike and 456 strikex case lines the restore error moved by at most 0.005 points of VDD, the margin by at most 2.8 mV (dp_s0_wr_wl0p2 at the low end, 343.6 against 340.8 mV), the excursion beyond the rail by at most 2.8 mV, the time beyond it by at most 0.15 ns, and the charge error by at most 0.022 points. The same comparison on the schematic at tt (cores 2 to 7) gave the same flips, the restore error within 0.025 points and the margins within 2.9 mV, and took 218.7 against 143.2 s for the strikex bench and 63.1 s for one strike deck of all 96 columns against 26.4 s for the four decks. To see which of the two lies nearer the plan's reference, seven of the cases that moved most ran at the low end in decks of one case each, on the same extracted cell at tt. The one-onset decks lay within 0.1 to 4.5 mV of the one-case margins, and the decks of all onsets within 1.0 to 7.3 mV. Every restore error was within 0.05 points and every flip the same, so the split is well inside the plan's bound of 1% of VDD and nearer one case per deck than before. tests/test_strikerun.py runs one deck of all 96 strike columns against the four decks on the schematic at tt in every CI run and requires the same flips, the restore error within 0.02 points and the margin within 6 mV.
+
+The strikex decks have run at a tmax of 40 ps since commit 951c9d5, one of the solver options that the plan's Budgets allows once it is measured against the default. All 19 decks ran at 20 and at 40 ps on the same extracted cell at tt (three at a time on cores 2 to 4) and at ss_hot (six at a time on cores 2 to 7), and took 154.7 against 122.0 s and 180.8 against 145.9 s in all. No flip changed. The restore error moved by at most 0.011 points of VDD (strikex.restore_pct_after_write at ss_hot was 9.601% at 20 ps and 9.605% at 40 ps), the margin and the excursion beyond the rail by at most 2.9 mV, and the time beyond the rail by up to 0.51 ns. The worst charge error fell from 0.036% to 0.026%. The strike bench stays at 20 ps, the step of the write and read benches, because the locked rows 1 and 2 read it. Its three read decks at 40 ps took 21% less at ss_hot, with the restore errors within 0.012 points and the margins within 2.9 mV (the same runs), which leaves that lever for the benches still to come. The write and read decks have run on the KLU solver since commit 1ebac9e. At tt on the extracted cell they printed the same figures as on the default solver to every digit, in 15.7 against 17.1 s and 3.8 against 4.2 s (one run each, on cores 2 to 5 at once).
 
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
