@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="session")
 def strike_tt(tmp_path_factory):
-    """The strike bench as signoff runs it, its decks merged, and one deck of all 96 columns at the
-    read decks' step, side by side on two workers."""
+    """The strike bench as signoff runs it, its decks merged, and one deck of all 96 columns, side
+    by side on two workers."""
     folder = tmp_path_factory.mktemp("strike_tt")
     sizes = ROOT / "sizes" / "default.json"
     netlist = ROOT / "signoff" / "hard11t.spice"
@@ -23,7 +23,7 @@ def strike_tt(tmp_path_factory):
         decks[name].write_text(benches.render_strike_deck(name, sizes))
     (folder / "one").mkdir()
     one = folder / "one" / "strike.sp"
-    one.write_text(benches.with_saves(benches.render_strike(sizes_path=sizes, tmax=benches.ONSET_TMAX)))
+    one.write_text(benches.with_saves(benches.render_strike(sizes_path=sizes)))
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(sim.run, one, benches.FIGURES["strike"], "tt", netlist, folder / "one" / "tt")
         split = pool.submit(strikerun.run, "tt", netlist, folder / "split", decks)

@@ -314,15 +314,10 @@ def run_strike(folder, cases, ends, full=False, **steps):
                    folder=folder / "tt")
 
 
-@pytest.mark.parametrize("case, steps", [
+def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
     # a hold case, so the larger step of the long wait is checked as well
-    (strike.Case("a1", 1, 1, strike.HOLD), {}),
-    # a case of the read decks, at their step
-    (strike.Case("a1", 1, 1, 1.0), {"tmax": benches.ONSET_TMAX}),
-], ids=["hold", "1.0 ns"])
-def test_restore_error_agrees_with_a_5_ps_run(tmp_path, case, steps):
-    case = [case]
-    coarse = case_lines(run_strike(tmp_path / "coarse", case, ["low"], **steps).log)
+    case = [strike.Case("a1", 1, 1, strike.HOLD)]
+    coarse = case_lines(run_strike(tmp_path / "coarse", case, ["low"]).log)
     fine = case_lines(run_strike(tmp_path / "fine", case, ["low"], tmax=0.005, hold_tmax=0.005).log)
     key = (case[0].name, "low")
     assert coarse[key]["restore"] > 1.0

@@ -100,8 +100,7 @@ def test_each_onset_lands_at_its_event_within_one_step(tmp_path, name):
     assert set(labels) <= set(benches.FIGURES["strikex"])
     run = sim.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
     for (_, event, lead, _), label in zip(strike.review_onsets([name]), labels):
-        # each onset lead is printed as the time from the strike to its event, required within 20 ps,
-        # half the bench's largest step
+        # each onset lead is printed as the time from the strike to its event; one step is 20 ps
         assert run.figures[label] == pytest.approx(lead * 1000, abs=20), label
 
 

@@ -64,12 +64,6 @@ PERIODIC_HOLD = 0.5
 WCT_DELAY = 0.108
 WCT_FALL_DELAY = 0.117
 
-# largest step of the decks struck at one onset before a read or an event, the strike bench's read
-# decks and the strikex decks (ns). Against 20 ps, at tt and ss_hot on the extracted cell, it gave
-# the same flips, restore errors within 0.012 points of VDD and margins within 2.9 mV, in about a
-# fifth less time (README, Run times). The hold deck's short transient stays at 20 ps, because it
-# is the reference that hold_compare_mv checks the hold transient against.
-ONSET_TMAX = 0.04
 
 # kit device diffusion length at ng=1 (z1 of sg13_lv_nmos and sg13_lv_pmos, um)
 DIFFUSION = 0.34
@@ -449,7 +443,7 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
                            tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, **plan)
 
 
-def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=ONSET_TMAX):
+def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02):
     """The strikex deck of one review set, its columns reduced as in the strike bench."""
     plan = strikex_bench(name, cases, ends)
     group = plan["groups"][name]
@@ -616,8 +610,6 @@ def render_strike_deck(name, sizes_path="sizes/default.json", ends=tuple(strike.
     """One of the strike bench's decks: the main cases of its onset, at the given window ends."""
     if name not in STRIKE_DECKS:
         raise BenchError(f"no strike deck named {name}; the decks are {', '.join(STRIKE_DECKS)}")
-    if STRIKE_DECKS[name] != strike.HOLD:
-        steps.setdefault("tmax", ONSET_TMAX)
     return with_saves(render_strike(deck_cases(name), ends, full, sizes_path=sizes_path, **steps))
 
 
