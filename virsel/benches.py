@@ -71,10 +71,10 @@ DIFFUSION = 0.34
 
 # figures that each bench prints
 FIGURES = {
-    "write": ["t_write0_ps", "t_write1_ps", "halfselect_errors", "halfselect_rise0_v", "halfselect_drop1_v",
-              "halfselect_float_errors",
+    "write": ["t_write0_ps", "t_write1_ps",
               "stim_lead_ps", "stim_hold_ps", "stim_after_write_ps", "stim_after_write_wl_ps",
               "stim_release_after_fall_ps", "unaccessed_errors"],
+    "halfselect": ["errors", "float_errors", "rise0_v", "drop1_v", "unaccessed_errors"],
     "read": ["swing_mv", "errors", "disturb_v", "stim_lead_ps", "stim_hold_ps", "unaccessed_errors"],
     "strike": ["flips", "flips_low", "flips_high", "restore_pct", "restore_pct_low", "restore_pct_high",
                "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv", "margin_mv",
@@ -100,6 +100,8 @@ class Column:
     name: str
     others: int
     roles: list = field(default_factory=list)
+    # a reduced column keeps only the access devices and M11 gates of rows 1 to 15
+    full: bool = True
 
     @property
     def start(self):
@@ -165,7 +167,9 @@ class Waveform:
         return " ".join(f"{kit.spice_ns(time)}n {level}" for time, level in self.points)
 
 
-def write_bench():
+def write_bench(measured=("w0", "w1")):
+    """Two written columns and four half-selected ones on the same row. The columns that the deck
+    measures are full, the others reduced, so that row 0's wordline always carries six cells."""
     columns = [
         Column("w0", others=1, roles=["write1", "read", "write0"]),
         Column("w1", others=0, roles=["write0", "read", "write1"]),
@@ -174,6 +178,11 @@ def write_bench():
         Column("f0", others=1, roles=["write0", "read", "float"]),
         Column("f1", others=0, roles=["write1", "read", "float"]),
     ]
+    unknown = sorted(set(measured) - {column.name for column in columns})
+    if unknown:
+        raise BenchError(f"the write bench has no column {', '.join(unknown)}")
+    for column in columns:
+        column.full = column.name in measured
     cycles = sequence(["write", "read", "write"])
     return {"columns": columns, "cycles": cycles, "measured": cycles[2],
             "stop": cycles[2].wl_fall + WRITE_CHECK + TAIL}
@@ -588,7 +597,7 @@ def with_saves(text):
 STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
                                               for onset in strike.ONSETS}
 STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset)}": onset for onset in strike.review_onsets()}
-DECKS = ["write", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
+DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
 
 
 def strike_group(case):
@@ -613,20 +622,38 @@ def render_strike_deck(name, sizes_path="sizes/default.json", ends=tuple(strike.
     return with_saves(render_strike(deck_cases(name), ends, full, sizes_path=sizes_path, **steps))
 
 
+# the write bench's two decks and the columns that each measures, full; the others are reduced
+WRITE_DECKS = {"write": ("w0", "w1"), "halfselect": ("h0", "h1", "f0", "f1")}
+
+
+def render_write(parts, measured, sizes_path="sizes/default.json"):
+    """The write bench's six columns, full where measured and reduced elsewhere, printing the
+    figures of the benches in parts; with every column measured and both parts it is the full
+    deck that the reduced columns are checked against."""
+    plan = write_bench(measured)
+    wordlines, lines = stimuli(plan["columns"], plan["cycles"])
+    template = environment().get_template("write.sp.j2")
+    return with_saves(template.render(parts=list(parts), rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
+                                      load=access_load(sizes_path, ("M1", "M2", "M11")), diffusion=DIFFUSION,
+                                      write_check=WRITE_CHECK))
+
+
 def render(name, sizes_path="sizes/default.json"):
-    """A deck; the strike decks take the widths of their access loads from the sizes."""
-    benches = {"write": write_bench, "read": read_bench}
+    """A deck; the strike decks and the reduced columns take the widths of their access loads from
+    the sizes."""
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)
     if name in STRIKEX_DECKS:
         return render_strikex(STRIKEX_DECKS[name][0], deck_cases(name), sizes_path=sizes_path)
-    if name not in benches:
+    if name in WRITE_DECKS:
+        return render_write([name], WRITE_DECKS[name], sizes_path)
+    if name != "read":
         raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
-    plan = benches[name]()
+    plan = read_bench()
     wordlines, lines = stimuli(plan["columns"], plan["cycles"])
-    template = environment().get_template(f"{name}.sp.j2")
+    template = environment().get_template("read.sp.j2")
     return with_saves(template.render(rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
-                                      write_check=WRITE_CHECK, read_check=READ_CHECK, read_sample=READ_SAMPLE))
+                                      read_check=READ_CHECK, read_sample=READ_SAMPLE))
 
 
 def main(argv=None):

@@ -30,8 +30,28 @@ Xwlb_inverter_n wlb0 wl0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 Xwlb_inverter_p wlb0 wl0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 {%- endmacro %}
 
-{% macro column(name, wave, rows, start, others) -%}
+{% macro access(name, load, diffusion) -%}
+{%- set m1 = load.M1 %}
+{%- set m2 = load.M2 %}
+* access devices of untouched cells, as many rows as given in one pair of devices with the junctions
+* of that many single devices
+.subckt {{ name }} bl wl wlb level vdd vss rows=1
+XM1 bl wl level vss {{ m1.type }} w={rows*{{ m1.w }}e-6} l={{ m1.l }}u ng=1
++ as={rows*{{ m1.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m1.w }}e-6*{{ diffusion }}e-6}
++ ps={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)}
+XM2 bl wlb level vdd {{ m2.type }} w={rows*{{ m2.w }}e-6} l={{ m2.l }}u ng=1
++ as={rows*{{ m2.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m2.w }}e-6*{{ diffusion }}e-6}
++ ps={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)}
+.ends {{ name }}
+{%- endmacro %}
+
+{% macro column(name, wave, rows, start, others, full=true, m11=none) -%}
+{%- if full -%}
 * column {{ name }}: row 0 starts at {{ start }} and rows 1 to {{ rows - 1 }} hold {{ others }}
+{%- else -%}
+* column {{ name }}, reduced: row 0 starts at {{ start }}, and rows 1 to {{ rows - 1 }} keep only their access
+* devices, their cell side at {{ others }}, and the gates of M11
+{%- endif %}
 Vwct_{{ name }}_in wct_{{ name }}_in 0 PWL({{ wave.wct.spice() }})
 Xwct_{{ name }}_buffer wct_{{ name }}_in wct_{{ name }} vdd 0 bench_buffer
 Vrf_{{ name }} rf_{{ name }} 0 PWL({{ wave.rf.spice() }})
@@ -43,13 +63,18 @@ Xprecharge_{{ name }} bl_{{ name }} preb_{{ name }} vdd vdd sg13_lv_pmos w=1u l=
 Xdriver0_{{ name }} bl_{{ name }} wd0_{{ name }} 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 Xdriver1_{{ name }} bl_{{ name }} wd1b_{{ name }} vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 X{{ name }}_0 bl_{{ name }} wl0 wlb0 rf_{{ name }} rfb_{{ name }} wct_{{ name }} vdd 0 hard11t
+{%- if full %}
 {%- for row in range(1, rows) %}
 X{{ name }}_{{ row }} bl_{{ name }} 0 vdd rf_{{ name }} rfb_{{ name }} wct_{{ name }} vdd 0 hard11t
 {%- endfor %}
+{%- else %}
+X{{ name }}_rest bl_{{ name }} 0 vdd {{ "vdd" if others == 1 else "0" }} vdd 0 bench_access rows={{ rows - 1 }}
+Xwct_load_{{ name }} 0 wct_{{ name }} 0 0 {{ m11.type }} w={{ '%g' % ((rows - 1) * m11.w) }}u l={{ m11.l }}u ng=1
+{%- endif %}
 {%- endmacro %}
 
-{% macro starts(name, rows, start, others) -%}
-{%- for row in range(rows) %}
+{% macro starts(name, rows, start, others, full=true) -%}
+{%- for row in range(rows if full else 1) %}
 {%- set value = start if row == 0 else others %}
 {%- if value == 1 %}
 .ic v(x{{ name }}_{{ row }}.d)={vdd} v(x{{ name }}_{{ row }}.db)=0 v(x{{ name }}_{{ row }}.a1)=0 v(x{{ name }}_{{ row }}.a2)=0

@@ -1,5 +1,6 @@
 {#- columns and control fragments of the strike bench -#}
 {%- import "measure.j2" as measure %}
+{%- import "column.j2" as deck %}
 
 {% macro column(column, group, lines, rows, full) -%}
 {%- set c = column.name %}
@@ -200,19 +201,7 @@ XP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={scale}
 XN out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={scale}
 XP out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={scale}
 .ends strike_inverter
-{%- set m1 = load.M1 %}
-{%- set m2 = load.M2 %}
-
-* access devices of the cells that no case touches, as many rows as given in one pair of devices
-* with the junctions of that many single devices
-.subckt strike_access bl wl wlb level vdd vss rows=1
-XM1 bl wl level vss {{ m1.type }} w={rows*{{ m1.w }}e-6} l={{ m1.l }}u ng=1
-+ as={rows*{{ m1.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m1.w }}e-6*{{ diffusion }}e-6}
-+ ps={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m1.w }}e-6+{{ diffusion }}e-6)}
-XM2 bl wlb level vdd {{ m2.type }} w={rows*{{ m2.w }}e-6} l={{ m2.l }}u ng=1
-+ as={rows*{{ m2.w }}e-6*{{ diffusion }}e-6} ad={rows*{{ m2.w }}e-6*{{ diffusion }}e-6}
-+ ps={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)} pd={rows*2*({{ m2.w }}e-6+{{ diffusion }}e-6)}
-.ends strike_access
+{{ deck.access("strike_access", load, diffusion) }}
 
 * supply, and the strike charge as a level the control block can read
 Vvdd vdd 0 {vdd}
