@@ -1,6 +1,7 @@
 """The review case sets of the strikex bench: the case list, each set's sequence and onsets, and
 each onset against its event at tt."""
 
+import dataclasses
 from collections import Counter
 from pathlib import Path
 
@@ -44,7 +45,8 @@ def test_every_set_starts_from_a_changing_write_and_one_access_and_ends_with_a_r
         kinds = [cycle.kind for cycle in group["cycles"]]
         assert kinds[1] == "read" and kinds[3] == "read" and group["cycles"][1].row == 1
         assert group["measured"] is group["cycles"][3] and group["measured"].row == 0
-        assert len(group["columns"]) == 2 * len(strike.review_cases([name]))
+        decided = [case for column in group["columns"] for case in [column.case] + column.aliases]
+        assert len(decided) == 2 * len(strike.review_cases([name]))
         for column in group["columns"]:
             assert column.roles[0].startswith("write") and column.start != int(column.roles[0][-1])
             # the cell read at the end holds the case's state
@@ -88,7 +90,7 @@ def test_deck_refuses_cases_of_another_set():
 # at tt, one case for each onset of each set, at the low end
 
 def one_per_onset(name):
-    return [strike.ReviewCase("d", -1, 1, *onset) for onset in strike.review_onsets([name])]
+    return [strike.ReviewCase("d", -1, 1, name, event, lead) for event, lead in strike.SETS[name]]
 
 
 @pytest.mark.parametrize("name", list(strike.SETS))
@@ -96,10 +98,10 @@ def test_each_onset_lands_at_its_event_within_one_step(tmp_path, name):
     deck = tmp_path / "deck.sp"
     deck.write_text(benches.render_strikex(name, one_per_onset(name), ["low"],
                                            sizes_path=ROOT / "sizes" / "default.json"))
-    labels = [f"stim_{strike.onset_label(*onset)}_ps" for onset in strike.review_onsets([name])]
+    labels = [f"stim_{strike.onset_label(name, event, lead)}_ps" for event, lead in strike.SETS[name]]
     assert set(labels) <= set(benches.FIGURES["strikex"])
     run = sim.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
-    for (_, event, lead, _), label in zip(strike.review_onsets([name]), labels):
+    for (event, lead), label in zip(strike.SETS[name], labels):
         # each onset lead is printed as the time from the strike to its event; one step is 20 ps
         assert run.figures[label] == pytest.approx(lead * 1000, abs=20), label
 
@@ -150,26 +152,43 @@ def decks(**changes):
 
 
 def test_each_set_is_split_into_one_deck_for_each_onset():
-    assert len(benches.STRIKEX_DECKS) == 19
+    assert len(benches.STRIKEX_DECKS) == 16
     decided = [pair for name in benches.STRIKEX_DECKS for pair in strikerun.expected_cases(name)]
     assert len(decided) == 456
     assert set(decided) == {(case.name, end) for case in strike.review_cases() for end in strike.WINDOW}
     for name in benches.STRIKEX_DECKS:
-        assert len({case.label for case in benches.deck_cases(name)}) == 1
+        assert len({(case.event, case.lead) for case in benches.deck_cases(name)}) == 1
         assert strikerun.stimuli(name) == [f"stim_{name.removeprefix('strikex_')}_ps"]
+
+
+def test_a_case_with_a_periodic_is_decided_by_its_twin():
+    cases = benches.deck_cases("strikex_wc_wl0")
+    assert len(cases) == 24 and sum(case.periodic for case in cases) == 12
+    columns = benches.strikex_bench("write_column", cases)["groups"]["write_column"]["columns"]
+    assert len(columns) == 24
+    for column in columns:
+        assert not column.case.periodic
+        assert column.aliases == [dataclasses.replace(column.case, periodic=True)]
+    # alone, a case with a PERIODIC has a column of its own
+    alone = [case for case in cases if case.periodic][:1]
+    columns = benches.strikex_bench("write_column", alone)["groups"]["write_column"]["columns"]
+    assert [column.case for column in columns] == alone * 2 and not columns[0].aliases
+    # the deck prints a case line for each, and counts each in its totals
+    deck = benches.render("strikex_wc_wl0")
+    assert deck.count('echo "case c0 ') == 2 and deck.count("also decides") == 24
 
 
 def test_strikex_merge_gives_every_figure_of_each_set():
     merged = strikerun.merge_strikex(decks(strikex_wr_wl1={"flips_high": 2, "flips_low": 1},
                                            strikex_wr_wl0p2={"flips_high": 1},
                                            strikex_aw_rd1={"restore_pct_low": 7.5, "restore_pct_high": 6.0},
-                                           strikex_wc_wl0_per={"stim_wc_wl0_per_ps": 3.5}))
+                                           strikex_wc_wl0={"stim_wc_wl0_ps": 3.5}))
     assert list(merged) == benches.FIGURES["strikex"]
     assert merged["flips_write_row"] == 3 and merged["flips_write_row_low"] == 1
     assert merged["flips_write_row_high"] == 3
     assert merged["flips_near_refresh"] == 0
     assert merged["restore_pct_after_write"] == 7.5
-    assert merged["stim_wc_wl0_per_ps"] == 3.5 and merged["stim_wc_wl0_ps"] == 100.0
+    assert merged["stim_wc_wl0_ps"] == 3.5 and merged["stim_wc_wl0p2_ps"] == 100.0
 
 
 @pytest.mark.parametrize("order", ["first less", "last less"])
@@ -207,7 +226,7 @@ def test_restore_after_a_write_is_the_greatest_of_the_sets_decks(order):
 
 
 def test_strikex_set_with_every_case_flipped_gives_a_lost_margin():
-    flipped = {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": -300.0, "flips_low": 12, "flips_high": 12}
+    flipped = {"held_cases": 0, "margin_held_mv": 1e9, "margin_lost_mv": -300.0, "flips_low": 24, "flips_high": 24}
     changes = {name: dict(flipped) for name, onset in benches.STRIKEX_DECKS.items() if onset[0] == "write_column"}
     merged = strikerun.merge_strikex(decks(**changes))
     assert merged["margin_write_column_mv"] == -300.0 and merged["flips_write_column"] == 72
@@ -216,7 +235,7 @@ def test_strikex_set_with_every_case_flipped_gives_a_lost_margin():
     # one deck of the set held, so the set's margin is a held one
     changes["strikex_wc_wl0p2"] = {}
     merged = strikerun.merge_strikex(decks(**changes))
-    assert merged["margin_write_column_mv"] == 300.0 and merged["flips_write_column"] == 60
+    assert merged["margin_write_column_mv"] == 300.0 and merged["flips_write_column"] == 48
 
 
 def test_strikex_merge_without_a_deck_or_a_figure_fails():

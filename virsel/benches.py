@@ -1,6 +1,7 @@
 """Testbench decks of the cells, rendered from the Jinja2 templates."""
 
 import re
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,7 +89,8 @@ FIGURES["strikex"] = (
     + [f"flips_{name}_{end}" for name in strike.SETS for end in strike.WINDOW]
     + ["restore_pct_after_write", "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "margin_mv"]
     + [f"margin_{name}_mv" for name in strike.SETS]
-    + [f"stim_{strike.onset_label(*onset)}_ps" for onset in strike.review_onsets()])
+    + [f"stim_{strike.onset_label(name, event, lead)}_ps" for name, onsets in strike.SETS.items()
+       for event, lead in onsets])
 
 
 class BenchError(Exception):
@@ -273,13 +275,16 @@ def strike_bench(cases=None, ends=tuple(strike.WINDOW), full=False):
 
 @dataclass
 class ReviewColumn:
-    """A column of the strikex bench: one review case at one window end, struck at t0."""
+    """A column of the strikex bench: one review case at one window end, struck at t0, and the
+    cases that differ from it only by a PERIODIC inside the write (aliases), which the PWL refresh
+    lines can't show, so the column decides them as well."""
     name: str
     case: strike.ReviewCase
     end: str
     group: str
     t0: float
     roles: list
+    aliases: list = field(default_factory=list)
 
     @property
     def start(self):
@@ -354,11 +359,17 @@ def strikex_bench(name, cases=None, ends=tuple(strike.WINDOW)):
     if others:
         raise BenchError(f"the {name} deck can't hold cases of {', '.join(others)}")
     cycles, roles = review_sequence(name)
+    # the PWL refresh lines follow the generator's contract, so a PERIODIC inside the write leaves
+    # them as they are, and a case with one is decided by the column of its twin without
+    twins = {dataclasses.replace(case, periodic=False): case for case in cases if case.periodic}
     columns = []
     for end in ends:
         for case in cases:
+            if case.periodic and dataclasses.replace(case, periodic=False) in cases:
+                continue
             t0 = review_event(name, case.event, cycles) - case.lead
-            columns.append(ReviewColumn(f"c{len(columns)}", case, end, name, round(t0, 4), roles(case.state)))
+            aliases = [twins[case]] if not case.periodic and case in twins else []
+            columns.append(ReviewColumn(f"c{len(columns)}", case, end, name, round(t0, 4), roles(case.state), aliases))
     measured = cycles[3]
     group = {"cycles": cycles, "columns": columns, "measured": measured,
              "stop": measured.wl_fall + FLIP_CHECK + TAIL, "events": sorted({case.event for case in cases})}
@@ -596,7 +607,7 @@ def with_saves(text):
 # of one onset costs far less than its share of a deck of all of them (README, Run times).
 STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
                                               for onset in strike.ONSETS}
-STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset)}": onset for onset in strike.review_onsets()}
+STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset[:3])}": onset[:3] for onset in strike.review_onsets()}
 DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
 
 
@@ -610,8 +621,7 @@ def deck_cases(name):
         return [case for case in strike.main_cases() if case.onset == STRIKE_DECKS[name]]
     if name in STRIKEX_DECKS:
         onset = STRIKEX_DECKS[name]
-        return [case for case in strike.review_cases([onset[0]])
-                if (case.set, case.event, case.lead, case.periodic) == onset]
+        return [case for case in strike.review_cases([onset[0]]) if (case.set, case.event, case.lead) == onset]
     raise BenchError(f"no strike deck named {name}; the decks are {', '.join(list(STRIKE_DECKS) + list(STRIKEX_DECKS))}")
 
 

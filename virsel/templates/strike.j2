@@ -143,6 +143,14 @@ else
   {{ lesser("margin_lost_mv", c ~ "_db_margin") | indent(2) }}
 end
 echo "case {{ c }} {{ column.case.name }} {{ column.end }} flip $&{{ c }}_flip restore $&{{ c }}_restore charge $&{{ c }}_charge beyond $&{{ c }}_peak for $&{{ c }}_out_ns margin $&{{ c }}_margin"
+{%- if column.aliases is defined %}
+{%- for alias in column.aliases %}
+* {{ c }} also decides {{ alias.name }}, whose stimuli are the same
+let flips_{{ column.end }} = flips_{{ column.end }} + {{ c }}_flip
+let held_cases = held_cases + 1 - {{ c }}_flip
+echo "case {{ c }} {{ alias.name }} {{ column.end }} flip $&{{ c }}_flip restore $&{{ c }}_restore charge $&{{ c }}_charge beyond $&{{ c }}_peak for $&{{ c }}_out_ns margin $&{{ c }}_margin"
+{%- endfor %}
+{%- endif %}
 {%- endmacro %}
 
 {% macro report(ends) -%}

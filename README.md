@@ -68,17 +68,17 @@ Each deck starts its cells from .ic at the opposite of their first write, and th
 | release edge (500 ps) starts | 2.25 ns | 0.55 ns | 0.55 ns | 0.55 ns |
 | precharge back on | 2.15 ns | | 2.15 ns | 1.65 ns |
 
-The write bench has six columns. In the third cycle column w0 is written with 0 over a 1 and column w1 with 1 over a 0, while the other four are half-selected. Columns f0 and f1 hold 0 and 1 in row 0, and their bitlines are precharged and then left floating, as in a read, as the array's half-selected columns will be. Columns h0 and h1 hold 0 and 1 as well, but their bitlines stay held at VDD by their precharge, which is the harder case for read stability and is kept as a margin (own row halfselect_errors). The read bench has two columns, r0 holding 0 and r1 holding 1, which are read twice after their write. The decks also print the refresh timing that their own stimuli give (the stim_ figures). In the schematic runs of the write and read benches at all 11 corners (Run times below), the hold (wordline at 90% to RF's fall through 90%) lay between 50 and 137 ps, and the refresh after a write (WCT to RF at 50%) between 564 and 610 ps.
+The write bench has six columns on one row. In the third cycle column w0 is written with 0 over a 1 and column w1 with 1 over a 0, while the other four are half-selected. Columns f0 and f1 hold 0 and 1 in row 0, and their bitlines are precharged and then left floating, as in a read, as the array's half-selected columns will be. Columns h0 and h1 hold 0 and 1 as well, but their bitlines stay held at VDD by their precharge, which is the harder case for read stability and is kept as a margin (own row halfselect_errors). The six columns run in two decks. benches/write.sp keeps w0 and w1 full and the four half-selected columns reduced, and benches/halfselect.sp, the halfselect bench, keeps those four full and w0 and w1 reduced, so row 0's wordline carries six cells in both. A reduced column keeps its stimuli, its precharge and driver and its row 0 cell, and rows 1 to 15 keep only their access devices, as one kit pair 15 times as wide with the junctions of 15 single devices and their cell side at the rail of their data, and the gates of their M11 as one kit nmos 15 times as wide. The write bench's rows have mismatch samples and the halfselect bench's do not, so each of the 40 samples runs 36 cells in place of 96, and each corner runs 36 and 66. tests/test_write.py runs both decks against one deck of the six full columns at tt in every CI run and requires the times within 1 ps, the half-selected cells' levels within 1 mV and the same error counts. The read bench has two columns, r0 holding 0 and r1 holding 1, which are read twice after their write. The decks also print the refresh timing that their own stimuli give (the stim_ figures). In the schematic runs of the write and read benches at all 11 corners (Run times below), the hold (wordline at 90% to RF's fall through 90%) lay between 50 and 137 ps, and the refresh after a write (WCT to RF at 50%) between 564 and 610 ps.
 
 | figure | definition |
 | --- | --- |
 | write.t_write0_ps, write.t_write1_ps | the wordline's 50% rise to the crossing of d and db. The figure is the wordline's high time (about 1.7 ns) when the cell did not start from the other value, did not cross before the wordline fell, or did not hold the data 2 ns after WCT's rise and 2 ns after the wordline's fall. |
-| write.halfselect_errors | half-selected cells of h0 and h1, on held bitlines, that no longer hold their data 2 ns after the wordline's fall |
-| write.halfselect_float_errors | the same for f0 and f1, on floating bitlines |
-| write.halfselect_rise0_v, write.halfselect_drop1_v, read.disturb_v | the highest d of h0 (storing 0), the largest drop of d of h1 (storing 1) below VDD, and the highest d of r0 in its reads, each while the wordline is high, for the sizing record |
+| halfselect.errors | half-selected cells of h0 and h1, on held bitlines, that no longer hold their data 2 ns after the wordline's fall |
+| halfselect.float_errors | the same for f0 and f1, on floating bitlines |
+| halfselect.rise0_v, halfselect.drop1_v, read.disturb_v | the highest d of h0 (storing 0), the largest drop of d of h1 (storing 1) below VDD, and the highest d of r0 in its reads, each while the wordline is high, for the sizing record |
 | read.swing_mv | V(BL) of r1 minus V(BL) of r0, 1 ns after the wordline's 50% rise, the lesser of the two reads |
 | read.errors | reads whose swing is not positive, and read cells that no longer hold their data 1 ns after the wordline's fall |
-| write.unaccessed_errors, read.unaccessed_errors | cells of rows 1 to 15, in every column of the bench, that no longer hold their data 0.1 ns before the end of the run (own rows write_unaccessed_errors and read_unaccessed_errors) |
+| write.unaccessed_errors, halfselect.unaccessed_errors, read.unaccessed_errors | cells of rows 1 to 15, in every full column of the bench, that no longer hold their data 0.1 ns before the end of the run (own rows write_unaccessed_errors, halfselect_unaccessed_errors and read_unaccessed_errors) |
 
 A cell holds its data when d and db are on the right sides of VDD/2. The decks compute every figure with vector operations and measures that always find their event, so a failed write gives a long delay and never voids the run. `python -m virsel.sim write --sizes FILE --corners all` runs a bench on the schematic of a sizing, one ngspice per run folder under build/sim/, and prints its figures per corner.
 
@@ -114,7 +114,7 @@ Every case also prints a line `case COLUMN CASE END flip F restore R charge C be
 
 ### Strikex bench
 
-The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each onset of each set, 19 in all, on the strike bench's reduced columns, at a tmax of 40 ps with breakpoints through each strike's rise and the measured wordline's rise (Run times gives the comparison with 20 ps). A deck is named by its set, event and lead, so benches/strikex_aw_rd0p5.sp holds the after-write cases struck 0.5 ns before the read, and the write-column decks with a PERIODIC inside the write end in _per (strikex_wc_wl0_per.sp). signoff runs the bench as a command, `python3 -m virsel.strikerun strikex`, once for each corner, which runs the 19 decks one after the other and merges each set's figures over its decks. `python -m virsel.sim strikex` runs the same decks on a schematic.
+The strikex bench strikes the four case sets of the reviews (the plan's Strike model): 48 cases near a periodic refresh, 72 after a write, 72 on the written column and 36 on the written row, 228 in all, each at both ends of the boost window. virsel.strike holds them (review_cases) and refuses a case that its set can't have, such as a PERIODIC in a set other than the written column's. The bench is one deck for each onset of each set, 16 in all, on the strike bench's reduced columns, at a tmax of 20 ps with breakpoints through each strike's rise and the measured wordline's rise. A deck is named by its set, event and lead, so benches/strikex_aw_rd0p5.sp holds the after-write cases struck 0.5 ns before the read. signoff runs the bench as a command, `python3 -m virsel.strikerun strikex`, once for each corner, which runs the 16 decks one after the other and merges each set's figures over its decks. `python -m virsel.sim strikex` runs the same decks on a schematic.
 
 Every column runs four cycles. The first two are the same in every set, as the second review asked: a write that changes the data of the struck cell (row 0) and one access, a read of row 1, so that the cell carries the release kick of a refresh with its loop open. The third cycle is the one that the set strikes around, and the fourth reads the struck cell, 3 ns after whose wordline fall the flip is checked.
 
@@ -125,9 +125,9 @@ Every column runs four cycles. The first two are the same in every set, as the s
 | write_column | a write of row 1 of the same column with the opposite data | row 0, unaccessed on the written column | 0 before WCT's 50% fall and 0.2 and 0 before row 1's wordline 50% rise, each once with a PERIODIC inside the write |
 | write_row | a write on row 0 in which this column is half-selected, its bitline precharged and then floating | row 0, half-selected | 1.0, 0.5 and 0.2 before the wordline's 50% rise |
 
-Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints its onset's lead as stim_SET_EVENTLEAD_ps (with _per for the write-column decks with a PERIODIC); a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
+Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints its onset's lead as stim_SET_EVENTLEAD_ps; a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
 
-The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same RF and RFB as the 36 without one. They are kept as cases of their own, and they differ only once the refresh generator drives the lines.
+The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same stimuli as the 36 without one. They are kept as cases of their own, each with its own case line and count in the totals, but since commit 35e4c9d each is decided by the column of its twin without a PERIODIC (the deck says so beside the column), because a deck of its own ran the same circuit: at tt on the extracted cell the three decks with a PERIODIC printed the same case lines as their twins to every digit. They need columns of their own once the refresh generator drives the lines.
 
 | figure | definition |
 | --- | --- |
@@ -161,7 +161,7 @@ which took 95.6 s for the strike bench, 19.8 s for the write bench and 4.5 s for
 
 Both transients of that deck carried all 96 columns, but each decided only its own group. The hold transient decides the 24 hold cases, 1.46 and 1.51 s per case, and the short transient the 72 read cases, 0.57 and 0.52 s per case. The hold group's share of the whole run, its transient and measures, is 41% and 44%. To see what each group costs on its own, we also rendered the deck with only the read cases and with only the hold cases (render_strike with a case list) and timed each in the same way. The read group's deck of 72 columns took 37.1 s, of which 30.5 s its short transient, and the hold group's deck of 24 columns took 12.2 s, of which 5.8 s its hold transient and 4.8 s its short transient.
 
-The bench has been split into those two decks since commit 53ebb3d. A deck of one group takes other solver steps than the deck of both, so the figures can't be the same to every digit, and we compared the two on the extracted cell before the split was made. The one deck and the two decks, rendered from the same templates and sizes, ran at tt and at ss_hot on the extracted netlist of the layout at 8b287bf (`signoff extract`), each on a core of its own at once (cores 1 to 6), from a scratch script that is not committed. The one deck took 82.3 and 81.3 s, the hold deck 13.7 and 12.6 s and the read deck 34.7 and 33.9 s, 41% less in all. All 72 read case lines came out the same at both corners. Of the 24 hold case lines, 17 at tt and 20 at ss_hot differed: the restore error by at most 0.0002 points of VDD, the margin and the excursion beyond the rail by at most 0.07 mV, and the time beyond the rail by up to 1.1 ns of 101 ns, about the hold transient's largest step of 1 ns. Each difference lies well inside the hold transient's own step check, hold_compare_mv, which was 1.3 mV in the one deck at tt. No flip changed. `signoff sim signoff/hard11t.toml strike --corner tt` on the tree of 53ebb3d then gave the bench's figures at tt equal to those of the sign-off run at ebd5c6b to every printed digit, except margin_mv (184.916 against 184.9 mV) and hold_compare_mv (2.02 against 1.34 mV, now a comparison within the hold deck alone). tests/test_strikerun.py runs the one deck and the two decks on the schematic at tt in every CI run, and requires the same flips and every case line within about ten times the differences above. So the split gives the same case lines for the read group only, and hold case lines within those bounds.
+The bench was split into those two decks at commit 53ebb3d. A deck of one group takes other solver steps than the deck of both, so the figures can't be the same to every digit, and we compared the two on the extracted cell before the split was made. The one deck and the two decks, rendered from the same templates and sizes, ran at tt and at ss_hot on the extracted netlist of the layout at 8b287bf (`signoff extract`), each on a core of its own at once (cores 1 to 6), from a scratch script that is not committed. The one deck took 82.3 and 81.3 s, the hold deck 13.7 and 12.6 s and the read deck 34.7 and 33.9 s, 41% less in all. All 72 read case lines came out the same at both corners. Of the 24 hold case lines, 17 at tt and 20 at ss_hot differed: the restore error by at most 0.0002 points of VDD, the margin and the excursion beyond the rail by at most 0.07 mV, and the time beyond the rail by up to 1.1 ns of 101 ns, about the hold transient's largest step of 1 ns. Each difference lies well inside the hold transient's own step check, hold_compare_mv, which was 1.3 mV in the one deck at tt. No flip changed. `signoff sim signoff/hard11t.toml strike --corner tt` on the tree of 53ebb3d then gave the bench's figures at tt equal to those of the sign-off run at ebd5c6b to every printed digit, except margin_mv (184.916 against 184.9 mV) and hold_compare_mv (2.02 against 1.34 mV, now a comparison within the hold deck alone). Until the split by onset below, tests/test_strikerun.py ran the one deck against the two decks on the schematic at tt in every CI run and required the same flips and every case line within about ten times the differences above. So that split gave the same case lines for the read group only, and hold case lines within those bounds.
 
 The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. Since the split by onset (below) the four decks have the same buffers and 24 columns in the same order, so in each sample the k-th column of every deck has the same variations: a sample tries 24 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
 
@@ -181,7 +181,9 @@ Since commit 40cf3d3 every strike and strikex deck holds the cases of one onset.
 
 The strikex bench went from 216.5 to 149.6 s a corner, 31% less, and the strike bench's read cases 17% less. No case line came out the same to every digit, and no flip changed. Over the 72 strike and 456 strikex case lines the restore error moved by at most 0.005 points of VDD, the margin by at most 2.8 mV (dp_s0_wr_wl0p2 at the low end, 343.6 against 340.8 mV), the excursion beyond the rail by at most 2.8 mV, the time beyond it by at most 0.15 ns, and the charge error by at most 0.022 points. The same comparison on the schematic at tt (cores 2 to 7) gave the same flips, the restore error within 0.025 points and the margins within 2.9 mV, and took 218.7 against 143.2 s for the strikex bench and 63.1 s for one strike deck of all 96 columns against 26.4 s for the four decks. To see which of the two lies nearer the plan's reference, seven of the cases that moved most ran at the low end in decks of one case each, on the same extracted cell at tt. The one-onset decks lay within 0.1 to 4.5 mV of the one-case margins, and the decks of all onsets within 1.0 to 7.3 mV. Every restore error was within 0.05 points and every flip the same, so the split is well inside the plan's bound of 1% of VDD and nearer one case per deck than before. tests/test_strikerun.py runs one deck of all 96 strike columns against the four decks on the schematic at tt in every CI run and requires the same flips, the restore error within 0.02 points and the margin within 6 mV.
 
-The strikex decks have run at a tmax of 40 ps since commit 951c9d5, one of the solver options that the plan's Budgets allows once it is measured against the default. All 19 decks ran at 20 and at 40 ps on the same extracted cell at tt (three at a time on cores 2 to 4) and at ss_hot (six at a time on cores 2 to 7), and took 154.7 against 122.0 s and 180.8 against 145.9 s in all. No flip changed. The restore error moved by at most 0.011 points of VDD (strikex.restore_pct_after_write at ss_hot was 9.601% at 20 ps and 9.605% at 40 ps), the margin and the excursion beyond the rail by at most 2.9 mV, and the time beyond the rail by up to 0.51 ns. The worst charge error fell from 0.036% to 0.026%. The strike bench stays at 20 ps, the step of the write and read benches, because the locked rows 1 and 2 read it. Its three read decks at 40 ps took 21% less at ss_hot, with the restore errors within 0.012 points and the margins within 2.9 mV (the same runs), which leaves that lever for the benches still to come. The write and read decks have run on the KLU solver since commit 1ebac9e. At tt on the extracted cell they printed the same figures as on the default solver to every digit, in 15.7 against 17.1 s and 3.8 against 4.2 s (one run each, on cores 2 to 5 at once).
+We also measured a tmax of 40 ps on the decks of one onset, which the plan's Budgets would allow as a solver option measured against the default, but which its Figures and benches rule out, because it sets tmax to 20 ps in every transient but the long hold. All 19 strikex decks ran at 20 and at 40 ps on the same extracted cell at tt (three at a time on cores 2 to 4) and at ss_hot (six at a time on cores 2 to 7), and took 154.7 against 122.0 s and 180.8 against 145.9 s in all. No flip changed. The restore error moved by at most 0.011 points of VDD (strikex.restore_pct_after_write at ss_hot was 9.601% at 20 ps and 9.605% at 40 ps), the margin and the excursion beyond the rail by at most 2.9 mV, and the time beyond the rail by up to 0.51 ns. The strike bench's three read decks at 40 ps took 21% less at ss_hot, with the restore errors within 0.012 points and the margins within 2.9 mV (the same runs), and the write bench 25% to 32% less, but its t_write1_ps moved by up to 2.8 ps at the four corners tried. Commit 951c9d5 took 40 ps for strikex and 6c58e6a for the strike bench's read decks, and 71daeca took both back to 20 ps. The write and read decks have run on the KLU solver since commit 1ebac9e. At tt on the extracted cell they printed the same figures as on the default solver to every digit, in 15.7 against 17.1 s and 3.8 against 4.2 s (one run each, on cores 2 to 5 at once).
+
+Since commit 62b1c10 the write bench is two decks (Benches above). We ran the deck of six full columns, the write deck and the halfselect deck at tt and ss_hot on the extracted cell, one run each and six at once on cores 2 to 7 (scratch script, not committed). The six-column deck took 26.3 and 25.3 s, the write deck 9.5 and 10.2 s and the halfselect deck 16.2 and 17.3 s. t_write0_ps moved by 0.21 and 0.32 ps, t_write1_ps by 0.04 and 0.05 ps, the stim_ figures by at most 0.31 ps and the half-selected cells' levels by at most 0.07 mV, and every error count stayed 0. Each of the 51 write runs of a sign-off (11 corners and 40 samples) now simulates 36 cells in place of 96, and each of the 11 halfselect runs 66.
 
 The ranges over the corners in Benches (buffer delays and stim_ figures) come from runs of the write and read benches with `--corners all --workers 2` on the same sizes and commit, on cores 6 and 7.
 
