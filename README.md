@@ -127,7 +127,7 @@ Every column runs four cycles. The first two are the same in every set, as the s
 
 Each reduced column also carries the gates of M11 of its 15 untouched cells, as one kit nmos 15 times as wide with its drain, source and body on VSS, so that every column's WCT buffer sees the load of a full column whatever the number of columns. The onsets are placed from the stimulus and the buffers' delays at tt: 93 ps for the wordline, and for WCT 108 ps rising and 117 ps falling. Each deck measures its events where they reach the struck cell, within the cycle, and prints its onset's lead as stim_SET_EVENTLEAD_ps; a deck whose event never comes fails on that measure. tests/test_strikex.py requires every lead within one 20 ps step at tt.
 
-The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same stimuli as the 36 without one. They are kept as cases of their own, each with its own case line and count in the totals, but since commit 35e4c9d each is decided by the column of its twin without a PERIODIC (the deck says so beside the column), because a deck of its own ran the same circuit: at tt on the extracted cell the three decks with a PERIODIC printed the same case lines as their twins to every digit. They need columns of their own once the refresh generator drives the lines.
+The written column's RF and RFB follow the generator's contract in the plan (Refresh generator and boost block): they stay inactive while WCT is low, and the refresh after the write serves a PERIODIC that came in the meantime. With PWL refresh lines the 36 write_column cases with a PERIODIC inside the write therefore see the same stimuli as the 36 without one. They are kept as cases of their own, each with its own case line and count in the totals, but since commit d793ef1 each is decided by the column of its twin without a PERIODIC (the deck says so beside the column), because a deck of its own ran the same circuit: at tt on the extracted cell the three decks with a PERIODIC printed the same case lines as their twins to every digit. They need columns of their own once the refresh generator drives the lines.
 
 | figure | definition |
 | --- | --- |
