@@ -179,7 +179,7 @@ Since commit 40cf3d3 every strike and strikex deck holds the cases of one onset.
 | strikex, written column | 6 | 69.5 | 49.4 |
 | strikex, written row | 3 | 28.9 | 23.3 |
 
-The strikex bench went from 216.5 to 149.6 s a corner, 31% less, and the strike bench's read cases 17% less. No case line came out the same to every digit, and no flip changed. Over the 72 strike and 456 strikex case lines the restore error moved by at most 0.005 points of VDD, the margin by at most 2.8 mV (dp_s0_wr_wl0p2 at the low end, 343.6 against 340.8 mV), the excursion beyond the rail by at most 2.8 mV, the time beyond it by at most 0.15 ns, and the charge error by at most 0.022 points. The same comparison on the schematic at tt (cores 2 to 7) gave the same flips, the restore error within 0.025 points and the margins within 2.9 mV, and took 218.7 against 143.2 s for the strikex bench and 63.1 s for one strike deck of all 96 columns against 26.4 s for the four decks. To see which of the two lies nearer the plan's reference, seven of the cases that moved most ran at the low end in decks of one case each, on the same extracted cell at tt. The one-onset decks lay within 0.1 to 4.5 mV of the one-case margins, and the decks of all onsets within 1.0 to 7.3 mV. Every restore error was within 0.05 points and every flip the same, so the split is well inside the plan's bound of 1% of VDD and nearer one case per deck than before. tests/test_strikerun.py runs one deck of all 96 strike columns against the four decks on the schematic at tt in every CI run and requires the same flips, the restore error within 0.02 points and the margin within 6 mV.
+The strikex bench went from 216.5 to 149.6 s a corner, 31% less, and the strike bench's read cases 17% less. The three written-column decks with a PERIODIC inside the write were folded into their twins later (Strikex bench above), which leaves the written column three decks. No case line came out the same to every digit, and no flip changed. Over the 72 strike and 456 strikex case lines the restore error moved by at most 0.005 points of VDD, the margin by at most 2.8 mV (dp_s0_wr_wl0p2 at the low end, 343.6 against 340.8 mV), the excursion beyond the rail by at most 2.8 mV, the time beyond it by at most 0.15 ns, and the charge error by at most 0.022 points. The same comparison on the schematic at tt (cores 2 to 7) gave the same flips, the restore error within 0.025 points and the margins within 2.9 mV, and took 218.7 against 143.2 s for the strikex bench and 63.1 s for one strike deck of all 96 columns against 26.4 s for the four decks. To see which of the two lies nearer the plan's reference, seven of the cases that moved most ran at the low end in decks of one case each, on the same extracted cell at tt. The one-onset decks lay within 0.1 to 4.5 mV of the one-case margins, and the decks of all onsets within 1.0 to 7.3 mV. Every restore error was within 0.05 points and every flip the same, so the split is well inside the plan's bound of 1% of VDD and nearer one case per deck than before. tests/test_strikerun.py runs one deck of all 96 strike columns against the four decks on the schematic at tt in every CI run and requires the same flips, the restore error within 0.02 points and the margin within 6 mV.
 
 We also measured a tmax of 40 ps on the decks of one onset, which the plan's Budgets would allow as a solver option measured against the default, but which its Figures and benches rule out, because it sets tmax to 20 ps in every transient but the long hold. All 19 strikex decks ran at 20 and at 40 ps on the same extracted cell at tt (three at a time on cores 2 to 4) and at ss_hot (six at a time on cores 2 to 7), and took 154.7 against 122.0 s and 180.8 against 145.9 s in all. No flip changed. The restore error moved by at most 0.011 points of VDD (strikex.restore_pct_after_write at ss_hot was 9.601% at 20 ps and 9.605% at 40 ps), the margin and the excursion beyond the rail by at most 2.9 mV, and the time beyond the rail by up to 0.51 ns. The strike bench's three read decks at 40 ps took 21% less at ss_hot, with the restore errors within 0.012 points and the margins within 2.9 mV (the same runs), and the write bench 25% to 32% less, but its t_write1_ps moved by up to 2.8 ps at the four corners tried. Commit 951c9d5 took 40 ps for strikex and 6c58e6a for the strike bench's read decks, and 71daeca took both back to 20 ps. The write and read decks have run on the KLU solver since commit 1ebac9e. At tt on the extracted cell they printed the same figures as on the default solver to every digit, in 15.7 against 17.1 s and 3.8 against 4.2 s (one run each, on cores 2 to 5 at once).
 
