@@ -3,7 +3,7 @@ Design review
 
 The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds. The write and read benches run on 16-cell columns, and the strike bench runs the 48 main cases at both ends of the boost window. signoff runs all three on the extracted cell at every corner and on 40 mismatch samples.
 
-With the first boost window and sizes, the sign-off run at f421c85 left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. Its sign-off run at ebd5c6b, on the extracted cell at every corner and on 40 mismatch samples, flips no strike case and keeps the restore error under 10% (9.67% at worst, ss_hot), so rows 1 and 2 are met. The datasheet's first page comes from that run. The strikex, leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet either, so most fixes below are still open items. Each open item is named by its row in the pending list.
+With the first boost window and sizes, the sign-off run at f421c85 left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. Its sign-off run at ebd5c6b, on the extracted cell at every corner and on 40 mismatch samples, flips no strike case and keeps the restore error under 10% (9.67% at worst, ss_hot), so rows 1 and 2 are met. The strikex bench, which strikes the case sets of the second review and of the reviews that followed, has been in the configuration since 40cf3d3, and the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) met its five rows at every corner. The datasheet's first page comes from that run. The leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
 
 Redesign
 --------
@@ -94,7 +94,7 @@ We ran the three benches on the schematic of the redesign's sizes at all 11 corn
      - 0
      - every corner
 
-The redesign's sign-off run, on the extracted cell at 11 corners and 40 mismatch samples, is what judges rows 1 and 2 and the m8_narrow faults. Until it is made, every row that these runs cover stays open under its pending row.
+The redesign's sign-off run at ebd5c6b, on the extracted cell at 11 corners and 40 mismatch samples, judged rows 1 and 2 and the m8_narrow faults (S1 and S2 below).
 
 First review
 ------------
@@ -129,7 +129,7 @@ First review
      - hard11t:spec:device_stress*
    * - R6
      - tmax is 20 ps, the strike bench is compared once at 5 ps, and the budget counts the fault reruns.
-     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults, and S4 finds that the strikex bench does not fit beside it. The tile pattern is not built.
+     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults, and S4 found that the strikex bench did not fit beside it until its decks were split by onset. With it, CI took 2,848 s on 2 cores at c706ce5. The tile pattern is not built.
      - tile8x8:spec:pattern_errors*
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
@@ -168,15 +168,15 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 1
      - While a column is written, WCT has cut the pull-down of all its cells, and the refresh closes their loops. A strike on d of an unaccessed cell storing 0 is then copied into a1 and a2.
      - case1.sp flips the cell with the plan's timing (``case1.write.flip = 1``, d at 1.20 V at the end). The same strike before a read of row 0 in place of the write does not (``case1.read.flip = 0``), and neither does a write whose refresh comes after WCT has returned high (``case1.moved.flip = 0``, d back at 0.00 V 0.1 ns after WCT rises).
-     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. On the extracted cell (sign-off run on the tree of 6cc8936, branch strikex-config) none flipped either. Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*), and under virsel:cell:refresh_gen.
+     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none of the 72 flipped, so strike_flips_write_column is met at every corner, and d came back from -1267.0 mV (ss_cold, dp_s0_wc_wl0). The strikes take PWL refresh lines that follow the plan's timing, so the fix itself, the generator that gates RF and RFB with WCT, is still open under virsel:cell:refresh_gen.
    * - 2
      - A write releases the refresh before d has settled, so a1 of a freshly written 1 stays high, and a strike before the next read flips the cell. Every strike case starts after a full access, which hides this.
      - case2.sp: after the write a1 holds 0.70 V (``case2.next.a1_after_write_v``), and the strike 1.0 ns before the next read flips the cell (``case2.next.flip = 1``, restore error 95%). After one full access a1 is at 0.29 V and the cell holds (``case2.accessed.flip = 0``). With the refresh after the write of case 1, a1 is at 0.24 V and the cell holds (``case2.refreshed.flip = 0``, restore error 5.9%).
-     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); on the extracted cell (sign-off run on the tree of 6cc8936) none flipped, the least margin was 26.8 mV (ss_cold) and the restore error at most 9.60% (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*, hard11t:spec:restore_error_after_write), and under virsel:cell:refresh_gen.
+     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, the least margin was 26.1 mV (ss_cold, dn_s1_aw_wctr0) and the restore error at most 9.60% (ss_hot), so strike_flips_after_write and restore_error_after_write are met at every corner. The post-write refresh comes from PWL lines with the plan's timing, so the generator that makes it is still open under virsel:cell:refresh_gen.
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
-     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), the same strike that is weakest among the strike bench's hold cases (22.3 mV for dn_s1_hold against 22.9 mV here at tt on the schematic). On the extracted cell (sign-off run on the tree of 6cc8936) none flipped and the least margin was 75.5 mV (ss_hot). Still open, because the bench is not in the configuration (hard11t:spec:strike_flips_*).
+     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), the same strike that is weakest among the strike bench's hold cases (22.3 mV for dn_s1_hold against 22.9 mV here at tt on the schematic). In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped and the least margin was 75.5 mV (ss_hot, dn_s1_nr_pr0p2), so strike_flips_near_refresh is met at every corner. The periodic refresh comes from PWL lines until the generator is built (virsel:cell:refresh_gen).
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet
@@ -193,7 +193,7 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
 Own rows of the second review
 -----------------------------
 
-The rows below are in the hard11t configuration beside the locked rows, except the last, which waits for the tile's configuration. Each name starts with the prefix of a locked pending row, so that row covers it until it passes. Every row is checked at every corner. The limits of 500, 1000 and 400 ps and of the boost window are the plan's.
+The rows below are in the hard11t configuration beside the locked rows, except the last, which waits for the tile's configuration. Each name starts with the prefix of a locked pending row, so that row covers it until it passes. The strikex rows were met at every corner in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends), and their pending rows are gone. Every row is checked at every corner. The limits of 500, 1000 and 400 ps and of the boost window are the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +204,9 @@ The rows below are in the hard11t configuration beside the locked rows, except t
      - limit
      - covered by
    * - strike_flips_write_column
-     - strike.flips_write_column
+     - strikex.flips_write_column
      - max 0
-     - hard11t:spec:strike_flips_*
+     - met at c706ce5
    * - refresh_lead_after_write
      - refresh.after_write_ps
      - 500 to 1000 ps
@@ -216,17 +216,17 @@ The rows below are in the hard11t configuration beside the locked rows, except t
      - min 1 ps
      - hard11t:spec:refresh_hold*
    * - strike_flips_after_write
-     - strike.flips_after_write
+     - strikex.flips_after_write
      - max 0
-     - hard11t:spec:strike_flips_*
+     - met at c706ce5
    * - restore_error_after_write
-     - strike.restore_pct_after_write
+     - strikex.restore_pct_after_write
      - max 10 %
-     - hard11t:spec:restore_error_after_write
+     - met at c706ce5
    * - strike_flips_near_refresh
-     - strike.flips_near_refresh
+     - strikex.flips_near_refresh
      - max 0
-     - hard11t:spec:strike_flips_*
+     - met at c706ce5
    * - refresh_hold_periodic
      - refresh.periodic_release_ps
      - max 500 ps
@@ -284,13 +284,13 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - high
      - The post-write refresh starts 500 to 1000 ps after WCT rises, while the written row's wordline is still high, and the wordline falls only after RF and RFB have passed 90% of their swing. The refresh is released after the wordline has fallen, which left a1 at 0.22 to 0.24 V in the review's run. The after-write case set gains onsets at WCT's rise, 0.2 ns before the post-write refresh and at the wordline's fall.
      - The after-write cases of the strikex bench at every corner, refresh_lead_after_write (500 to 1000 ps) and refresh_hold_after_write (above zero).
-     - not built yet, under hard11t:spec:strike_flips_*, hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen
+     - The after-write cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends): none of the 72 flipped, the least margin was 26.1 mV (ss_cold) and the restore error 9.60% (ss_hot). doc/probes/v1.sp rebuilds the review's deck, and tests/test_strikex.py::test_after_write_cases_flip_as_the_v1_probe runs the bench's after-write deck with V1's timing and levels, which gives the probe's flips. The refresh rows and the generator are not built yet, under hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen.
    * - V2
      - The generator of the second review ignored ACCESS while WCT was low, but not PERIODIC. A 400 ps periodic pulse inside the write, with +20 fC on d 0.2 ns before it, flipped an unaccessed cell storing 0 at both size sets that the review tried. A refresh already running when WCT falls does the same.
      - high
      - The generator gates its outputs and not its inputs. RF stays at 0 and RFB at VDD while WCT is low and for 500 ps after it rises, a refresh that is running when WCT falls is ended, and the post-write refresh serves any request that came in the meantime. On the other columns a PERIODIC that overlaps an ACCESS is released by WLSENSE.
      - The refresh bench with PERIODIC at WCT's fall, inside the write, at WCT's rise and 250 ps after it, and with ACCESS 100 ps before WCT falls. The write-column cases of the strikex bench, each run once with a PERIODIC inside the write.
-     - not built yet, under virsel:cell:refresh_gen, hard11t:spec:refresh_hold* and hard11t:spec:strike_flips_*
+     - The write-column cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) (none of the 72 flipped). With PWL refresh lines the 36 with a PERIODIC inside the write see the same stimuli as their twins and are decided by their twins' columns, so they test V2 only once the generator drives the lines. The generator and the refresh bench are not built yet, under virsel:cell:refresh_gen and hard11t:spec:refresh_hold*.
    * - V3
      - Every column refreshes at once, faster than the pump can refill, so the reservoir alone supplies the pulse. Sixteen refresh lines of about 22 fF hold 352 fF. Shared with a 1 pF reservoir, VPP falls from 2.0 V to 2.0 x 1 / 1.352 = 1.48 V, and VNN rises from -1.05 V to (-1.05 + 0.352 x 1.2) / 1.352 = -0.46 V, because each RFB line starts at VDD. The cell benches take ideal sources, so no bench would have shown it.
      - high
@@ -301,8 +301,8 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - Recounted, the strike campaign holds the 48 main cases at 11 corners, both window ends and 40 samples, the 192 cases of the new sets, the 6T peer and the m8_narrow faults. Each case needs its own write and read, so it costs at least 5 ns of a 16-cell column, which ran at 0.23 s per ns. That is about 150 core-minutes, against about 110 for all simulation on 2 cores within the hour.
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
-     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in two decks, one for the hold cases and one for the cases before a read, with a larger step in the hold transient and the KLU solver (the README's Strike bench and Run times), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
-     - strike bench built and split into two decks (41% less time for the same figures within the bounds in the README's Run times); the strikex bench is built but not in the configuration: with it CI on 2 cores took 3,510 s (branch strikex-config, 2c1d3be), 90 s inside the hour, under hard11t:spec:strike_flips_*
+     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in four decks, one for the hold cases and one for each onset before a read, with a larger step in the hold transient and the KLU solver (the README's Strike bench and Run times), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
+     - The strike bench is four decks and the strikex bench sixteen, one for each onset (the README's Run times gives what each split saved and how far the figures moved). The strikex bench has been in the configuration since 40cf3d3, and the CI run at c706ce5 took 2,848 s on 2 cores with it: the tests 342 s, the spec check 2,094 s and the faults check 401 s. hard11t's simulation in that run came to about 76 core-minutes (the spec check on 2 cores, the faults check one ngspice at a time), more than the plan's 65, so the benches still to come need savings of their own.
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.
      - medium
@@ -344,13 +344,13 @@ The sign-off run at f421c85 left rows 1 and 2 unmet with the first window and si
    * - S3
      - The strike of S2 on a half-selected cell of the row being written, whose bitline the plan then held at VDD by its precharge through the write. In the review's single-cell probe it flipped at ss_hot and sf_hot even with VPP at 2.6 V, M8 at 1.4 um and M4 and M11 at 1.8 um. No case set struck a half-selected cell.
      - A half-selected column is precharged and then left floating, as in a read, and the same strike then held at the five corners that the review tried with the sizes of S2. A fourth strikex set (write row, 36 cases) strikes half-selected cells 1.0, 0.5 and 0.2 ns before the write's wordline rise, under the own row strike_flips_write_row. halfselect_errors keeps its held bitline, without a strike, as a read-stability margin, which is also what catches the wct_stuck_on fault (R4).
-     - The write bench at 0ea5655 has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1 on held ones. On the schematic with the redesign's sizes halfselect_errors and halfselect_float_errors were both 0 at every corner, but that run has no strike. The strike is covered by the write-row set of the strikex bench at every corner and both window ends: on the schematic (virsel.sim at 27a69c4) none of its 36 cases flipped, least margin -107.8 mV (ss_cold). The bench is not in the configuration yet.
-     - Open under hard11t:spec:strike_flips_*. halfselect_float_errors is an own row of the configuration since 50ddc91 and was 0 at every corner in the sign-off run at ebd5c6b. strike_flips_write_row is not a row yet.
+     - The write bench at 0ea5655 has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1 on held ones. On the schematic with the redesign's sizes halfselect_errors and halfselect_float_errors were both 0 at every corner, but that run has no strike. The strike is covered by the write-row set of the strikex bench at every corner and both window ends: on the schematic (virsel.sim at 27a69c4) none of its 36 cases flipped, least margin -107.8 mV (ss_cold), and in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, least margin 75.6 mV (ss_hot, dn_s1_wr_wl1).
+     - Fixed. strike_flips_write_row has been an own row of the configuration since 27a69c4 and has been judged since the strikex bench entered it at 40cf3d3; it was 0 at every corner and both window ends in the sign-off run at c706ce5. halfselect_float_errors is an own row of the configuration since 50ddc91 and was 0 at every corner in the same run.
    * - S4
      - With the write, read and strike benches the CI run at 8be8181 took 2,870 s on 2 cores, of which signoff took 2,644 s (the plan, Budgets). The strikex bench, now 228 cases at two window ends, would add about 50 core-minutes at the strike bench's 0.6 s a case, which takes the CI past its hour.
      - Before strikex joins the configuration, its issue measures where the strike bench's time goes (the short and hold transients, and the columns per deck) and gains it back with the levers of the plan's Budgets, in their order. No case, corner, sample or window end is dropped.
      - The 2-core CI time in the closing note of every issue that adds a bench. The redesign's runs at 0ea5655 are runs of virsel.sim outside CI and give no CI time.
-     - Open. The strike bench's split into two decks gained back 41% of its time, and CI on 2 cores went from 4,129 s at 042db53 to 2,119 s at 1b298fd. The strikex bench is built and takes about 39 core-minutes over the 11 corners; with it CI took 3,510 s (2c1d3be, branch strikex-config), 90 s inside the hour, too close to keep, so it stays out, under hard11t:spec:strike_flips_*.
+     - Fixed within the hour, not within the plan's share. The strike bench's split into two decks gained back 41% of its time, and CI on 2 cores went from 4,129 s at 042db53 to 2,119 s at 1b298fd. With the strikex bench of four decks CI took 3,510 s (2c1d3be, branch strikex-config), too close to keep. The split by onset (40cf3d3) and the written column's decks with a PERIODIC folded into their twins (d793ef1) took the strikex bench from 212 s a corner (sign-off run on the tree of 6cc8936) to 143 s (CI run at c706ce5), the write bench in two decks (62b1c10) shortened each write run, and CI with the strikex bench in the configuration took 2,848 s at c706ce5. hard11t's simulation in that run came to about 76 core-minutes against the plan's 65, and the same decks ran up to 40% slower in another run on this machine.
 
 The review also drew eight size mutants with seed 20261223, each with one device at the kit's minimum width, at twice its length or at three times its width. All eight held the write and read rows at tt, ss_cold, ff_hot and sf_hot, because those rows have wide margins. On the redesigned cell the strike bench caught M8 at 0.3 um (row 1) and let M2 at 0.15 um, M6 at 0.15 um, M5 at 0.3 um and M11 at twice its length through. These were the review's runs and were not repeated here. We keep the draw as a score, not a gate, and draw again with a new seed at each review.
 

@@ -138,7 +138,7 @@ The written column's RF and RFB follow the generator's contract in the plan (Ref
 
 The strikex bench ran on the schematic of sizes/default.json at all 11 corners (`python -m virsel.sim strikex --corners all --workers 6`, at commit 27a69c4, cores 2 to 7). No case of any set flipped at either end at any corner. The least margins over the corners were -107.8 mV near a refresh and -107.8 mV on the written row (both ss_cold, a negative strike on d of a stored 1), 12.5 mV after a write (ss_hot) and -1301.7 mV on the written column (ss_cold). A negative margin means that d crossed VDD/2 and came back before the flip check: on the written column that is the expected case, because M11 is off while WCT is low and a strike on d of an unaccessed cell moves d freely until WCT returns, as the second review's case 1 found. The near-refresh and write-row sets reach the same least margin because their weakest case is the same, a negative strike on d of a stored 1, which moves d furthest before the set's event comes. The strike bench's own cases give the same figure for it on the schematic: in the schematic run at tt of tests/test_strikerun.py within the CI run of 2c1d3be (whose code is that of 7b48dd3), dn_s1_hold and dn_s1_1 at the high end held with 22.3 and 22.9 mV, against 22.9 mV near a refresh at tt here, so these sets find no weaker state than the strike bench at tt. strikex.restore_pct_after_write was at most 7.15% (tt_hot), and the onsets lay within 31 ps of their events over the corners (the buffers' delays move with the corner; at tt within 2 ps).
 
-The bench is not in signoff/hard11t.toml yet. We tried it there on the branch strikex-config (commits 6cc8936 and 2c1d3be, which add the bench to the configuration and drop its pending rows). In a sign-off run on the tree of 6cc8936 (the extracted cell, cores 2 to 7, while a CI run used cores 0 and 1) every strikex row was met at every corner: no case of any set flipped at either end, and strikex.restore_pct_after_write was at most 9.60% (ss_hot). The least margins were 75.5 mV near a refresh (ss_hot), 26.8 mV after a write (ss_cold) and 75.6 mV on the written row (ss_hot); on the written column d crossed VDD/2 and came back, as above (-1267.0 mV). The extracted cell holds far more margin than the schematic, because the wiring adds capacitance to d and db, and its restore error after a write is higher (9.60% against 7.15%), for the same reason on a1 and a2. The four decks took 39.0, 75.4, 67.4 and 30.4 s on average in that run (near refresh, after write, write column, write row), about 212 s a corner or 0.47 s a case at one window end, 39 core-minutes over the 11 corners. CI on a clean clone of 2c1d3be (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, nothing else running) then passed in 3,510 s: the tests 290 s, the spec check 2,663 s and the faults check 552 s. That is 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stays out of the configuration and its rows stay in signoff/pending until more of the budget is gained back. The after-write deck costs most per column, because its six onsets are spread over two cycles.
+The bench is in signoff/hard11t.toml since commit 40cf3d3, as the bench strikex, and runs at every corner but not for the mismatch samples. In the sign-off run within the CI run at c706ce5 (the extracted cell, 11 corners, cores 0 and 1) every strikex row was met at every corner: no case of any set flipped at either end, and strikex.restore_pct_after_write was at most 9.60% (ss_hot, low end). The least margins were 75.5 mV near a refresh (ss_hot, high end, dn_s1_nr_pr0p2), 26.1 mV after a write (ss_cold, both ends, dn_s1_aw_wctr0) and 75.6 mV on the written row (ss_hot, high end, dn_s1_wr_wl1); on the written column d crossed VDD/2 and came back, as above (-1267.0 mV, ss_cold, dp_s0_wc_wl0). The extracted cell holds far more margin than the schematic, because the wiring adds capacitance to d and db, and its restore error after a write is higher (9.60% against 7.15%), for the same reason on a1 and a2. In that run the sixteen decks took 143.0 s a corner on average (132.4 to 170.6 s, from the seconds that the command prints): 33.6 s near a refresh, 58.0 s after a write, 26.6 s on the written column and 24.8 s on the written row. That is 0.31 s for each of the 456 case lines of a corner (228 cases at two window ends), or 0.37 s for each of the 384 that a column of its own decides, and 26.2 core-minutes over the 11 corners, against 212 s a corner and 0.47 s a case line on the tree of 6cc8936, when the bench was four decks of all onsets. The after-write decks cost most per column, because their onsets are spread over two cycles.
 
 ### Run times
 
@@ -165,7 +165,7 @@ The bench was split into those two decks at commit 53ebb3d. A deck of one group 
 
 The command printed each deck's seconds in the same signoff sim, 41 runs at tt and its samples on 8 cores at once: the hold deck took 12.7 s and the read deck 30.5 s on average, 43.2 s a run, or 0.45 s a case at one window end. Under mismatch each deck draws its devices' variations from the run's seed in its own order. Since the split by onset (below) the four decks have the same buffers and 24 columns in the same order, so in each sample the k-th column of every deck has the same variations: a sample tries 24 different cells, not 96, and every case still meets a new random cell in each of the 40 samples. The other saving in use is a save of exactly the vectors that a deck's control block reads (virsel.benches.with_saves), which changes no solver step. At ss_hot on the schematic the decks with and without it printed the same case lines and figures, and the one strike deck took 75.9 s against 80.9 s, the write bench 20.8 s against 24.9 s and the read bench 4.9 s against 4.3 s (one run each on cores 2 to 7 at once, at commit ebd5c6b with the saves added).
 
-The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it. At 1b298fd, with nothing else running on the machine, it took 2,119 s (35 minutes): the tests 278 s, the spec check 1,303 s and the faults check 532 s. In that run the strike command's hold deck took 9.2 s and its read deck 22.4 s on average over the 51 runs of the spec check (from the seconds that the command prints), 31.6 s a run. With the strikex bench added to the configuration (branch strikex-config, 2c1d3be) the same CI took 3,510 s, 90 s inside the hour, so the bench is not added yet (Strikex bench above).
+The CI run of the whole project on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) took 4,460 s at ebd5c6b, of which the tests took 317 s, signoff's spec check 2,935 s and its faults check 1,198 s, while a sign-off run on the other six cores overlapped its first 36 minutes. At 042db53, with the saves, it took 4,129 s (tests 285 s, spec 2,775 s, faults 1,062 s). Both are over the hour that CI is allowed. At 53ebb3d, with the strike bench in two decks, it took 2,649 s (44 minutes): the tests 352 s, signoff's spec check 1,673 s and its faults check 614 s. A sign-off run and the strikex runs above used cores 2 to 7 at the same time, and a 39 s test run shared cores 0 and 1 for part of it. At 1b298fd, with nothing else running on the machine, it took 2,119 s (35 minutes): the tests 278 s, the spec check 1,303 s and the faults check 532 s. In that run the strike command's hold deck took 9.2 s and its read deck 22.4 s on average over the 51 runs of the spec check (from the seconds that the command prints), 31.6 s a run. With the strikex bench added to the configuration (branch strikex-config, 2c1d3be) the same CI took 3,510 s, 90 s inside the hour, so the bench was left out until the savings below. At 40cf3d3, with every strike and strikex deck split by onset and strikex in the configuration, it took 3,219 s: the tests 307 s, the spec check 2,348 s and the faults check 554 s. At c706ce5, with the write bench in two decks and the written column's decks with a PERIODIC folded into their twins as well (below and Strikex bench), it took 2,848 s (47 minutes): the tests 342 s, the spec check 2,094 s and the faults check 401 s, with nothing else running on the machine. In that run the strike command's hold deck took 11.0 s and each read deck 6.8 to 7.1 s on average over its 51 runs, 31.8 s a run, and the strikex command 143.0 s a corner. The same decks ran up to 40% slower in other runs on this machine (the hold deck took 14.4 s and the read decks about 8.7 s in an earlier CI run of this issue that was stopped before its end), so a slower host could take this CI close to its hour.
 
 Where the rest of a strike run's time goes, and which of the plan's other levers help, we measured at tt on the schematic at commit dfcacff, one ngspice per core on cores 2 to 7 with CI on cores 0 and 1, from copies of the committed decks (scratch scripts, not committed). The read deck with `rusage all` took 20.2 s in all: 2.2 s to load and expand the deck and models, 17.9 s of transient and 0.8 s of measures. The transient took 943 accepted time points (42 rejected) and 2,869 Newton iterations, about three a point, and 16.4 s of it went into loading the matrix, that is into evaluating the kit's PSP devices, about 1,300 of them. A larger tmax does not help these decks: the strikex after-write and write-row decks with tmax 50 ps and 100 ps (and breakpoints through each strike's rise and fall in place of its rise alone) took 73.1 and 70.6 s, and 27.1 and 28.3 s, against 73.4 and 28.8 s at 20 ps, because truncation error and the stimulus corners, not tmax, set their steps in a deck that strikes at several onsets (in a deck of one onset half of the steps sit at the limit, below). On the strike bench's read deck a tmax of 100 ps did cut the time points from 943 to 616, because its last 3 ns, after the read, had run at the 20 ps limit, but the run took only 17% less (19.4 against 23.4 s) and the least margin, 22.9 mV for a negative strike on d of a stored 1 at 1.0 ns, moved by 3.5 mV. Options `method=gear`, `trtol=10` and `xmu=0.4` changed the read deck's case lines but not its time (24.4 to 24.7 s against 24.4 s). Keeping only a breakpoint at each strike's onset, without the eight more through its first 160 ps, saved 15% and 10% on the same two decks, but it moved margins by up to 4.8 mV and beyond-the-rail excursions by up to 14 mV, and raised the charge error from 0.03% to 0.33%, so the breakpoints stay.
 
