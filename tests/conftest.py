@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, sim, strikerun
+from virsel import benches, ngspice, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,6 +25,6 @@ def strike_tt(tmp_path_factory):
     one = folder / "one" / "strike.sp"
     one.write_text(benches.with_saves(benches.render_strike(sizes_path=sizes)))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(sim.run, one, benches.FIGURES["strike"], "tt", netlist, folder / "one" / "tt")
+        whole = pool.submit(ngspice.run, one, benches.FIGURES["strike"], "tt", netlist, folder / "one" / "tt")
         split = pool.submit(strikerun.run, "tt", netlist, folder / "split", decks)
         return {"one": whole.result(), "split": split.result()}

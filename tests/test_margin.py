@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, netlist, sim, strike
+from virsel import benches, netlist, ngspice, strike
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -98,8 +98,8 @@ def run_deck(folder, cases, edit=None):
     (folder / "case.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    sim.check_log(log, folder)
-    return sim.parse_figures(log, ["margin_mv", "flips"]), case_margins(log)
+    ngspice.check_log(log, folder)
+    return ngspice.parse_figures(log, ["margin_mv", "flips"]), case_margins(log)
 
 
 def case_margins(log):
@@ -225,15 +225,15 @@ def test_missing_node_fails_the_run(tmp_path, node):
         assert deck.count(line) == 1
         return deck.replace(line, f" v(xc0_0.{node}x) from=1n to=$&read_check")
 
-    with pytest.raises(sim.SimError):
+    with pytest.raises(ngspice.SimError):
         run_deck(tmp_path, [(D0, "read", cell(0))], edit=edit)
 
 
 @pytest.mark.parametrize("text", ["margin_mv = nan", "margin_mv = 12.5.1", "margin_mv =", "flips = 0",
                                   "margin_mv = 3\nmargin_mv = 4"])
 def test_garbled_or_missing_margin_fails(text):
-    with pytest.raises(sim.SimError):
-        sim.parse_figures(text, ["margin_mv", "flips"])
+    with pytest.raises(ngspice.SimError):
+        ngspice.parse_figures(text, ["margin_mv", "flips"])
 
 
 # the bench at tt
@@ -242,7 +242,7 @@ def test_bench_prints_the_least_held_margin(tmp_path):
     cases = [strike.Case("a2", -1, 0, strike.HOLD), strike.Case("db", -1, 1, 0.2)]
     deck = tmp_path / "strike.sp"
     deck.write_text(benches.render_strike(cases, ["low"], sizes_path=ROOT / "sizes" / "default.json"))
-    run = sim.run(deck, ["flips", "margin_mv"], "tt", netlist=ROOT / "signoff" / "hard11t.spice",
+    run = ngspice.run(deck, ["flips", "margin_mv"], "tt", netlist=ROOT / "signoff" / "hard11t.spice",
                   folder=tmp_path / "tt")
     margins = case_margins(run.log)
     assert len(margins) == 2

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import netlist, sim
+from virsel import netlist, ngspice
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,8 +72,8 @@ def run_case(tmp_path, body, names, d, db, sources=None, cells=None):
     (tmp_path / "case.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    sim.check_log(log, tmp_path)
-    return sim.parse_figures(log, names)
+    ngspice.check_log(log, tmp_path)
+    return ngspice.parse_figures(log, names)
 
 
 WRITE0 = '{{ measure.write_delay("t", "xc", 0, "wl", "wct", 0.5, 2.0) }}\necho "t_ps = $&t_ps"'
@@ -153,7 +153,7 @@ def test_bitline_sample_is_one_ns_after_the_wordline(tmp_path):
 def test_missing_node_fails(tmp_path):
     body = WRITE0.replace('"xc"', '"xnone"')
     d = falls_at(1.2)
-    with pytest.raises(sim.SimError, match="error"):
+    with pytest.raises(ngspice.SimError, match="error"):
         run_case(tmp_path, body, ["t_ps"], d, mirror(d))
 
 
@@ -165,19 +165,19 @@ def test_missing_node_fails(tmp_path):
     "t_ps = 1.2.3\n",
 ], ids=["nan", "empty", "missing", "twice", "garbled"])
 def test_figure_parser_refuses(text):
-    with pytest.raises(sim.SimError):
-        sim.parse_figures(text, ["t_ps"])
+    with pytest.raises(ngspice.SimError):
+        ngspice.parse_figures(text, ["t_ps"])
 
 
 def test_log_check_refuses_a_failed_measure():
-    with pytest.raises(sim.SimError):
-        sim.check_log(" meas tran t_start find t_diff at=1e-09 failed!\n", "case")
-    sim.check_log("t_ps = 83.5\n", "case")
+    with pytest.raises(ngspice.SimError):
+        ngspice.check_log(" meas tran t_start find t_diff at=1e-09 failed!\n", "case")
+    ngspice.check_log("t_ps = 83.5\n", "case")
 
 
 def test_figure_parser_reads_measure_lines():
     text = "x_v  =  2.915226e-01 at=  6.125000e-09\ny_ps = 83.5\n"
-    assert sim.parse_figures(text, ["x_v", "y_ps"]) == {"x_v": 0.2915226, "y_ps": 83.5}
+    assert ngspice.parse_figures(text, ["x_v", "y_ps"]) == {"x_v": 0.2915226, "y_ps": 83.5}
 
 
 def test_refresh_timing_of_a_read(tmp_path):
@@ -225,7 +225,7 @@ def test_unaccessed_cells_are_each_counted(tmp_path, lost):
 
 
 def test_deck_copy_takes_the_corner_and_netlist(tmp_path):
-    path = sim.prepare(WRITE_DECK, SCHEMATIC, "sf_hot", tmp_path / "run")
+    path = ngspice.prepare(WRITE_DECK, SCHEMATIC, "sf_hot", tmp_path / "run")
     text = path.read_text()
     assert ".lib cornerMOSlv.lib mos_sf" in text and ".lib cornerMOShv.lib mos_sf" in text
     assert ".temp 125" in text
@@ -239,10 +239,10 @@ def test_deck_copy_refuses_a_deck_without_its_set_up(tmp_path, cut):
     assert cut in text
     deck = tmp_path / "write.sp"
     deck.write_text(text.replace(cut, "* removed"))
-    with pytest.raises(sim.SimError, match="needs the two kit"):
-        sim.prepare(deck, SCHEMATIC, "tt", tmp_path / "run")
+    with pytest.raises(ngspice.SimError, match="needs the two kit"):
+        ngspice.prepare(deck, SCHEMATIC, "tt", tmp_path / "run")
 
 
 def test_deck_copy_refuses_an_unknown_corner(tmp_path):
-    with pytest.raises(sim.SimError, match="unknown corner nokit"):
-        sim.prepare(WRITE_DECK, SCHEMATIC, "nokit", tmp_path / "run")
+    with pytest.raises(ngspice.SimError, match="unknown corner nokit"):
+        ngspice.prepare(WRITE_DECK, SCHEMATIC, "nokit", tmp_path / "run")

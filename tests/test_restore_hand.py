@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from virsel import benches, kit, netlist, sim, sizes, strike
+from virsel import benches, kit, netlist, ngspice, sizes, strike
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes/trials/redesign.json"
@@ -50,7 +50,7 @@ def device_tables(folder, cell):
     names = ([f"vtp_{step}" for step in range(41)]
              + [f"iv_{end}_{point}" for end in LEVELS for point in range(221)]
              + [f"cap_{end}_{point}" for end in LEVELS for point in range(23)])
-    figures = sim.run(DECK, names, "tt", netlist=cell, folder=folder).figures
+    figures = ngspice.run(DECK, names, "tt", netlist=cell, folder=folder).figures
     return {
         "vsb": np.arange(41) * 0.05,
         "vtp": np.array([figures[f"vtp_{step}"] for step in range(41)]),
@@ -93,7 +93,7 @@ def bench(folder, cell, vnn):
     names = [f"{entry['column']}_{kind}" for entry in columns.values()
              for kind in ("a1", "a2", "before", "start", "db")]
     names += sorted({f"{entry['group']}_rise" for entry in columns.values()})
-    run = sim.run(deck, names, "tt", netlist=cell, folder=folder / "tt")
+    run = ngspice.run(deck, names, "tt", netlist=cell, folder=folder / "tt")
 
     restores = {}
     for line in run.log.splitlines():
@@ -156,7 +156,7 @@ def timed_level(tables, end, start_level, start, stop, t0=None):
     slopes = np.gradient(currents, levels)
     fastest = min(np.interp(levels, cap_levels, caps)[slopes > 0] / slopes[slopes > 0])
     assert STEP < fastest / 50, f"step {STEP:.2e} s against a time constant of {fastest:.2e} s at a1"
-    params = sim.corner_parameters("tt")
+    params = ngspice.corner_parameters("tt")
     level, moment = start_level, start
     while moment < stop:
         injected = strike_current(moment, t0, params)
@@ -246,7 +246,7 @@ def test_timed_level_against_bench_at_first_window(runs):
     # the run on 8f7d698) has met db, which stands at 0.021 V at the rise, and the
     # estimate with db at 0 V gives 0.0005 V.
     tables = runs["tables"]
-    params = sim.corner_parameters("tt")
+    params = ngspice.corner_parameters("tt")
     misses = []
     for end in LEVELS:
         for case in CASES:

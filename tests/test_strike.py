@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, netlist, sim, strike, strikerun
+from virsel import benches, netlist, ngspice, strike, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -51,13 +51,13 @@ let read_check = read_fall + 3e-9
 FIGURES = ["flips", "restore_pct", "restore_pct_late", "charge_error_pct", "excursion_v", "excursion_ns"]
 
 
-def ngspice(folder, deck):
+def run_deck(folder, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (folder / "case.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    sim.check_log(log, folder)
+    ngspice.check_log(log, folder)
     return log
 
 
@@ -82,8 +82,8 @@ def decide(tmp_path, cases, ends=None):
     waves = {column.name: wave for column, (_, _, wave) in zip(columns, cases)}
     template = netlist.environment().from_string('{% import "strike.j2" as struck %}' + DECISION)
     ends = ends or sorted({end for _, end, _ in cases})
-    log = ngspice(tmp_path, template.render(columns=columns, waves=waves, ends=ends))
-    return sim.parse_figures(log, FIGURES + [f"flips_{end}" for end in ends])
+    log = run_deck(tmp_path, template.render(columns=columns, waves=waves, ends=ends))
+    return ngspice.parse_figures(log, FIGURES + [f"flips_{end}" for end in ends])
 
 
 # the case list
@@ -255,14 +255,14 @@ def test_excursion_takes_the_highest_and_longest(tmp_path, first, second):
 def test_missing_waveform_fails(tmp_path):
     wave = held(0)
     del wave["a1"]
-    with pytest.raises(sim.SimError):
+    with pytest.raises(ngspice.SimError):
         decide(tmp_path, [(strike.Case("d", 1, 0, 1.0), "low", wave)])
 
 
 @pytest.mark.parametrize("text", ["flips = nan", "flips = 1.0.0", "flips =", "restore_pct = 3"])
 def test_garbled_or_missing_figure_fails(text):
-    with pytest.raises(sim.SimError):
-        sim.parse_figures(text, ["flips", "restore_pct"])
+    with pytest.raises(ngspice.SimError):
+        ngspice.parse_figures(text, ["flips", "restore_pct"])
 
 
 # the strike's charge against Q, early and late in a run
@@ -289,8 +289,8 @@ def test_delivered_charge_matches_q_early_and_late(tmp_path, tmax, long, toleran
     early, late = 0.3, 60.0
     marks = benches.strike_marks([], [early, late]) if long else benches.strike_marks([early, late])
     template = netlist.environment().from_string('{% import "strike.j2" as struck %}' + CHARGE)
-    log = ngspice(tmp_path, template.render(early=early, late=late, stop=late + 4, marks=marks, tmax=tmax))
-    figures = sim.parse_figures(log, ["q_early", "q_late"])
+    log = run_deck(tmp_path, template.render(early=early, late=late, stop=late + 4, marks=marks, tmax=tmax))
+    figures = ngspice.parse_figures(log, ["q_early", "q_late"])
     assert figures["q_early"] == pytest.approx(Q, rel=tolerance)
     assert figures["q_late"] == pytest.approx(-Q, rel=tolerance)
 
@@ -310,7 +310,7 @@ def run_strike(folder, cases, ends, full=False, **steps):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "strike.sp"
     deck.write_text(benches.render_strike(cases, ends, full, sizes_path=ROOT / "sizes" / "default.json", **steps))
-    return sim.run(deck, ["flips", "restore_pct"], "tt", netlist=ROOT / "signoff" / "hard11t.spice",
+    return ngspice.run(deck, ["flips", "restore_pct"], "tt", netlist=ROOT / "signoff" / "hard11t.spice",
                    folder=folder / "tt")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, sim, strike, strikerun
+from virsel import benches, ngspice, strike, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 READS = ["strike_read_1p0", "strike_read_0p5", "strike_read_0p2"]
@@ -106,19 +106,19 @@ def test_restore_reads_the_worse_end(worse):
 def test_a_missing_total_or_deck_fails():
     broken = parts()
     del broken["strike_read_0p2"]["margin_lost_mv"]
-    with pytest.raises(sim.SimError, match="margin_lost_mv"):
+    with pytest.raises(ngspice.SimError, match="margin_lost_mv"):
         strikerun.merge(broken)
     broken = parts()
     del broken["strike_hold"]["stim_hold_after_ns"]
-    with pytest.raises(sim.SimError, match="stim_hold_after_ns"):
+    with pytest.raises(ngspice.SimError, match="stim_hold_after_ns"):
         strikerun.merge(broken)
     broken = parts()
     del broken["strike_read_1p0"]["stim_lead_ps"]
-    with pytest.raises(sim.SimError, match="stim_lead_ps"):
+    with pytest.raises(ngspice.SimError, match="stim_lead_ps"):
         strikerun.merge(broken)
     broken = parts()
     del broken["strike_read_0p5"]
-    with pytest.raises(sim.SimError, match="strike_read_0p5"):
+    with pytest.raises(ngspice.SimError, match="strike_read_0p5"):
         strikerun.merge(broken)
 
 
@@ -153,12 +153,12 @@ def test_the_decks_hold_each_main_case_once():
     ("strike_read_0p2", lines_of("strike_read_0p2", extra=["case c1 dp_s0_0p2 low flip 0 restore"]), "garbled"),
 ], ids=["a case missing", "a case of another deck", "a case of another onset", "a case twice", "a garbled line"])
 def test_wrong_case_lines_fail(name, text, message):
-    with pytest.raises(sim.SimError, match=message):
+    with pytest.raises(ngspice.SimError, match=message):
         strikerun.case_lines(name, text)
 
 
 def test_an_unknown_deck_fails():
-    with pytest.raises(sim.SimError, match="no strike deck named strike_read"):
+    with pytest.raises(ngspice.SimError, match="no strike deck named strike_read"):
         strikerun.expected_cases("strike_read")
 
 
@@ -183,7 +183,7 @@ def test_signoff_deck_takes_the_header_and_cells():
 @pytest.mark.parametrize("line", [".lib cornerMOShv.lib mos_tt", ".include ../signoff/hard11t.spice",
                                   ".param vdd=1.2 vpp_low=2.4 vnn_low=-1.5"])
 def test_signoff_deck_without_a_part_fails(line):
-    with pytest.raises(sim.SimError, match="needs"):
+    with pytest.raises(ngspice.SimError, match="needs"):
         strikerun.signoff_deck(DECK.replace(line + "\n", ""), "h", "n")
 
 
@@ -228,7 +228,7 @@ def test_command_prints_the_merged_figures_and_every_case(fake):
     folder, environment = fake
     result = command(environment)
     assert result.returncode == 0, result.stderr
-    figures = sim.parse_figures(result.stdout, benches.FIGURES["strike"])
+    figures = ngspice.parse_figures(result.stdout, benches.FIGURES["strike"])
     assert figures["flips"] == 1 and figures["restore_pct"] == 9.25 and figures["margin_mv"] == 88.5
     assert sum(line.startswith("case ") for line in result.stdout.splitlines()) == 96
     # each deck ran in its own folder with signoff's header in place of the kit sections

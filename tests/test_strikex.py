@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, sim, strike, strikerun
+from virsel import benches, ngspice, strike, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -100,7 +100,7 @@ def test_each_onset_lands_at_its_event_within_one_step(tmp_path, name):
                                            sizes_path=ROOT / "sizes" / "default.json"))
     labels = [f"stim_{strike.onset_label(name, event, lead)}_ps" for event, lead in strike.SETS[name]]
     assert set(labels) <= set(benches.FIGURES["strikex"])
-    run = sim.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
+    run = ngspice.run(deck, labels + ["flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
     for (event, lead), label in zip(strike.SETS[name], labels):
         # each onset lead is printed as the time from the strike to its event; one step is 20 ps
         assert run.figures[label] == pytest.approx(lead * 1000, abs=20), label
@@ -126,8 +126,8 @@ def test_an_event_that_never_comes_fails(tmp_path, monkeypatch):
     deck.write_text(benches.render_strikex("near_refresh", one_per_onset("near_refresh")[:1], ["low"],
                                            sizes_path=ROOT / "sizes" / "default.json"))
     assert "meas tran ev_periodic" in deck.read_text()
-    with pytest.raises(sim.SimError):
-        sim.run(deck, ["stim_nr_pr1_ps", "flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(deck, ["stim_nr_pr1_ps", "flips"], "tt", ROOT / "signoff" / "hard11t.spice", tmp_path / "tt")
 
 
 @pytest.mark.parametrize("name", list(benches.STRIKEX_DECKS))
@@ -241,11 +241,11 @@ def test_strikex_set_with_every_case_flipped_gives_a_lost_margin():
 def test_strikex_merge_without_a_deck_or_a_figure_fails():
     parts = decks()
     del parts["strikex_aw_rd1"]
-    with pytest.raises(sim.SimError, match="strikex_aw_rd1"):
+    with pytest.raises(ngspice.SimError, match="strikex_aw_rd1"):
         strikerun.merge_strikex(parts)
     parts = decks()
     del parts["strikex_nr_pr0"]["stim_nr_pr0_ps"]
-    with pytest.raises(sim.SimError, match="stim_nr_pr0_ps"):
+    with pytest.raises(ngspice.SimError, match="stim_nr_pr0_ps"):
         strikerun.merge_strikex(parts)
 
 
@@ -283,9 +283,9 @@ def test_after_write_cases_flip_as_the_v1_probe(tmp_path, monkeypatch):
     probe_figures = [f"{name}.{figure}" for name in V1_CASES.values() for figure in ("flip", "d_low_v", "d_high_v")]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        bench = pool.submit(sim.run, deck, ["flips", "stim_aw_wctr0_ps", "stim_aw_rf0p2_ps"], "tt", cell,
+        bench = pool.submit(ngspice.run, deck, ["flips", "stim_aw_wctr0_ps", "stim_aw_rf0p2_ps"], "tt", cell,
                             tmp_path / "bench")
-        probe = pool.submit(sim.run, ROOT / "doc" / "probes" / "v1.sp", probe_figures, "tt", cell,
+        probe = pool.submit(ngspice.run, ROOT / "doc" / "probes" / "v1.sp", probe_figures, "tt", cell,
                             tmp_path / "probe")
         bench, probe = bench.result(), probe.result()
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import benches, sim
+from virsel import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -40,9 +40,9 @@ def test_reduced_columns_agree_with_the_full_deck(tmp_path):
     full.write_text(benches.render_write(["write", "halfselect"], ("w0", "w1", "h0", "h1", "f0", "f1")))
     names = {"write": benches.FIGURES["write"], "halfselect": benches.FIGURES["halfselect"]}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(sim.run, full, sorted(set(names["write"]) | set(names["halfselect"])), "tt", netlist,
+        whole = pool.submit(ngspice.run, full, sorted(set(names["write"]) | set(names["halfselect"])), "tt", netlist,
                             tmp_path / "full")
-        decks = {name: pool.submit(sim.run, ROOT / "benches" / f"{name}.sp", figures, "tt", netlist, tmp_path / name)
+        decks = {name: pool.submit(ngspice.run, ROOT / "benches" / f"{name}.sp", figures, "tt", netlist, tmp_path / name)
                  for name, figures in names.items()}
         whole = whole.result()
         decks = {name: run.result().figures for name, run in decks.items()}

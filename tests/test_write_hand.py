@@ -4,7 +4,7 @@ import re
 import time
 from pathlib import Path
 
-from virsel import sim
+from virsel import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "signoff/hard11t.spice"
@@ -39,7 +39,7 @@ def simulate(name, body, control, names):
     lines = [HEADER.format(title=f"{name}: hand estimate of the write of 0"), body,
              ".control", "set num_threads=1", *control, ".endc", "", ".end", ""]
     deck.write_text("\n".join(lines))
-    return sim.run(deck, names, "tt", netlist=NETLIST, folder=BUILD / name).figures
+    return ngspice.run(deck, names, "tt", netlist=NETLIST, folder=BUILD / name).figures
 
 
 def switching_point():
@@ -244,7 +244,7 @@ def test_write0_against_hand_estimate():
     assert 0 < access_ps < 100, f"wordline to access {access_ps:.1f} ps"
     hand_ps = access_ps + discharge_ps + rise_ps
 
-    bench_ps = sim.run(BENCH, ["t_write0_ps"], "tt", netlist=NETLIST, folder=BUILD / "bench").figures["t_write0_ps"]
+    bench_ps = ngspice.run(BENCH, ["t_write0_ps"], "tt", netlist=NETLIST, folder=BUILD / "bench").figures["t_write0_ps"]
     ratio = bench_ps / hand_ps
 
     # record for the note

@@ -191,7 +191,7 @@ def signoff(args):
 
 def strike_command(args):
     """virsel strike: every input is checked before anything is written or run."""
-    from . import sim, strike, strikerun
+    from . import ngspice, strike, strikerun
 
     try:
         polarity = {"+": 1, "-": -1, "both": None}.get(args.polarity, "bad")
@@ -210,7 +210,7 @@ def strike_command(args):
                                   args.sizes, args.out)
     except strike.StrikeError as error:
         raise CommandError(str(error)) from None
-    except sim.SimError as error:
+    except ngspice.SimError as error:
         print(f"virsel: strike failed: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(strikerun.table(rows))

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit, netlist, sim, sizes
+from . import kit, netlist, ngspice, sizes
 
 NAME = "hard11t"
 CONFIG = "signoff/hard11t.toml"
@@ -563,7 +563,7 @@ def read_margin(report_dir, corners):
             missing.append(corner)
             continue
         text = _read(log, "run log")
-        error = sim.ERROR.search(text)
+        error = ngspice.ERROR.search(text)
         if error:
             raise DatasheetError(f"{log}: ngspice reported an error ({error.group(0).strip()}), so the run printed no margin to trust")
         found = [match.group(1).strip() for match in map(MARGIN_LINE.match, text.splitlines()) if match]

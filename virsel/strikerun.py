@@ -21,7 +21,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, sim, strike
+from . import benches, ngspice, strike
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {name: ROOT / "benches" / f"{name}.sp" for name in benches.STRIKE_DECKS}
@@ -49,7 +49,7 @@ def stimuli(name):
         return [f"stim_onset_{name.removeprefix('strike_read_')}_ps"] + REFRESH
     if name in benches.STRIKEX_DECKS:
         return [f"stim_{strike.onset_label(*benches.STRIKEX_DECKS[name])}_ps"]
-    raise sim.SimError(f"no strike deck named {name}")
+    raise ngspice.SimError(f"no strike deck named {name}")
 
 
 def expected_cases(name, ends=ENDS):
@@ -57,7 +57,7 @@ def expected_cases(name, ends=ENDS):
     try:
         cases = benches.deck_cases(name)
     except benches.BenchError as error:
-        raise sim.SimError(str(error)) from None
+        raise ngspice.SimError(str(error)) from None
     return {(case.name, end) for end in ends for case in cases}
 
 
@@ -69,16 +69,16 @@ def case_lines(name, log, ends=ENDS):
             continue
         match = CASE.match(line.strip())
         if not match:
-            raise sim.SimError(f"{name}: garbled case line {line.strip()!r}")
+            raise ngspice.SimError(f"{name}: garbled case line {line.strip()!r}")
         key = (match.group(2), match.group(3))
         if key in found:
-            raise sim.SimError(f"{name}: case {key[0]} at the {key[1]} end is printed twice")
+            raise ngspice.SimError(f"{name}: case {key[0]} at the {key[1]} end is printed twice")
         found[key] = line.strip()
     wanted = expected_cases(name, ends)
     if set(found) != wanted:
         missing = sorted(f"{case} {end}" for case, end in wanted - set(found))
         extra = sorted(f"{case} {end}" for case, end in set(found) - wanted)
-        raise sim.SimError(f"{name}: case lines differ from the deck's cases (missing: {', '.join(missing) or 'none'};"
+        raise ngspice.SimError(f"{name}: case lines differ from the deck's cases (missing: {', '.join(missing) or 'none'};"
                            f" not its own: {', '.join(extra) or 'none'})")
     return list(found.values())
 
@@ -86,11 +86,11 @@ def case_lines(name, log, ends=ENDS):
 def check_parts(parts, decks):
     missing = [name for name in decks if name not in parts]
     if missing:
-        raise sim.SimError(f"no figures from the {', '.join(missing)} deck")
+        raise ngspice.SimError(f"no figures from the {', '.join(missing)} deck")
     for name, figures in parts.items():
         absent = [figure for figure in TOTALS + stimuli(name) if figure not in figures]
         if absent:
-            raise sim.SimError(f"{name}: no value for {', '.join(absent)}")
+            raise ngspice.SimError(f"{name}: no value for {', '.join(absent)}")
 
 
 def combine(parts):
@@ -151,18 +151,18 @@ def report(lines, figures):
 
 
 def run(corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/strike", decks=None, bench="strike"):
-    """A bench's decks at one corner through virsel.sim, on the given cell netlist."""
+    """A bench's decks at one corner through virsel.ngspice, on the given cell netlist."""
     decks = decks or BENCH_DECKS[bench]
     folder = Path(folder)
     parts, lines = {}, []
     for name in BENCH_DECKS[bench]:
-        result = sim.run(decks[name], TOTALS + stimuli(name), corner, netlist, folder / name)
+        result = ngspice.run(decks[name], TOTALS + stimuli(name), corner, netlist, folder / name)
         lines += case_lines(name, result.log)
         parts[name] = result.figures
     figures = MERGES[bench](parts)
     log = report(lines, figures)
     (folder / "run.log").write_text(log)
-    return sim.Run(corner, figures, folder, log)
+    return ngspice.Run(corner, figures, folder, log)
 
 
 # under signoff
@@ -187,7 +187,7 @@ def signoff_deck(text, header, netlist):
                 continue
         lines.append(line)
     if found != {"libs": 2, "include": 1, "vdd": 1}:
-        raise sim.SimError(f"a strike deck needs the two kit .lib lines, one .include of hard11t.spice and one "
+        raise ngspice.SimError(f"a strike deck needs the two kit .lib lines, one .include of hard11t.spice and one "
                            f".param vdd= line, and has {found['libs']}, {found['include']} and {found['vdd']}")
     return "\n".join(lines) + "\n"
 
@@ -197,18 +197,18 @@ def run_signoff(environment, bench="strike"):
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     absent = [name for name in names if not environment.get(name)]
     if absent:
-        raise sim.SimError(f"{', '.join(absent)} not set: signoff runs this command, and "
+        raise ngspice.SimError(f"{', '.join(absent)} not set: signoff runs this command, and "
                            "`python -m virsel.sim strike` runs the bench on a schematic")
     header, netlist, where = (Path(environment[name]) for name in names)
     for path in (header, netlist):
         if not path.is_file():
-            raise sim.SimError(f"no file {path}")
-    init = sim.kit_root() / "libs.tech/ngspice/.spiceinit"
-    child = dict(environment, PDK_ROOT=str(sim.kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+            raise ngspice.SimError(f"no file {path}")
+    init = ngspice.kit_root() / "libs.tech/ngspice/.spiceinit"
+    child = dict(environment, PDK_ROOT=str(ngspice.kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     parts, lines, seconds = {}, [], {}
     for name, deck in BENCH_DECKS[bench].items():
         if not deck.is_file():
-            raise sim.SimError(f"no deck {deck}; `make benches` writes it")
+            raise ngspice.SimError(f"no deck {deck}; `make benches` writes it")
         folder = where / name
         if folder.exists():
             shutil.rmtree(folder)
@@ -219,15 +219,15 @@ def run_signoff(environment, bench="strike"):
         try:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=child, capture_output=True, text=True)
         except FileNotFoundError as error:
-            raise sim.SimError("ngspice is not on PATH") from error
+            raise ngspice.SimError("ngspice is not on PATH") from error
         seconds[name] = time.monotonic() - start
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
         if result.returncode != 0:
-            raise sim.SimError(f"ngspice exited with {result.returncode} in {folder}")
-        sim.check_log(log, folder)
+            raise ngspice.SimError(f"ngspice exited with {result.returncode} in {folder}")
+        ngspice.check_log(log, folder)
         lines += case_lines(name, log)
-        parts[name] = sim.parse_figures(log, TOTALS + stimuli(name))
+        parts[name] = ngspice.parse_figures(log, TOTALS + stimuli(name))
     return report(lines, MERGES[bench](parts)), seconds
 
 
@@ -239,7 +239,7 @@ def main(argv=None):
         return 2
     try:
         text, seconds = run_signoff(os.environ, argv[0])
-    except (sim.SimError, OSError) as error:
+    except (ngspice.SimError, OSError) as error:
         print(f"virsel.strikerun: error: {error}", file=sys.stderr)
         return 1
     for name, value in seconds.items():
@@ -256,7 +256,7 @@ if __name__ == "__main__":
 
 CELLS = ("hard11t",)
 CORNER_GROUPS = {"typical": ["tt"], "slow": ["ss_cold", "ss_hot"], "fast": ["ff_cold", "ff_hot"],
-                 "all": list(sim.CORNERS)}
+                 "all": list(ngspice.CORNERS)}
 CASE_SETS = ("main",) + tuple(strike.SETS)
 CHARGE = re.compile(r"^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*([afpn]?)C?$")
 PREFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
@@ -279,12 +279,12 @@ def parse_corners(text):
     for name in (part.strip() for part in text.split(",")):
         if name in CORNER_GROUPS:
             wanted.update(CORNER_GROUPS[name])
-        elif name in sim.CORNERS:
+        elif name in ngspice.CORNERS:
             wanted.add(name)
         else:
-            raise strike.StrikeError(f"unknown corner {name!r}; the corners are {', '.join(sim.CORNERS)}, "
+            raise strike.StrikeError(f"unknown corner {name!r}; the corners are {', '.join(ngspice.CORNERS)}, "
                                      f"and the groups {', '.join(CORNER_GROUPS)}")
-    return [corner for corner in sim.CORNERS if corner in wanted]
+    return [corner for corner in ngspice.CORNERS if corner in wanted]
 
 
 def node_cases(node, polarity=None, sets=CASE_SETS):
@@ -321,9 +321,9 @@ def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity
     for end in ends:
         if end not in strike.WINDOW:
             raise strike.StrikeError(f"no window end {end!r}; the ends are {', '.join(strike.WINDOW)}")
-    unknown = [corner for corner in corners if corner not in sim.CORNERS]
+    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
     if unknown:
-        raise strike.StrikeError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(sim.CORNERS)}")
+        raise strike.StrikeError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(ngspice.CORNERS)}")
     if not corners:
         raise strike.StrikeError("no corner to run")
 
@@ -344,7 +344,7 @@ def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity
 
     def one(job):
         corner, name = job
-        result = sim.run(decks[name], ["flips"], corner, schematic, folder / corner / name, {"q_strike": charge})
+        result = ngspice.run(decks[name], ["flips"], corner, schematic, folder / corner / name, {"q_strike": charge})
         rows = []
         for line in result.log.splitlines():
             if line.startswith("case "):
@@ -355,7 +355,7 @@ def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity
                              "margin_mv": float(values["margin"])})
         expected = sum(len(cases[name]) for _ in ends)
         if len(rows) != expected:
-            raise sim.SimError(f"{folder / corner / name}: {len(rows)} case lines for {expected} cases")
+            raise ngspice.SimError(f"{folder / corner / name}: {len(rows)} case lines for {expected} cases")
         return rows
 
     jobs = [(corner, name) for corner in corners for name in decks]
