@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from virsel import cli
+from virsel import cli, strikerun
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -108,13 +108,18 @@ def test_help_lists_planned_commands(capsys):
     (["--node", "a2", "--polarity", "up"], "polarity 'up' is +, - or both"),
     (["--node", "a2", "--charge", "20x"], "charge '20x' is not a number"),
     (["--node", "a2", "--charge", "0f"], "must lie above 0"),
+    (["--node", "a2", "--charge", "-3f"], "charge '-3f' is negative"),
+    (["--node", "a2", "--charge", "-.3f"], "charge '-.3f' is negative"),
+    (["--node", "a2", "--extracted", "nothing.spice"], "no extracted netlist nothing.spice"),
+    (["--node", "a2", "--extracted"], "no extracted netlist build/signoff/hard11t/netlists/hard11t.spice"),
     (["--node", "a2", "--corner", "nokit"], "unknown corner 'nokit'"),
     (["--node", "a2", "--corner", "tt,"], "unknown corner ''"),
     (["--node", "a2", "--sets", "main,nearby"], "unknown case set nearby"),
     (["--node", "a2", "--ends", "middle"], "no window end 'middle'"),
     (["--node", "a2", "--workers", "0"], "--workers must be at least 1"),
 ], ids=["a1 negative", "a2 positive", "unknown node", "garbled polarity", "garbled charge", "no charge",
-        "unknown corner", "empty corner", "unknown set", "unknown end", "no workers"])
+        "unknown corner", "empty corner", "unknown set", "unknown end", "no workers", "negative charge",
+        "negative charge without a digit", "no such netlist", "no sign-off run"])
 def test_strike_refuses_bad_input_and_writes_nothing(capsys, monkeypatch, tmp_path, argv, message):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["strike", "hard11t", *argv, "--out", str(tmp_path / "runs")]) == 2
@@ -130,15 +135,27 @@ def test_strike_refuses_an_unknown_cell(capsys, tmp_path):
 
 
 def test_strike_runs_a_node_and_prints_its_table(capsys, tmp_path):
-    # the write_row set of a2 at the low end: a negative strike in both states at three onsets
+    # the write_row set of a2 at the low end: a negative strike in both states at three onsets, on a
+    # netlist given as extracted (the schematic, which holds the cell with its ports)
+    netlist = ROOT / "signoff" / "hard11t.spice"
     argv = ["strike", "hard11t", "--node", "a2", "--charge", "20f", "--corner", "tt", "--sets", "write_row",
-            "--ends", "low", "--workers", "1", "--out", str(tmp_path / "runs")]
+            "--ends", "low", "--workers", "2", "--out", str(tmp_path / "runs"), "--extracted", str(netlist)]
     assert cli.main(argv) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0].split() == ["corner", "set", "case", "end", "flip", "restore", "%", "margin", "mV"]
-    rows = [line.split() for line in lines[1:-1]]
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    assert lines[0] == f"netlist: {netlist} (extracted)"
+    assert lines[1].split() == ["corner", "set", "case", "end", "flip", "restore", "%", "margin", "mV"]
+    rows = [line.split() for line in lines[2:-1]]
     assert len(rows) == 6 and all(row[0] == "tt" and row[1] == "write_row" and row[2].startswith("a2n_") for row in rows)
     assert lines[-1].startswith("6 cases, 0 flipped")
+    assert captured.err == "virsel: strike: tt write_row done (1 of 1)\n"
+    assert (tmp_path / "runs" / "hard11t.spice").read_text() == netlist.read_text()
+
+
+def test_strike_names_the_schematic_it_ran(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(strikerun, "campaign", lambda *args, **kwargs: [])
+    assert cli.main(["strike", "hard11t", "--node", "d", "--out", str(tmp_path / "runs")]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "netlist: schematic of sizes/default.json"
 
 
 # --out

@@ -325,6 +325,10 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
     assert coarse[key]["flip"] == fine[key]["flip"]
 
 
+# a reduced column's restore error may lie this far from a full column's, in points of VDD
+RESTORE_POINTS = 0.05
+
+
 def test_reduced_batched_decks_agree_with_full_columns(tmp_path, strike_tt):
     # the full decks run at the low end of the window, where most cases are closest to their limits
     cases = strike.main_cases()
@@ -345,6 +349,6 @@ def test_reduced_batched_decks_agree_with_full_columns(tmp_path, strike_tt):
     for result in results:
         (key, full), = result.items()
         reduced = batched[key]
-        if full["flip"] != reduced["flip"] or abs(full["restore"] - reduced["restore"]) > 1.0:
+        if full["flip"] != reduced["flip"] or abs(full["restore"] - reduced["restore"]) > RESTORE_POINTS:
             differences.append(f"{key}: full {full}, reduced and batched {reduced}")
     assert not differences, "\n".join(differences)

@@ -2,6 +2,7 @@
 signoff runs, and the merged figures against one deck of all cases at tt."""
 
 import os
+import re
 import stat
 import subprocess
 import sys
@@ -271,7 +272,7 @@ def test_command_takes_one_bench(argv):
 TOLERANCE = {"restore": 0.02, "charge": 0.05, "beyond": 0.01, "for": 0.5, "margin": 6.0}
 
 
-def fields(log):
+def fields_of(log):
     found = {}
     for line in log.splitlines():
         if line.startswith("case "):
@@ -282,7 +283,7 @@ def fields(log):
 
 def test_the_decks_agree_with_one_deck_of_all_cases(strike_tt):
     one, split = strike_tt["one"], strike_tt["split"]
-    single, lines = fields(one.log), fields(split.log)
+    single, lines = fields_of(one.log), fields_of(split.log)
     assert len(single) == 96 and single.keys() == lines.keys()
     differences = []
     for key, line in single.items():
@@ -333,12 +334,73 @@ def test_node_cases_take_the_legal_polarities_in_both_states():
 
 
 def test_campaign_from_python(tmp_path):
-    rows = strikerun.campaign("hard11t", "a1", 20e-15, ["tt"], sets=["main"], ends=["low"], workers=1,
-                              sizes_path=ROOT / "sizes" / "default.json", out=tmp_path / "runs")
-    assert len(rows) == 8 and {row["set"] for row in rows} == {"main"}
-    assert all(row["case"].startswith("a1p_") and row["flip"] == 0 for row in rows)
-    # the charge reaches the deck: half of it moves the struck node less far
-    half = strikerun.campaign("hard11t", "a1", 10e-15, ["tt"], sets=["main"], ends=["low"], workers=1,
-                              sizes_path=ROOT / "sizes" / "default.json", out=tmp_path / "half")
-    assert (tmp_path / "half" / "tt" / "main" / "deck.sp").read_text().count(".param q_strike=1e-14") == 1
-    assert sum(row["restore_pct"] for row in half) < sum(row["restore_pct"] for row in rows)
+    sizes = ROOT / "sizes" / "default.json"
+    rows = strikerun.campaign("hard11t", "a2", 20e-15, ["tt"], sets=["write_row"], ends=["low"], workers=2,
+                              sizes_path=sizes, out=tmp_path / "runs", decks=["strikex_wr_wl0p2"])
+    assert [row["case"] for row in rows] == ["a2n_s0_wr_wl0p2", "a2n_s1_wr_wl0p2"]
+    assert all(row["set"] == "write_row" and row["end"] == "low" and row["flip"] == 0 for row in rows)
+    # the campaign runs the bench's own deck, so its rows are the bench's case lines
+    assert (tmp_path / "runs" / "strikex_wr_wl0p2.sp").read_text() == benches.render("strikex_wr_wl0p2")
+    # the charge reaches the deck: half of it pulls a2 less far
+    strikerun.campaign("hard11t", "a2", 10e-15, ["tt"], sets=["write_row"], ends=["low"], workers=2,
+                       sizes_path=sizes, out=tmp_path / "half", decks=["strikex_wr_wl0p2"])
+    deck = (tmp_path / "half" / "tt" / "strikex_wr_wl0p2" / "deck.sp").read_text()
+    assert deck.count(".param q_strike=1e-14") == 1
+    reach = {}
+    for run in ("runs", "half"):
+        log = (tmp_path / run / "tt" / "strikex_wr_wl0p2" / "run.log").read_text()
+        reach[run] = [fields["beyond"] for (case, end), fields in fields_of(log).items()
+                      if case.startswith("a2n_") and end == "low"]
+    assert len(reach["half"]) == 2 and all(half < full for half, full in zip(reach["half"], reach["runs"]))
+
+
+def test_campaign_refuses_decks_without_the_node(tmp_path):
+    with pytest.raises(strike.StrikeError, match="no strike or strikex deck strike_read"):
+        strikerun.campaign("hard11t", "a2", decks=["strike_read"], out=tmp_path / "runs")
+    with pytest.raises(strike.StrikeError, match="hold no case of node a1"):
+        strikerun.campaign("hard11t", "a1", sets=["main"], decks=["strikex_wr_wl0p2"], out=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+# the extracted netlist of a sign-off run
+
+def netlist_file(folder, text):
+    path = folder / "cell.spice"
+    path.write_text(text)
+    return path
+
+
+def test_extracted_netlist_of_the_cell_is_taken(tmp_path):
+    schematic = (ROOT / "signoff" / "hard11t.spice").read_text()
+    path = netlist_file(tmp_path, "* hard11t, extracted by Magic\n" + schematic)
+    assert strikerun.extracted_netlist("hard11t", path) == path
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist"),
+    (".subckt sram6t BL WL WLB VDD VSS\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n",
+     "holds no subcircuit hard11t (it holds sram6t)"),
+    (".subckt hard11t BL WL WLB RF RFB VDD VSS WCT\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n",
+     "has the ports BL WL WLB RF RFB VDD VSS WCT"),
+    (".subckt hard11t BL WL WLB RF RFB WCT VDD VSS\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n",
+     "has no .ends"),
+    (".subckt hard11t BL WL WLB RF RFB WCT VDD VSS\nC0 a b 1f\n.ends\n", "holds no device of the kit"),
+    ("\x00\x01 gds \xff", "holds no .subckt"),
+], ids=["missing", "another cell", "other ports", "cut off", "no devices", "garbled"])
+def test_extracted_netlist_that_is_not_the_cell_is_refused(tmp_path, text, message):
+    path = tmp_path / "cell.spice" if text is None else netlist_file(tmp_path, text)
+    with pytest.raises(strike.StrikeError, match=re.escape(message)):
+        strikerun.extracted_netlist("hard11t", path)
+
+
+def test_extracted_netlist_defaults_to_the_sign_off_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(strike.StrikeError, match="no extracted netlist build/signoff/hard11t/netlists/hard11t.spice"):
+        strikerun.extracted_netlist("hard11t")
+
+
+def test_unreadable_netlist_is_refused(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_bytes(b"\xff\xfe\x00 not text")
+    with pytest.raises(strike.StrikeError, match="can't be read as a netlist"):
+        strikerun.extracted_netlist("hard11t", path)

@@ -102,7 +102,7 @@ class Column:
     name: str
     others: int
     roles: list = field(default_factory=list)
-    # a reduced column keeps only the access devices and M11 gates of rows 1 to 15
+    # a reduced column keeps only the access devices of rows 1 to 15 and their gates on RF, RFB and WCT
     full: bool = True
 
     @property
@@ -418,8 +418,49 @@ def access_load(sizes_path="sizes/default.json", names=("M1", "M2")):
     return load
 
 
+# gates that a reduced column's untouched rows put on its column lines (rows 1 to 15) and on the
+# wordlines of row 1 (row 1 only), with their channel ends on db of those rows, as cells that hold
+# their data leave a1 and a2 there
+COLUMN_GATES = {"rf": "M8", "rfb": "M5", "wct": "M11"}
+ROW_GATES = {"wl": "M7", "wlb": "M6"}
+
+
+@dataclass(frozen=True)
+class GateLoad:
+    device: str
+    gate: str
+    channel: str
+    body: str
+    rows: int
+
+
+def gate_loads(columns, nets, rows=ROWS):
+    """One load for each gate, net and db level, with the number of reduced columns that share it.
+
+    columns are (name, others) pairs, others being the data of rows 1 to 15; nets maps a column to
+    the net of each of its lines (rf, rfb, wct, and wl and wlb for the wordlines of row 1)."""
+    found = {}
+    for name, others in columns:
+        db = "0" if others == 1 else "vdd"
+        for line, net in nets[name].items():
+            if line in COLUMN_GATES:
+                device, count = COLUMN_GATES[line], rows - 1
+            elif line in ROW_GATES:
+                device, count = ROW_GATES[line], 1
+            else:
+                raise BenchError(f"no gate load for the {line} line of column {name}")
+            channel = "0" if device == "M11" else db
+            body = "vdd" if device in ("M5", "M6") else "0"
+            key = GateLoad(device, net, channel, body, count)
+            found[key] = found.get(key, 0) + 1
+    return sorted(found.items(), key=lambda item: (item[0].gate, item[0].device, item[0].channel))
+
+
+GATE_DEVICES = ("M1", "M2", "M5", "M6", "M7", "M8", "M11")
+
+
 def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path="sizes/default.json",
-                  tmax=0.02, hold_tmax=HOLD_TMAX):
+                  tmax=0.02, hold_tmax=HOLD_TMAX, note=None):
     plan = strike_bench(cases, ends, full)
     sources = {}
 
@@ -450,6 +491,7 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
         group["wct"] = sorted({group["lines"][column.name]["wct"] for column in group["columns"]})
         if len(group["wct"]) != 1:
             raise BenchError(f"the columns of the {group_name} group need one WCT waveform")
+        group["loads"] = [] if full else strike_gate_loads(group, group_name)
 
     waves = {name: text for (kind, text), name in sources.items()}
     times = {name: [column.t0 for column in group["columns"]] for name, group in plan["groups"].items()}
@@ -458,12 +500,13 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
     marks = {"read": strike_marks(rises=times.get("read", []), fine=rises.get("read", [])),
              "hold": strike_marks(strikes=times.get("hold", []), edges=edges(hold_waves), fine=rises.get("hold", []))}
     template = environment().get_template("strike.sp.j2")
-    return template.render(rows=ROWS, waves=waves, marks=marks, load=access_load(sizes_path),
+    return template.render(rows=ROWS, waves=waves, marks=marks, load=access_load(sizes_path, GATE_DEVICES),
                            diffusion=DIFFUSION, window=strike.WINDOW, flip_check=FLIP_CHECK,
-                           tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, **plan)
+                           tmax=tmax, hold_tmax=hold_tmax, t_ref=strike.T_REF, note=note, **plan)
 
 
-def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02):
+def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02,
+                   note=None):
     """The strikex deck of one review set, its columns reduced as in the strike bench."""
     plan = strikex_bench(name, cases, ends)
     group = plan["groups"][name]
@@ -486,15 +529,25 @@ def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="size
     group["wct"] = sorted({group["lines"][column.name]["wct"] for column in group["columns"]})
     if len(group["wct"]) != 1:
         raise BenchError(f"the columns of the {name} set need one WCT waveform")
+    group["loads"] = strike_gate_loads(group, name)
     waves = {source: text for (kind, text), source in sources.items()}
     measured = group["measured"]
     marks = strike_marks(rises=sorted({column.t0 for column in group["columns"]}),
                          fine=[(measured.wl_rise + RISE_WINDOW[0], measured.wl_rise + RISE_WINDOW[1])])
     template = environment().get_template("strikex.sp.j2")
     return with_saves(template.render(name=name, group=group, rows=ROWS, waves=waves, marks=marks,
-                                      load=access_load(sizes_path, ("M1", "M2", "M11")), diffusion=DIFFUSION,
+                                      load=access_load(sizes_path, GATE_DEVICES), diffusion=DIFFUSION,
                                       window=strike.WINDOW,
-                                      flip_check=FLIP_CHECK, tmax=tmax, **plan))
+                                      flip_check=FLIP_CHECK, tmax=tmax, note=note, **plan))
+
+
+def strike_gate_loads(group, group_name):
+    """Gate loads of a strike group's reduced columns, on its refresh lines, WCT and row 1."""
+    columns = [(column.name, column.others) for column in group["columns"]]
+    nets = {column.name: {"rf": group["lines"][column.name]["rf"], "rfb": group["lines"][column.name]["rfb"],
+                          "wct": f"wct_{group_name}", "wl": f"wl1_{group_name}", "wlb": f"wlb1_{group_name}"}
+            for column in group["columns"]}
+    return gate_loads(columns, nets)
 
 
 def sequence(kinds, first=0.2):
@@ -611,6 +664,22 @@ STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset[:3])}": onset[:3] for onse
 DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
 
 
+# largest solver step of each strike and strikex deck (ns) where it differs from TMAX. A deck takes a
+# larger step only where tests/test_steps.py finds the same figures at tt as at TMAX, within the
+# plan's bounds, and the deck's comment gives that comparison.
+TMAX = 0.02
+STEPS = {}
+
+
+def deck_steps(name):
+    """The step arguments of a strike or strikex deck: its tmax, and the comparison behind it."""
+    return {"tmax": STEPS.get(name, (TMAX, None))[0]}
+
+
+def step_note(name):
+    return STEPS.get(name, (TMAX, None))[1]
+
+
 def strike_group(case):
     return "hold" if case.onset == strike.HOLD else "read"
 
@@ -629,7 +698,9 @@ def render_strike_deck(name, sizes_path="sizes/default.json", ends=tuple(strike.
     """One of the strike bench's decks: the main cases of its onset, at the given window ends."""
     if name not in STRIKE_DECKS:
         raise BenchError(f"no strike deck named {name}; the decks are {', '.join(STRIKE_DECKS)}")
-    return with_saves(render_strike(deck_cases(name), ends, full, sizes_path=sizes_path, **steps))
+    steps = deck_steps(name) | steps
+    return with_saves(render_strike(deck_cases(name), ends, full, sizes_path=sizes_path, note=step_note(name),
+                                    **steps))
 
 
 # the write bench's two decks and the columns that each measures, full; the others are reduced
@@ -642,9 +713,14 @@ def render_write(parts, measured, sizes_path="sizes/default.json"):
     deck that the reduced columns are checked against."""
     plan = write_bench(measured)
     wordlines, lines = stimuli(plan["columns"], plan["cycles"])
+    reduced = [column for column in plan["columns"] if not column.full]
+    loads = gate_loads([(column.name, column.others) for column in reduced],
+                       {column.name: {line: f"{line}_{column.name}" for line in ("rf", "rfb", "wct")}
+                        for column in reduced})
     template = environment().get_template("write.sp.j2")
     return with_saves(template.render(parts=list(parts), rows=ROWS, wordline=wordlines[0], lines=lines, **plan,
-                                      load=access_load(sizes_path, ("M1", "M2", "M11")), diffusion=DIFFUSION,
+                                      loads=loads,
+                                      load=access_load(sizes_path, GATE_DEVICES), diffusion=DIFFUSION,
                                       write_check=WRITE_CHECK))
 
 
@@ -654,7 +730,8 @@ def render(name, sizes_path="sizes/default.json"):
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)
     if name in STRIKEX_DECKS:
-        return render_strikex(STRIKEX_DECKS[name][0], deck_cases(name), sizes_path=sizes_path)
+        return render_strikex(STRIKEX_DECKS[name][0], deck_cases(name), sizes_path=sizes_path,
+                              note=step_note(name), **deck_steps(name))
     if name in WRITE_DECKS:
         return render_write([name], WRITE_DECKS[name], sizes_path)
     if name != "read":

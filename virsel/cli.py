@@ -206,14 +206,21 @@ def strike_command(args):
         strikerun.node_cases(args.node, polarity, sets)
         if args.workers < 1:
             raise strike.StrikeError("--workers must be at least 1")
+        if args.extracted is not None:
+            source = strikerun.extracted_netlist(args.cell, args.extracted or None)
+            heading = f"{source} (extracted)"
+        else:
+            source = None
+            heading = f"schematic of {args.sizes}"
         rows = strikerun.campaign(args.cell, args.node, charge, corners, polarity, sets, ends, args.workers,
-                                  args.sizes, args.out)
+                                  args.sizes, args.out, source, progress=lambda line: print(
+                                      f"virsel: strike: {line}", file=sys.stderr, flush=True))
     except strike.StrikeError as error:
         raise CommandError(str(error)) from None
     except ngspice.SimError as error:
         print(f"virsel: strike failed: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(strikerun.table(rows))
+    sys.stdout.write(strikerun.table(rows, heading))
     return 0
 
 
@@ -269,9 +276,10 @@ def parser():
                               description="Strike one node of a cell, with each of its legal polarities or the one "
                                           "given, in both stored states, over the main cases of rows 1 and 2 and the "
                                           "four review sets, at both ends of the boost window, on the schematic of "
-                                          "the sizes. Each case set runs as one ngspice deck on one thread, at most "
-                                          "--workers at a time, and the table gives each case's flip, restore error "
-                                          "and margin.")
+                                          "the sizes or on the extracted netlist of a sign-off run. The cases run in "
+                                          "the decks of the strike and strikex benches, one onset each, each deck as "
+                                          "one ngspice on one thread, at most --workers at a time, and the table "
+                                          "gives each case's flip, restore error and margin.")
     hit.add_argument("cell", help="the cell to strike: hard11t")
     hit.add_argument("--node", required=True, help="a1, a2, d or db")
     hit.add_argument("--polarity", default="both", help="+, - or both legal ones (default both)")
@@ -282,7 +290,11 @@ def parser():
                      help="case sets, comma separated (default all five)")
     hit.add_argument("--ends", default="low,high", help="ends of the boost window (default low,high)")
     hit.add_argument("--workers", type=int, default=cores, help=f"ngspice runs at a time (default {cores})")
-    hit.add_argument("--sizes", default="sizes/default.json", help="device sizes in JSON")
+    hit.add_argument("--sizes", default="sizes/default.json",
+                     help="device sizes in JSON, for the schematic and the benches' column loads")
+    hit.add_argument("--extracted", nargs="?", const="", metavar="NETLIST",
+                     help="strike the extracted netlist of a sign-off run in place of the schematic "
+                          "(default NETLIST: build/signoff/CELL/netlists/CELL.spice)")
     hit.add_argument("--out", default="build/strike", help="run folder (default build/strike)")
     hit.set_defaults(action=strike_command)
 
@@ -301,7 +313,14 @@ def main(argv=None):
         print(f"virsel: {argv[0]} is planned and not built yet", file=sys.stderr)
         return 2
 
-    args = parser().parse_args(argv)
+    # argparse reads a negative charge as an option, so it is joined to its flag and refused by its own check
+    joined = []
+    for word in argv:
+        if joined and joined[-1] == "--charge" and word.startswith("-") and not word.startswith("--") and word != "-h":
+            joined[-1] = f"--charge={word}"
+        else:
+            joined.append(word)
+    args = parser().parse_args(joined)
     try:
         return args.action(args)
     except (kit.KitError, CommandError) as error:

@@ -264,6 +264,8 @@ PREFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 def parse_charge(text):
     """A strike's charge in coulombs from 20f, 20fC, 0.02p or 2e-14."""
+    if text.strip().startswith("-"):
+        raise strike.StrikeError(f"charge {text!r} is negative; give its size, and the sign with --polarity")
     match = CHARGE.match(text.strip())
     if not match:
         raise strike.StrikeError(f"charge {text!r} is not a number with an optional a, f, p or n prefix, such as 20f")
@@ -307,13 +309,60 @@ def node_cases(node, polarity=None, sets=CASE_SETS):
     return found
 
 
+EXTRACTED = "build/signoff/{cell}/netlists/{cell}.spice"
+PORTS = {"hard11t": "BL WL WLB RF RFB WCT VDD VSS"}
+KIT_DEVICES = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b")
+
+
+def extracted_netlist(cell, path=None):
+    """The extracted netlist of a sign-off run, checked to hold the named cell with its ports."""
+    path = Path(path or EXTRACTED.format(cell=cell))
+    if not path.is_file():
+        raise strike.StrikeError(f"no extracted netlist {path}; a sign-off run (`virsel signoff {cell}`) writes it")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise strike.StrikeError(f"{path} can't be read as a netlist: {error}") from None
+    heads = re.findall(r"^\.subckt\s+(\S+)(.*)$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if not heads:
+        raise strike.StrikeError(f"{path} holds no .subckt; it is not a netlist of a cell")
+    found = {name: ports.split() for name, ports in heads}
+    if cell not in found:
+        raise strike.StrikeError(f"{path} holds no subcircuit {cell} (it holds {', '.join(found)})")
+    if found[cell] != PORTS[cell].split():
+        raise strike.StrikeError(f"{path}: {cell} has the ports {' '.join(found[cell])}, not {PORTS[cell]}")
+    body = text.split(f".subckt {cell}", 1)[1] if f".subckt {cell}" in text else text
+    if not re.search(r"^\.ends\b", body, flags=re.MULTILINE | re.IGNORECASE):
+        raise strike.StrikeError(f"{path}: the subcircuit {cell} has no .ends")
+    if not KIT_DEVICES.search(body.split(".ends", 1)[0]):
+        raise strike.StrikeError(f"{path}: the subcircuit {cell} holds no device of the kit")
+    return path
+
+
+def campaign_decks(cases, sizes_path):
+    """The bench decks that hold the given cases, whole, so that every case line is the one that the
+    bench prints at that corner: (set, deck name, text)."""
+    decks = []
+    for name, listed in cases.items():
+        for deck in benches.STRIKE_DECKS if name == "main" else benches.STRIKEX_DECKS:
+            if set(listed) & set(benches.deck_cases(deck)):
+                decks.append((name, deck, benches.render(deck, sizes_path)))
+    return decks
+
+
 def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity=None, sets=CASE_SETS,
-             ends=tuple(strike.WINDOW), workers=None, sizes_path="sizes/default.json", out="build/strike"):
+             ends=tuple(strike.WINDOW), workers=None, sizes_path="sizes/default.json", out="build/strike",
+             netlist=None, progress=None, decks=None):
     """Strike one node at the given corners, each deck in its own ngspice on one thread, at most
-    workers at a time; one row for each case, end and corner: flip, restore error and margin."""
+    workers at a time; one row for each case, end and corner: flip, restore error and margin.
+
+    netlist is a cell netlist to strike in place of the schematic of the sizes, such as the
+    extracted one of a sign-off run; progress, where given, is called with a line of text as each
+    corner and set finishes; decks, where given, keeps only the cases of those bench decks."""
+    import threading
     from concurrent.futures import ThreadPoolExecutor
 
-    from . import netlist
+    from . import netlist as netlists
 
     if cell not in CELLS:
         raise strike.StrikeError(f"no cell {cell!r} to strike; the cells are {', '.join(CELLS)}")
@@ -326,47 +375,75 @@ def campaign(cell="hard11t", node="a2", charge=20e-15, corners=("tt",), polarity
         raise strike.StrikeError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(ngspice.CORNERS)}")
     if not corners:
         raise strike.StrikeError("no corner to run")
+    if decks is not None:
+        unknown = [deck for deck in decks if deck not in benches.STRIKE_DECKS and deck not in benches.STRIKEX_DECKS]
+        if unknown:
+            raise strike.StrikeError(f"no strike or strikex deck {', '.join(unknown)}")
+        cases = {name: [case for case in listed if any(case in benches.deck_cases(deck) for deck in decks)]
+                 for name, listed in cases.items()}
+        cases = {name: listed for name, listed in cases.items() if listed}
+        if not cases:
+            raise strike.StrikeError(f"the decks {', '.join(decks)} hold no case of node {node}")
+    source = extracted_netlist(cell, netlist) if netlist is not None else None
 
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
-    schematic = folder / f"{cell}.spice"
-    schematic.write_text(netlist.hard11t(sizes_path))
-    decks = {}
-    for name, listed in cases.items():
-        if not listed:
-            continue
-        deck = folder / f"{name}.sp"
-        if name == "main":
-            deck.write_text(benches.with_saves(benches.render_strike(listed, ends, sizes_path=sizes_path)))
-        else:
-            deck.write_text(benches.render_strikex(name, listed, ends, sizes_path=sizes_path))
-        decks[name] = deck
+    cell_netlist = folder / f"{cell}.spice"
+    if source is None:
+        cell_netlist.write_text(netlists.hard11t(sizes_path))
+    else:
+        shutil.copy(source, cell_netlist)
+    runs = {}
+    for name, deck, text in campaign_decks(cases, sizes_path):
+        path = folder / f"{deck}.sp"
+        path.write_text(text)
+        runs[deck] = (name, path)
+
+    remaining = {}
+    for corner in corners:
+        for name, _ in runs.values():
+            remaining[(corner, name)] = remaining.get((corner, name), 0) + 1
+    done = []
+    lock = threading.Lock()
 
     def one(job):
-        corner, name = job
-        result = ngspice.run(decks[name], ["flips"], corner, schematic, folder / corner / name, {"q_strike": charge})
+        corner, deck = job
+        name, path = runs[deck]
+        result = ngspice.run(path, ["flips"], corner, cell_netlist, folder / corner / deck, {"q_strike": charge})
+        wanted = {(case.name, end) for case in cases[name] if case in set(benches.deck_cases(deck)) for end in ends}
         rows = []
-        for line in result.log.splitlines():
-            if line.startswith("case "):
-                words = line.split()
-                values = dict(zip(words[4::2], words[5::2]))
-                rows.append({"corner": corner, "set": name, "case": words[2], "end": words[3],
-                             "flip": int(float(values["flip"])), "restore_pct": float(values["restore"]),
-                             "margin_mv": float(values["margin"])})
-        expected = sum(len(cases[name]) for _ in ends)
+        for line in case_lines(deck, result.log):
+            words = line.split()
+            if (words[2], words[3]) not in wanted:
+                continue
+            values = dict(zip(words[4::2], words[5::2]))
+            rows.append({"corner": corner, "set": name, "case": words[2], "end": words[3],
+                         "flip": int(float(values["flip"])), "restore_pct": float(values["restore"]),
+                         "margin_mv": float(values["margin"])})
+        expected = len(wanted)
         if len(rows) != expected:
-            raise ngspice.SimError(f"{folder / corner / name}: {len(rows)} case lines for {expected} cases")
+            raise ngspice.SimError(f"{folder / corner / deck}: {len(rows)} case lines for {expected} cases")
+        with lock:
+            remaining[(corner, name)] -= 1
+            if remaining[(corner, name)] == 0:
+                done.append((corner, name))
+                if progress:
+                    progress(f"{corner} {name} done ({len(done)} of {len(remaining)})")
         return rows
 
-    jobs = [(corner, name) for corner in corners for name in decks]
+    jobs = [(corner, deck) for corner in corners for deck in runs]
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
-        return [row for rows in pool.map(one, jobs) for row in rows]
+        rows = [row for rows in pool.map(one, jobs) for row in rows]
+    order = {name: index for index, name in enumerate(CASE_SETS)}
+    return sorted(rows, key=lambda row: (list(ngspice.CORNERS).index(row["corner"]), order[row["set"]]))
 
 
-def table(rows):
-    """The campaign's rows as a text table, one line for each case, end and corner."""
-    lines = [f"{'corner':8} {'set':13} {'case':24} {'end':4} {'flip':>4} {'restore %':>9} {'margin mV':>9}"]
+def table(rows, netlist=None):
+    """The campaign's rows as a text table, one line for each case, end and corner, under a heading
+    that names the netlist that ran."""
+    lines = [f"netlist: {netlist}"] if netlist else []
+    lines += [f"{'corner':8} {'set':13} {'case':24} {'end':4} {'flip':>4} {'restore %':>9} {'margin mV':>9}"]
     for row in rows:
         lines.append(f"{row['corner']:8} {row['set']:13} {row['case']:24} {row['end']:4} {row['flip']:4d} "
                      f"{row['restore_pct']:9.2f} {row['margin_mv']:9.1f}")

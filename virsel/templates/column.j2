@@ -45,12 +45,19 @@ XM2 bl wlb level vdd {{ m2.type }} w={rows*{{ m2.w }}e-6} l={{ m2.l }}u ng=1
 .ends {{ name }}
 {%- endmacro %}
 
-{% macro column(name, wave, rows, start, others, full=true, m11=none) -%}
+{% macro gates(prefix, loads, load) -%}
+{%- for item, count in loads %}
+{%- set device = load[item.device] %}
+Xgates_{{ prefix }}{{ loop.index0 }} {{ item.channel }} {{ item.gate }} {{ item.channel }} {{ item.body }} {{ device.type }} w={{ '%g' % (item.rows * device.w) }}u l={{ device.l }}u ng=1{{ (' m=%d' % count) if count > 1 else '' }}
+{%- endfor %}
+{%- endmacro %}
+
+{% macro column(name, wave, rows, start, others, full=true) -%}
 {%- if full -%}
 * column {{ name }}: row 0 starts at {{ start }} and rows 1 to {{ rows - 1 }} hold {{ others }}
 {%- else -%}
 * column {{ name }}, reduced: row 0 starts at {{ start }}, and rows 1 to {{ rows - 1 }} keep only their access
-* devices, their cell side at {{ others }}, and the gates of M11
+* devices, their cell side at {{ others }}, and their gates on the column lines (below)
 {%- endif %}
 Vwct_{{ name }}_in wct_{{ name }}_in 0 PWL({{ wave.wct.spice() }})
 Xwct_{{ name }}_buffer wct_{{ name }}_in wct_{{ name }} vdd 0 bench_buffer
@@ -69,7 +76,6 @@ X{{ name }}_{{ row }} bl_{{ name }} 0 vdd rf_{{ name }} rfb_{{ name }} wct_{{ na
 {%- endfor %}
 {%- else %}
 X{{ name }}_rest bl_{{ name }} 0 vdd {{ "vdd" if others == 1 else "0" }} vdd 0 bench_access rows={{ rows - 1 }}
-Xwct_load_{{ name }} 0 wct_{{ name }} 0 0 {{ m11.type }} w={{ '%g' % ((rows - 1) * m11.w) }}u l={{ m11.l }}u ng=1
 {%- endif %}
 {%- endmacro %}
 
