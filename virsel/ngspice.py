@@ -44,6 +44,11 @@ def corner_parameters(corner, limits=LIMITS):
     raise SimError(f"{limits} has no corner {corner}")
 
 
+def cores():
+    """The cores that this process may use, one ngspice thread each."""
+    return len(os.sched_getaffinity(0))
+
+
 def kit_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     if not (root / "libs.tech/ngspice/.spiceinit").is_file():

@@ -38,7 +38,9 @@ TOTALS = SUMMED + GREATEST + LEAST
 # the deck's own timing, which only one deck measures; the refresh of the read is measured by every
 # read deck, and the least of them is the bench's
 REFRESH = ["stim_lead_ps", "stim_hold_ps"]
-CASE = re.compile(r"^case (c\d+) (\S+) (\S+) flip \S+ restore \S+ charge \S+ beyond \S+ for \S+ margin \S+$")
+VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CASE = re.compile(rf"^case (c\d+) (\S+) (\S+) flip {VALUE} restore {VALUE} charge {VALUE} beyond {VALUE} "
+                  rf"for {VALUE} margin {VALUE}$")
 
 
 def stimuli(name):
@@ -143,6 +145,57 @@ def merge_strikex(parts):
 
 
 MERGES = {"strike": merge, "strikex": merge_strikex}
+
+
+# how far a deck at a larger tmax may lie from the same deck at 20 ps (the plan, Figures and benches)
+STEP_BOUNDS = {"restore": 0.05, "margin": 3.0, "beyond": 0.003, "charge": 0.2}
+FIGURE_BOUNDS = {"restore_pct_low": 0.05, "restore_pct_high": 0.05, "restore_pct_late": 0.05,
+                 "margin_held_mv": 3.0, "margin_lost_mv": 3.0, "hold_compare_mv": 3.0, "excursion_v": 0.003,
+                 "charge_error_pct": 0.2}
+EQUAL_FIGURES = ["flips_low", "flips_high", "held_cases"]
+# crossings are interpolated between solver steps, and a lead near zero can't move by 1% of itself
+TIME_SHARE = 0.01
+TIME_FLOOR_PS = 1.0
+
+
+def step_differences(name, coarse, fine):
+    """Where a deck's log at a larger tmax (coarse) lies outside the plan's bounds from its log at
+    20 ps (fine), and the largest difference of each kind. The time that each case spends beyond
+    its rail is not compared, because it turns on where a slow tail crosses the rail, and the
+    deck at 20 ps moved it by up to 10% against 10 ps at tt."""
+    found, largest = [], {}
+
+    def check(what, kind, a, b, bound):
+        difference = abs(a - b)
+        largest[kind] = max(largest.get(kind, 0.0), difference)
+        if difference > bound:
+            found.append(f"{what}: {a:g} against {b:g} at 20 ps")
+
+    coarse_lines = {tuple(line.split()[2:4]): line.split() for line in case_lines(name, coarse)}
+    fine_lines = {tuple(line.split()[2:4]): line.split() for line in case_lines(name, fine)}
+    for key, words in coarse_lines.items():
+        values = dict(zip(words[4::2], map(float, words[5::2])))
+        reference = dict(zip(fine_lines[key][4::2], map(float, fine_lines[key][5::2])))
+        if values["flip"] != reference["flip"]:
+            found.append(f"{' '.join(key)} flip: {values['flip']:g} against {reference['flip']:g} at 20 ps")
+        for field, bound in STEP_BOUNDS.items():
+            check(f"{' '.join(key)} {field}", field, values[field], reference[field], bound)
+
+    names = TOTALS + stimuli(name)
+    figures, reference = ngspice.parse_figures(coarse, names), ngspice.parse_figures(fine, names)
+    for figure in EQUAL_FIGURES:
+        if figures[figure] != reference[figure]:
+            found.append(f"{figure}: {figures[figure]:g} against {reference[figure]:g} at 20 ps")
+    for figure, bound in FIGURE_BOUNDS.items():
+        check(figure, figure, figures[figure], reference[figure], bound)
+    for figure in ["excursion_ns"] + stimuli(name):
+        scale = max(abs(reference[figure]), TIME_FLOOR_PS / TIME_SHARE if figure.endswith("_ps") else 0.0)
+        difference = abs(figures[figure] - reference[figure])
+        share = difference / scale if scale else float(difference > 0)
+        largest["time_share"] = max(largest.get("time_share", 0.0), share)
+        if share > TIME_SHARE:
+            found.append(f"{figure}: {figures[figure]:g} against {reference[figure]:g} at 20 ps")
+    return found, largest
 
 
 def report(lines, figures):
