@@ -72,8 +72,9 @@ datasheet: $(STAMP)
 	$(PY) -m virsel.datasheet --report build/signoff/hard11t --out doc/datasheet.rst
 
 # tests
+# one pytest worker for each core this make may use; tests that share the strike bench's tt run stay on one worker
 test: $(STAMP)
-	@$(PY) -m pytest -q tests; status=$$?; \
+	@$(PY) -m pytest -q -n $$(nproc) --dist loadgroup tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests" >&2; fi; \
 	exit $$status
 

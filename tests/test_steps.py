@@ -22,16 +22,16 @@ def at_reference_step(name):
 
 @pytest.fixture(scope="session")
 def step_logs(strike_tt, tmp_path_factory):
-    """Each deck's log at its own tmax and at 20 ps. The strike bench's read decks at their own tmax
-    come from the run that the strike tests share."""
+    """Each deck at its own tmax and at 20 ps. The strike bench's read decks at their own tmax come
+    from the run that the strike tests share."""
     folder = tmp_path_factory.mktemp("steps")
     jobs = []
     for name in benches.STEPS:
-        if name not in benches.STRIKE_DECKS:
-            jobs.append((name, "coarse", ROOT / "benches" / f"{name}.sp"))
         reference = folder / f"{name}_reference.sp"
         reference.write_text(at_reference_step(name))
         jobs.append((name, "fine", reference))
+        if name not in benches.STRIKE_DECKS:
+            jobs.append((name, "coarse", ROOT / "benches" / f"{name}.sp"))
 
     def one(job):
         name, kind, deck = job
@@ -47,6 +47,8 @@ def step_logs(strike_tt, tmp_path_factory):
     return logs
 
 
+# the fixture runs once, on the worker that takes the strike tests' shared run
+@pytest.mark.xdist_group("strike_tt")
 @pytest.mark.parametrize("name", list(benches.STEPS))
 def test_deck_at_its_tmax_agrees_with_20_ps(step_logs, name):
     found, largest = strikerun.step_differences(name, step_logs[name]["coarse"], step_logs[name]["fine"])

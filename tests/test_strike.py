@@ -329,6 +329,7 @@ def test_restore_error_agrees_with_a_5_ps_run(tmp_path):
 RESTORE_POINTS = 0.05
 
 
+@pytest.mark.xdist_group("strike_tt")
 def test_reduced_batched_decks_agree_with_full_columns(tmp_path, strike_tt):
     # the full decks run at the low end of the window, where most cases are closest to their limits
     cases = strike.main_cases()

@@ -281,6 +281,7 @@ def fields_of(log):
     return found
 
 
+@pytest.mark.xdist_group("strike_tt")
 def test_the_decks_agree_with_one_deck_of_all_cases(strike_tt):
     one, split = strike_tt["one"], strike_tt["split"]
     single, lines = fields_of(one.log), fields_of(split.log)

@@ -681,27 +681,12 @@ class Step:
 TMAX = 0.02
 # a deck takes a larger step only where tests/test_steps.py finds the same flips at tt as at TMAX and
 # every figure within the plan's bounds; the figures below are that comparison on the decks of
-# 8bd98f5, one ngspice on each of two cores
+# 8bd98f5, one ngspice on each of two cores. The strikex decks met the same bounds at 40 ps, but
+# their comparison would cost the tests about as much as the step saves each sign-off run.
 STEPS = {
     "strike_read_0p2": Step(0.04, 0.4, 0.0004, 0.014, 0.02, 4.8, 6.3),
     "strike_read_0p5": Step(0.04, 0.7, 0.0007, 0.017, 0.04, 4.7, 5.8),
     "strike_read_1p0": Step(0.04, 1.3, 0.0015, 0.013, 0.04, 4.8, 6.2),
-    "strikex_aw_rd0p2": Step(0.04, 0.0, 0.0003, 0.009, 0.19, 5.8, 7.6),
-    "strikex_aw_rd0p5": Step(0.04, 1.2, 0.0008, 0.002, 0.02, 5.6, 7.6),
-    "strikex_aw_rd1": Step(0.04, 0.4, 0.0013, 0.024, 0.02, 5.5, 7.5),
-    "strikex_aw_rf0p2": Step(0.04, 0.2, 0.0005, 0.030, 0.25, 5.6, 7.5),
-    "strikex_aw_wctr0": Step(0.04, 0.6, 0.0002, 0.008, 0.32, 5.7, 7.3),
-    "strikex_aw_wlf0": Step(0.04, 1.0, 0.0008, 0.015, 0.15, 5.7, 7.1),
-    "strikex_nr_pr0": Step(0.04, 2.0, 0.0008, 0.017, 0.37, 5.0, 7.0),
-    "strikex_nr_pr0p2": Step(0.04, 1.3, 0.0005, 0.026, 0.20, 5.0, 6.7),
-    "strikex_nr_pr0p5": Step(0.04, 1.3, 0.0001, 0.016, 0.12, 5.0, 6.6),
-    "strikex_nr_pr1": Step(0.04, 1.3, 0.0001, 0.007, 0.15, 5.1, 6.9),
-    "strikex_wc_wctf0": Step(0.04, 1.4, 0.0002, 0.013, 0.11, 5.7, 7.3),
-    "strikex_wc_wl0": Step(0.04, 1.9, 0.0002, 0.014, 0.28, 5.6, 6.9),
-    "strikex_wc_wl0p2": Step(0.04, 1.1, 0.0002, 0.011, 0.25, 6.1, 7.2),
-    "strikex_wr_wl0p2": Step(0.04, 2.2, 0.0008, 0.006, 0.15, 5.5, 6.5),
-    "strikex_wr_wl0p5": Step(0.04, 0.7, 0.0008, 0.009, 0.05, 5.5, 6.6),
-    "strikex_wr_wl1": Step(0.04, 1.3, 0.0008, 0.013, 0.03, 5.5, 6.5),
 }
 
 
