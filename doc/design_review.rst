@@ -1,9 +1,11 @@
 Design review
 =============
 
-The hard11t cell has a schematic netlist, rendered from the sizes file, and a layout drawn from the same sizes. Its refresh devices are thick-oxide (M5 sg13_hv_pmos, M8 sg13_hv_nmos), and the db inverter is widened as the first review asked (M9 1.0 um in two fingers). The layout is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds. The write and read benches run on 16-cell columns, and the strike bench runs the 48 main cases at both ends of the boost window. signoff runs all three on the extracted cell at every corner and on 40 mismatch samples.
+The hard11t cell is the blocked-feedback 11-transistor cell with thick-oxide refresh devices whose gates are driven beyond the rails, RF to VPP in the window 2.4 to 2.6 V and RFB to VNN in the window -1.7 to -1.5 V. sizes/default.json holds the sizes of the redesign, and make renders the schematic netlist and draws the layout from it. M1 is 0.9 um wide, M2 and M3 0.5 um, M4, M11, M10 and M7 1.2 um, M9 1.0 um in two fingers (widened as the first review asked) and M6 0.5 um, all 0.13 um long. The refresh devices are M8 (sg13_hv_nmos) at 1.0/0.45 um and M5 (sg13_hv_pmos) at 0.6/0.40 um. The layout holds these sizes in a boundary of 5.39 by 4.57 um (24.63 um2), with M5 turned in a thick-oxide column at the right edge. It is clean in the kit's DRC and matches the schematic in LVS, and the CI script builds it before it signs off. A 3x3 mirrored array is also clean in the kit's DRC at both ends of every size range that the floorplan holds.
 
-With the first boost window and sizes, the sign-off run at f421c85 left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moves the window and widens the refresh devices and the nmos row. Its sign-off run at ebd5c6b, on the extracted cell at every corner and on 40 mismatch samples, flips no strike case and keeps the restore error under 10% (9.67% at worst, ss_hot), so rows 1 and 2 are met. The strikex bench, which strikes the case sets of the second review and of the reviews that followed, has been in the configuration since 40cf3d3, and the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) met its five rows at every corner. The datasheet's first page comes from that run. The leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
+Five benches are in the configuration. The write, halfselect and read benches run on 16-cell columns, the strike bench runs the 48 main cases and the strikex bench the 228 cases of the reviews' four sets, each case at both ends of the boost window. signoff runs all five on the extracted cell at every corner, and the write, read and strike benches also on 40 mismatch samples. The sign-off run within the CI run at c706ce5, from which the datasheet's first page comes, flipped no strike case, kept the restore error under 10% (9.67% at worst, ss_hot) and met the five strikex rows at every corner. doc/benches.rst describes the benches and doc/run_times.rst their cost. The leakage and refresh benches, the refresh generator, the boost block and the tile are not built yet, so most fixes below are still open items. Each open item is named by its row in the pending list.
+
+With the first boost window and sizes, the sign-off run at f421c85 left rows 1 and 2 of the strike bench unmet. The redesign of issue 23 (below) moved the window and widened the refresh devices and the nmos row, and its sign-off run at ebd5c6b, on the extracted cell at every corner and on 40 mismatch samples, was the first to meet rows 1 and 2. The strikex bench, which strikes the case sets of the second review and of the reviews that followed, has been in the configuration since 40cf3d3.
 
 Redesign
 --------
@@ -40,12 +42,12 @@ The review after the strike bench traced both unmet rows to the refresh levels a
      - 0.5 ns, 2.8 ns
    * - boost reservoirs
      - about 4.2 pF on each rail
-     - about 10 pF on VPP and 7 pF on VNN
+     - about 10 pF on VPP and 7 pF on VNN, and about 5.3 and 3.9 pF since P5 sized them on the second step of the drive
    * - sizes file
-     - sizes/default.json
-     - sizes/trials/redesign.json
+     - sizes/default.json until 50ddc91
+     - sizes/trials/redesign.json from 0ea5655, sizes/default.json since 50ddc91
 
-The benches take the new window and edges from 0ea5655. The write and read benches run at its low end (VPP 2.4 V, VNN -1.5 V), which are the boost block's guaranteed worst levels, and the strike bench runs at both ends. The write bench has two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1, whose bitlines stay held as a read-stability margin. sizes/default.json, from which make builds the netlist and the layout, keeps the first sizes until the floorplan is redrawn, because the present one holds M8 only up to 0.7 um, M5 only at 0.3 um and the nmos row only up to 0.9 um. Until then a sign-off run of the tree still takes the first sizes.
+The benches take the new window and edges from 0ea5655. The write and read benches run at its low end (VPP 2.4 V, VNN -1.5 V), which are the boost block's guaranteed worst levels, and the strike bench runs at both ends. The write bench gained two more half-selected columns, f0 and f1, on floating bitlines beside h0 and h1, whose bitlines stay held as a read-stability margin. Until commit 50ddc91 sizes/default.json, from which make builds the netlist and the layout, kept the first sizes, because the floorplan of that time held M8 only up to 0.7 um, M5 only at 0.3 um and the nmos row only up to 0.9 um, and a sign-off run of the tree took the first sizes. The floorplan of 50ddc91 holds the redesign's sizes, and sizes/default.json has held them since.
 
 We ran the three benches on the schematic of the redesign's sizes at all 11 corners, at commit 0ea5655, with the command below and the same with write and read in place of strike. These are runs of virsel.sim, not sign-off runs, and they have no mismatch samples.
 
@@ -112,12 +114,12 @@ First review
      - refresh.lead_ps and refresh.hold_ps from the refresh bench at every corner, a bench with the release moved before the wordline, and the stress row.
      - hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold*, hard11t:spec:device_stress*, virsel:cell:refresh_gen
    * - R2
-     - VPP and VNN come from a shared boost block that holds them in a window, and the refresh devices are thick-oxide. The window is VPP from 2.4 to 2.6 V and VNN from -1.7 to -1.5 V, with reservoirs of about 10 pF on VPP and 7 pF on VNN (S1, S2, L1 and V3). It was first VPP from 2.0 to 2.2 V and VNN from -1.25 to -1.05 V, with about 4.2 pF on each rail.
+     - VPP and VNN come from a shared boost block that holds them in a window, and the refresh devices are thick-oxide. The window is VPP from 2.4 to 2.6 V and VNN from -1.7 to -1.5 V, with reservoirs sized on the second step of the two-step drive, about 5.3 pF on VPP and 3.9 pF on VNN (S1, S2, L1, V3, L4 and P5). It was first VPP from 2.0 to 2.2 V and VNN from -1.25 to -1.05 V, with about 4.2 pF on each rail, and the redesign first took about 10 pF on VPP and 7 pF on VNN.
      - The thick-oxide M5 and M8 are checked by tests/test_netlist.py::test_devices against the device table, and a thin M5 is refused by tests/test_sizes.py::test_load_refuses (thin_m5). Both passed when we ran tests/test_netlist.py and tests/test_sizes.py for this review (12 passed), before the redesign. The benches take the window's ends as ideal sources from 0ea5655. The levels need the boost bench with 16 column loads and the refresh study.
      - virsel:cell:boost, hard11t:spec:vpp_level*, hard11t:spec:vnn_level*, hard11t:spec:boost_startup*, virsel:study:refresh_levels
    * - R3
      - Row 2 takes the 24 cases whose charge is delivered by the wordline rise, the late onsets count in row 1, and M9 and M10 are sized for the strike current.
-     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike_hold.sp and benches/strike_read.sp, described in the README's Strike bench). In the sign-off run at f421c85, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
+     - The strike bench prints strike.restore_pct over the 24 hold and 1.0 ns cases, strike.restore_pct_late over the 24 others, and the flips of all 48 (benches/strike_hold.sp and the three strike_read decks, described in doc/benches.rst, Strike bench). In the sign-off run at f421c85, made with the first window and sizes, the late onsets flip one case, a negative strike on a2 of a stored 0 at 0.2 ns, and row 2 fails on a positive strike on a1 of a stored 1 at 1.0 ns. The sizing record (Strike cases) gives the sizes tried with the first window. With the redesign's window and sizes the schematic runs at 0ea5655 flip no case and keep strike.restore_pct under 10% at every corner (S1 and S2).
      - fixed, in the sign-off run at ebd5c6b (S1 and S2)
    * - R4
      - t_write1_ps is always printed, and the cell is sized for a half-selected cell on a held bitline.
@@ -129,7 +131,7 @@ First review
      - hard11t:spec:device_stress*
    * - R6
      - tmax is 20 ps, the strike bench is compared once at 5 ps, and the budget counts the fault reruns.
-     - The short transient of the strike bench runs at a tmax of 20 ps, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults, and S4 found that the strikex bench did not fit beside it until its decks were split by onset. With it, CI took 2,848 s on 2 cores at c706ce5. The tile pattern is not built.
+     - The hold deck of the strike bench runs its short transient at a tmax of 20 ps, each read deck runs at the tmax that its comment gives with the comparison that allows it, and tests/test_strike.py::test_restore_error_agrees_with_a_5_ps_run compares a hold case with a run at 5 ps. The closing note of issue 13 gives the CI time with the strike bench and its two faults, and S4 found that the strikex bench did not fit beside it until its decks were split by onset. With it, CI took 2,848 s on 2 cores at c706ce5 and 2,478 s at 1820728 (doc/run_times.rst). The tile pattern is not built.
      - tile8x8:spec:pattern_errors*
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
@@ -168,15 +170,15 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 1
      - While a column is written, WCT has cut the pull-down of all its cells, and the refresh closes their loops. A strike on d of an unaccessed cell storing 0 is then copied into a1 and a2.
      - case1.sp flips the cell with the plan's timing (``case1.write.flip = 1``, d at 1.20 V at the end). The same strike before a read of row 0 in place of the write does not (``case1.read.flip = 0``), and neither does a write whose refresh comes after WCT has returned high (``case1.moved.flip = 0``, d back at 0.00 V 0.1 ns after WCT rises).
-     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none of the 72 flipped, so strike_flips_write_column is met at every corner, and d came back from -1267.0 mV (ss_cold, dp_s0_wc_wl0). The strikes take PWL refresh lines that follow the plan's timing, so the fix itself, the generator that gates RF and RFB with WCT, is still open under virsel:cell:refresh_gen.
+     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none of the 72 flipped, so strike_flips_write_column is met at every corner, and d came back from -1267.0 mV (ss_cold, dp_s0_wc_wl0). The strikes take PWL refresh lines that follow the plan's timing, so the fix itself, the generator that gates RF and RFB with WCT, is still open under virsel:cell:refresh_gen.
    * - 2
      - A write releases the refresh before d has settled, so a1 of a freshly written 1 stays high, and a strike before the next read flips the cell. Every strike case starts after a full access, which hides this.
      - case2.sp: after the write a1 holds 0.70 V (``case2.next.a1_after_write_v``), and the strike 1.0 ns before the next read flips the cell (``case2.next.flip = 1``, restore error 95%). After one full access a1 is at 0.29 V and the cell holds (``case2.accessed.flip = 0``). With the refresh after the write of case 1, a1 is at 0.24 V and the cell holds (``case2.refreshed.flip = 0``, restore error 5.9%).
-     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, the least margin was 26.1 mV (ss_cold, dn_s1_aw_wctr0) and the restore error at most 9.60% (ss_hot), so strike_flips_after_write and restore_error_after_write are met at every corner. The post-write refresh comes from PWL lines with the plan's timing, so the generator that makes it is still open under virsel:cell:refresh_gen.
+     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, the least margin was 26.1 mV (ss_cold, dn_s1_aw_wctr0) and the restore error at most 9.60% (ss_hot), so strike_flips_after_write and restore_error_after_write are met at every corner. The post-write refresh comes from PWL lines with the plan's timing, so the generator that makes it is still open under virsel:cell:refresh_gen.
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
-     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (the README's Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), the same strike that is weakest among the strike bench's hold cases (22.3 mV for dn_s1_hold against 22.9 mV here at tt on the schematic). In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped and the least margin was 75.5 mV (ss_hot, dn_s1_nr_pr0p2), so strike_flips_near_refresh is met at every corner. The periodic refresh comes from PWL lines until the generator is built (virsel:cell:refresh_gen).
+     - The strikex bench strikes an unaccessed cell of the column on every legal node and polarity in both states, 1.0, 0.5 and 0.2 ns before a periodic refresh's 50% rise and at that rise, which is 48 cases. Each starts from a write that changes the data and one access, and each is followed by a read. The strikex bench runs at every corner and at both ends of the boost window, and not for every mismatch sample. The levers are the level at which the release leaves a1 in hold and the width of M3. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 48 flipped, but a negative strike on d of a stored 1 took d past VDD/2 and back at ss_cold, ss_hot, fs_cold and fs_hot (least margin -107.8 mV, ss_cold), the same strike that is weakest among the strike bench's hold cases (22.3 mV for dn_s1_hold against 22.9 mV here at tt on the schematic). In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped and the least margin was 75.5 mV (ss_hot, dn_s1_nr_pr0p2), so strike_flips_near_refresh is met at every corner. The periodic refresh comes from PWL lines until the generator is built (virsel:cell:refresh_gen).
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet
@@ -237,11 +239,11 @@ The rows below are in the hard11t configuration beside the locked rows, except t
      - hard11t:spec:refresh_hold*
    * - vpp_level_max
      - boost.vpp_max_v
-     - max 2.2 V
+     - max 2.6 V
      - hard11t:spec:vpp_level*
    * - vnn_level_max
      - boost.vnn_deepest_v
-     - min -1.25 V
+     - min -1.7 V
      - hard11t:spec:vnn_level*
    * - pattern_errors_coverage
      - pattern.cells_both_states
@@ -260,7 +262,7 @@ The figures are defined as follows.
 - boost.vpp_max_v and boost.vnn_deepest_v are the unloaded levels after they have settled.
 - pattern.cells_both_states counts the cells that the pattern writes and reads back in both states. The pattern bench also prints pattern.halfselect_accesses, the accesses in which a column was half-selected beside a written one.
 
-The limits of vpp_level_max and vnn_level_max above, and the configuration's vpp_level (at least 2.0 V) and vnn_level (at most -1.05 V), are still those of the first window. The redesign's window sets them at 2.6 V, -1.7 V, 2.4 V and -1.5 V, and they change when the configuration takes the redesign.
+The configuration has taken the redesign's window since 50ddc91: vpp_level at least 2.4 V and vnn_level at most -1.5 V under load, and vpp_level_max at most 2.6 V and vnn_level_max at least -1.7 V unloaded. Until then these four rows held the first window's 2.0 V, -1.05 V, 2.2 V and -1.25 V.
 
 The three case sets add 72, 72 and 48 cases, 192 in all. The write-row set of S3 adds 36 more under its own row strike_flips_write_row. The four sets hold 228 cases at each corner and each end of the boost window, so 5,016 strike transients for 11 corners. They run in the strikex bench and not for every mismatch sample.
 
@@ -296,13 +298,13 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - high
      - Each reservoir holds the pulse's charge within the allowed droop of 0.2 V. For the first window that was about 4.2 pF a rail. With the redesign's M8 and M5 a column's RF line carries about 47 fF and its RFB line about 29 fF (gate areas and wire, until the extracted figure replaces them), so 16 columns need about 10 pF on VPP (2.6 V swing) and 7 pF on VNN (2.9 V swing), about 6,500 and 4,700 um2 of MIM at 1.5 fF/um2. The low ends of the window are judged during the pulse and the high ends unloaded.
      - The boost bench with 16 column loads at every corner, printing the extremes during the pulse, compared once with this hand calculation.
-     - not built yet, under virsel:cell:boost, hard11t:spec:vpp_level* and hard11t:spec:vnn_level*
+     - not built yet, under virsel:cell:boost, hard11t:spec:vpp_level* and hard11t:spec:vnn_level*. P5 below sizes the reservoirs on the second step of the drive, about 5.3 pF on VPP and 3.9 pF on VNN.
    * - V4
      - Recounted, the strike campaign holds the 48 main cases at 11 corners, both window ends and 40 samples, the 192 cases of the new sets, the 6T peer and the m8_narrow faults. Each case needs its own write and read, so it costs at least 5 ns of a 16-cell column, which ran at 0.23 s per ns. That is about 150 core-minutes, against about 110 for all simulation on 2 cores within the hour.
      - medium
      - The new sets move to the strikex bench, which runs at corners and window ends but not per sample. The levers are, in this order, several unaccessed cells struck in one window, a reduced column checked against the full one, a larger tmax after the strike has ended, and solver options measured against the default. No case, corner, sample or window end is dropped.
-     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in four decks, one for the hold cases and one for each onset before a read, with a larger step in the hold transient and the KLU solver (the README's Strike bench and Run times), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
-     - The strike bench is four decks and the strikex bench sixteen, one for each onset (the README's Run times gives what each split saved and how far the figures moved). The strikex bench has been in the configuration since 40cf3d3, and the CI run at c706ce5 took 2,848 s on 2 cores with it: the tests 342 s, the spec check 2,094 s and the faults check 401 s. hard11t's simulation in that run came to about 76 core-minutes (the spec check on 2 cores, the faults check one ngspice at a time), more than the plan's 65, so the benches still to come need savings of their own.
+     - The seconds per case of each new bench and the 2-core time of every configuration, in the closing note of the issue that adds the bench. The strike bench runs its 96 cases on reduced columns in four decks, one for the hold cases and one for each onset before a read, with a larger step in the hold transient and the KLU solver (doc/benches.rst and doc/run_times.rst), and tests/test_strike.py::test_reduced_batched_decks_agree_with_full_columns checks it against one full 16-cell column per case at tt, and tests/test_strikerun.py against one deck of both groups.
+     - The strike bench is four decks and the strikex bench sixteen, one for each onset (doc/run_times.rst gives what each split saved and how far the figures moved). The strikex bench has been in the configuration since 40cf3d3, and the CI run at c706ce5 took 2,848 s on 2 cores with it: the tests 342 s, the spec check 2,094 s and the faults check 401 s. hard11t's simulation in that run came to about 76 core-minutes (the spec check on 2 cores, the faults check one ngspice at a time), more than the plan's 65, so the benches still to come need savings of their own.
    * - V5
      - To write all 64 cells in both states within 16 cycles, every write covers all 8 columns. No generator then runs beside one whose WCT is low, and the tile never shows a half-selected cell.
      - medium
@@ -388,3 +390,51 @@ The redesigned plan was then read for failures at limits, errors and mode change
      - The refresh generator drives each line in two steps, first to VDD (RF) or VSS (RFB) from the rails and then to VPP or VNN from the boost block, which about halves the pump's charge per access. The pump is sized for the average current at the shortest access cycle, and its flying capacitors count in the boost block's area.
      - vpp_level and vnn_level under the load of 16 columns refreshing every cycle at the shortest cycle, and the boost block's area in its closing note. Neither is built, and the cell benches take VPP and VNN as ideal sources.
      - Open under virsel:cell:boost, virsel:cell:refresh_gen, hard11t:spec:vpp_level* and hard11t:spec:vnn_level*.
+
+Review of the periphery against the measured cell
+-------------------------------------------------
+
+Before the refresh generator, the boost block and the tile are drawn, their plan was read against the margins that the cell keeps in sign-off and against the budgets. Those margins are thin: the restore error reached 9.67% against its 10% limit and the least strikex margin was 26.1 mV after a write, both in the sign-off run at c706ce5 (the datasheet). The review also probed the schematic strike decks with PWL refresh lines shaped like a generator's two-step drive. The probes ran on the schematic, whose worst restore error at ss_hot is 7.09%, and the review takes the shifts that they showed to carry over to the extracted cell. Each probe deck was read against the committed deck and its log. The probes are not in this project and none was rerun here, so the figures in the failing cases are the review's. We rate the findings as in the review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 19 15
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by
+     - status
+   * - P1
+     - refresh_lead took RF and RFB at 50% of their swing against the wordline's 50% rise, at least 200 ps. With the two-step drive RF's 50% point at the low end of the window is VDD, where the first step ends, so the row saw only the first step. In the review's probe a generator whose first step took 100 ps and ended 200 ps before the wordline, followed by a second step of 200 ps, passed the row, while the restore error of the strike read deck rose from 6.71 to 10.33% at tt and from 7.09 to 14.81% at ss_hot.
+     - high
+     - refresh_lead takes RF and RFB at 90% of their full swing, to VPP and to VNN, and requires at least 300 ps before the wordline's 50% rise. That is below the least lead at 90% that the cell benches' PWL lines give over the corners (about 340 ps), so the present benches keep their timing. Once the generator is drawn the cell benches run on it, so that row 2 is judged on its real edges.
+     - refresh.lead_ps from the refresh bench at every corner, and rows 1 and 2 with the generator in the cell benches.
+     - The row in signoff/hard11t.toml takes the 90% point and 300 ps since issue 33. It stays open under hard11t:spec:refresh_lead* until the refresh bench exists (issue 26), and issue 26 also runs rows 1 and 2 with the generator in the cell benches (virsel:cell:refresh_gen).
+   * - P2
+     - Rows 1 to 15 of a reduced column kept only M1 and M2, so its RF and RFB carried a single M8 or M5 gate, about 3 fF, against about 47 and 29 fF on the lines of a real column. A generator would see a sixteenth of its load and switch far faster than in the array. In the review's probe at ss_hot a second step slowed from 100 to 300 ps raised the worst restore error from 7.09 to 7.28%, more than half of the 0.33 point that the extracted cell leaves to the limit. The check of reduced against full columns allowed 1% of VDD and ran at tt only.
+     - medium
+     - Every reduced column carries the gates of M8, M5 and M11 of rows 1 to 15 on RF, RFB and WCT, each as one kit device 15 times as wide, so that every buffer, and later every generator, drives the load of full columns. The check of reduced against full columns holds restore errors within 0.05 points of VDD at tt in CI, and runs once at ss_hot outside CI.
+     - The comparison of reduced against full columns in tests/test_strike.py at tt in every CI run, and its run at ss_hot, recorded in doc/benches.rst (Checks of the reduced decks).
+     - Fixed in the decks and the test in issue 33 (commit 8bd98f5), and tests/test_loads.py holds the loads in every committed deck. The reduced decks lay within 0.041 points of VDD of the full columns at tt and within 0.042 at ss_hot, against the bound of 0.05 (doc/benches.rst, Checks of the reduced decks).
+   * - P3
+     - The thinnest strikex case is a negative strike on d of a stored 1 at WCT's rise, while d leans on the floating bitline. In the review's runs of the strikex after-write deck at ss_cold its margin was +31.9 mV with 16 cells on the bitline and -93.6 mV with 8, where d crossed VDD/2 and came back. The tile's bitlines carry 8 cells, and its pattern struck only between cycles, so it would never try this window.
+     - medium
+     - The tile's pattern also strikes some writes inside the cycle, on the cell just written, at WCT's rise and before its post-write refresh, with d pulled towards the other rail. The after-write and write-row sets run once with 8-cell columns in the crossing runs outside CI, which print their margins beside the 16-cell ones.
+     - pattern.errors on the tile, and the 8-cell strikex margins of the crossing runs.
+     - Open under tile8x8:spec:pattern_errors* and virsel:study:crossings, for the tile's issue (the plan, Order of work, item 8) and the crossing runs (item 10).
+   * - P4
+     - On the seconds that each run measures, hard11t costs about 70 core-minutes with its faults, not the 66 that the plan had booked. The written column's three decks with a PERIODIC need columns of their own again once the generator drives the lines, about 4.5 core-minutes more. With the 15 core-minutes that the plan forecasts for the benches still to come and the tile at its share, CI reaches about 61 minutes on 2 cores, and about 80 with the tile at its probe's rate and the masked-write bench counted for its row and for its fault.
+     - medium
+     - The tile's share books the pattern and the masked-write bench twice, for its row and for the tile's fault, about 134 ns of 8x8 simulation a corner, and the masked cycles are no longer repeated inside the pattern. The cell benches' savings are measured before the tile, because the tile's share is what they leave. A repair issue takes the tmax lever and leaner tests first.
+     - The 2-core CI time on a clean clone in the closing note of every issue.
+     - Open. Issue 33 is the repair issue that gains the time back, and doc/run_times.rst gives its CI time beside every earlier run. The CI run at 1820728 took 2,478 s.
+   * - P5
+     - The reservoirs were sized on the full swing, 16 x 47 fF x 2.6 V / 0.2 V, or about 10 pF on VPP. With the two-step drive a reservoir supplies only the second step, from VDD to VPP, which needs 16 x 47 fF x 1.4 V / 0.2 V = 5.3 pF, and from VSS to VNN, which needs 16 x 29 fF x 1.7 V / 0.2 V = 3.9 pF. Either the reservoirs are twice too large, about 5,100 um2 of MIM too many and close to the area of a 16x16 array, or the pump's halved charge depends on a first step that has finished, which no row checks.
+     - medium
+     - The reservoirs and the pump are both sized on the second step's charge, about 5.3 and 3.9 pF and about 0.4 and 0.3 mA at a 2.8 ns cycle. The refresh bench prints refresh.step1_pct, the share of the first step's swing that RF and RFB have reached when the second step starts, and the own row refresh_step1 holds it at 90% or more at every corner.
+     - refresh_step1, vpp_level and vnn_level at every corner.
+     - refresh.step1_pct and the row refresh_step1 (at least 90%) are in the configuration since issue 33 and stay pending until the refresh bench exists (issue 26). The reservoirs are sized on the second step in issue 27, under virsel:cell:boost.
+
+One probe of the review found no fault. With the post-write refresh moved from 592 to 992 ps after WCT's rise in the after-write deck at ss_cold, every after-write case came out the same (least margin 31.9 mV), so the window of 500 to 1000 ps in refresh_lead_after_write holds for that set.
