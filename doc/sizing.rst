@@ -114,7 +114,7 @@ With M1 at 0.6 um the same first write of 0 fails at ss_cold, sf_cold and sf_hot
 Strike cases
 ------------
 
-The strike bench (the README's Strike bench) runs the 48 cases of rows 1 and 2 at both ends of the boost window. Every sizing below was run on its schematic at all 11 corners with the command below at commit eddc05c, for example with ``--sizes sizes/trials/m8_0p3.json``. These are one-off runs, not sign-off runs. The table counts the corners at which some case flipped at each end of the window, and gives the worst restore error of the 24 cases of row 2 and the worst of its a2 cases, each with its corner and window end. The per-case lines are in each run's log under build/sim/trial-NAME.
+The strike bench (doc/benches.rst, Strike bench) runs the 48 cases of rows 1 and 2 at both ends of the boost window. Every sizing below was run on its schematic at all 11 corners with the command below at commit eddc05c, for example with ``--sizes sizes/trials/m8_0p3.json``. These are one-off runs, not sign-off runs. The table counts the corners at which some case flipped at each end of the window, and gives the worst restore error of the 24 cases of row 2 and the worst of its a2 cases, each with its corner and window end. The per-case lines are in each run's log under build/sim/trial-NAME.
 
 ::
 

@@ -267,7 +267,7 @@ def test_command_takes_one_bench(argv):
 # against one deck of all cases, on the schematic at tt
 
 # how far a case line of the four decks may lie from that of one deck: about ten times the largest
-# difference of the comparison run in the README (Run times) for restore, charge, beyond and for,
+# difference of the comparison run in doc/run_times.rst for restore, charge, beyond and for,
 # and half of 1% of VDD for the margin; flips must agree
 TOLERANCE = {"restore": 0.02, "charge": 0.05, "beyond": 0.01, "for": 0.5, "margin": 6.0}
 

@@ -28,7 +28,7 @@ def test_an_unknown_column_is_refused():
 
 
 # how far the two decks may lie from the full one: about three times the largest difference at tt
-# and ss_hot on the extracted cell in the README (Run times) for the times, and about ten times for
+# and ss_hot on the extracted cell in doc/run_times.rst for the times, and about ten times for
 # the half-selected cells' levels; the error counts must agree
 TOLERANCE_PS = 1.0
 TOLERANCE_V = 0.001

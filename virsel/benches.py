@@ -657,7 +657,7 @@ def with_saves(text):
 # The strike bench runs as one deck of the hold cases and one for each onset before the read, and
 # the strikex bench as one deck for each onset of each review set, and virsel.strikerun merges their
 # figures. The solver steps finely through every strike of a deck in all of its columns, so a deck
-# of one onset costs far less than its share of a deck of all of them (README, Run times).
+# of one onset costs far less than its share of a deck of all of them (doc/run_times.rst).
 STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
                                               for onset in strike.ONSETS}
 STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset[:3])}": onset[:3] for onset in strike.review_onsets()}

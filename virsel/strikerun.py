@@ -1,17 +1,15 @@
 """The strike benches as several decks, run one after the other on one thread, and their figures merged.
 
-The strike bench has two decks: the hold deck decides the 24 hold cases and the read deck the 72
-cases struck before a read. The strikex bench has one deck for each review set. Each deck prints
-its case lines and the totals of its own cases. For the strike bench the merge gives the figures
-that one deck of both groups prints, by the same rules: flips and restore errors at the worse
-window end, the greatest excursion, charge error and step difference, and the least margin over the
-cases that held, or over all cases when every case flipped (README, Strike bench). For the strikex
-bench it gives each set's flips and margin, the restore error after a write, and the same greatest
-and least figures over all sets.
+The strike bench is four decks (the hold cases, and one for each onset before a read) and the
+strikex bench sixteen (one for each onset of each review set). Each deck prints its case lines and
+the totals of its own cases, and the merge gives the bench's figures by the rules that one deck of
+all cases would follow: flips and restore errors at the worse window end, the greatest excursion,
+charge error and step difference, and the least margin over the cases that held, or over all
+cases when every case flipped (doc/benches.rst).
 
 signoff runs `python3 -m virsel.strikerun BENCH` once for each corner (and sample), with its header
 and cell netlist in SIGNOFF_HEADER and SIGNOFF_NETLIST; `python -m virsel.sim strike` runs the same
-decks on a schematic through run()."""
+decks on a schematic through run(), and `virsel strike` runs a node's cases through campaign()."""
 
 import os
 import re
