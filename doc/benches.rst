@@ -288,14 +288,14 @@ The extracted cell holds far more margin than the schematic, because the wiring 
 Figures moved by the full-column loads and the 40 ps step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The decks of 1d63ce3 carry the gate loads of full columns and run the strike read and strikex decks at 40 ps. We ran signoff on that tree (``signoff run signoff/hard11t.toml`` on cores 2 to 7) and on a clone of 1820728 (cores 4 to 7), both on the same extracted cell, and compared their reports and case lines. No case line changed its flip, over 4,896 strike and 5,016 strikex case lines at every corner and sample. Margins moved by at most 2.9 mV in the strike bench (dbn_s1_0p2, low end, ss_hot) and 3.0 mV in the strikex bench (a2n_s0_wr_wl0p2, low end, ss_hot, from 201.3 to 204.3 mV), and restore errors by at most 0.024 points of VDD (dn_s0_0p2, a late case at ss_hot). All four faults were caught in both runs.
+Since fab1b13 the decks carry the gate loads of full columns and the strike read decks run at 40 ps. We compared the report and the case lines of the sign-off run within the CI run at fab1b13 with those of a sign-off run of a clone of 1820728 (``signoff run signoff/hard11t.toml`` on cores 4 to 7), both on the same extracted cell. No case line changed its flip, over 4,896 strike and 5,016 strikex case lines at every corner and sample. Margins moved by at most 2.9 mV in the strike bench (dbn_s1_0p2, low end, ss_hot, from 570.0 to 567.2 mV) and 1.7 mV in the strikex bench (dn_s1_aw_rd0p5, high end, fs_hot), and restore errors by at most 0.024 points of VDD in the strike bench (dn_s0_0p2, a late case at ss_hot) and 0.003 points in the strikex bench. All four faults were caught in both runs.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - 1820728
-     - 1d63ce3
+     - fab1b13
    * - restore_error, worst (ss_hot)
      - 9.668%
      - 9.648%
@@ -304,22 +304,22 @@ The decks of 1d63ce3 carry the gate loads of full columns and run the strike rea
      - 9.300%
    * - restore_error_after_write, worst (ss_hot)
      - 9.601%
-     - 9.599%
+     - 9.600%
    * - strike.margin_mv, least (ss_hot)
      - 75.6 mV
      - 76.6 mV
    * - strikex margin after a write, least (ss_cold)
      - 26.1 mV
-     - 25.0 mV
+     - 26.1 mV
    * - strikex margin near a refresh, least (ss_hot)
      - 75.5 mV
-     - 76.8 mV
+     - 75.7 mV
    * - strikex margin on the written row, least (ss_hot)
      - 75.6 mV
-     - 76.8 mV
+     - 75.8 mV
    * - strikex margin on the written column, least (ss_cold)
      - -1267.0 mV
-     - -1267.8 mV
+     - -1267.0 mV
    * - write0_delay, worst (ss_cold)
      - 155.31 ps
      - 155.30 ps
@@ -327,4 +327,4 @@ The decks of 1d63ce3 carry the gate loads of full columns and run the strike rea
      - 115.75, 120.41 ps
      - 115.68, 120.33 ps
 
-The write bench's figures at the corners moved by at most 0.009 ps, and its mismatch figures by up to 0.13 ps. The write deck has four more kit devices (the gate loads of its reduced columns), and we take the larger move of the samples to come from mismatch draws that follow the devices of the deck, which we did not check further. The read and halfselect figures did not move.
+The write bench's figures at the corners moved by at most 0.009 ps, and its mismatch figures by up to 0.13 ps. The write deck has four more kit devices (the gate loads of its reduced columns), and we take the larger move of the samples to come from mismatch draws that follow the devices of the deck, which we did not check further. The read and halfselect figures did not move. The sign-off run on the tree of 1d63ce3, whose strikex decks ran at 40 ps, had moved the strikex margins by up to 3.0 mV (a2n_s0_wr_wl0p2, low end, ss_hot) and the least after-write margin from 26.1 to 25.0 mV.

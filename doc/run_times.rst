@@ -166,10 +166,34 @@ Every CI run in the table ran on a clean clone with the command above. The other
      - 5.4
      - 9.3
      - 4.0
+   * - 1d63ce3, signoff run on cores 2 to 7 while the tests ran on cores 0 and 1
+     - gate loads of full columns in every reduced column, the strike read and strikex decks at 40 ps
+     -
+     - 606
+     - 372
+     -
+     - 28.1
+     - 121.2
+     -
+     -
+     -
+   * - fab1b13, CI
+     - gate loads of full columns, the strike read decks at 40 ps and the strikex decks at 20 ps, the comparisons of tests/test_steps.py and tests/test_loads.py, one pytest worker per core
+     - 318
+     - 2,065
+     - 449
+     - 2,842
+     - 30.5
+     - 160.6
+     -
+     -
+     -
 
 The runs at ebd5c6b and 042db53 are over the hour. Commits 2c1d3be and 6cc8936 lie on the branch strikex-config, which is not part of main. The 212 s a corner of strikex with four decks was measured in the sign-off run on the tree of 6cc8936, and not in the CI run at 2c1d3be, which gives only the CI steps. That CI run was 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stayed out of the configuration until the split by onset.
 
 The same decks can take very different times from one run to the next on this machine. The runs at c706ce5 and 1820728 have the same code and took 2,848 and 2,478 s. In an earlier CI run of the work that led to c706ce5, stopped before its end, the strike bench's hold deck took 14.4 s and its read decks about 8.7 s, up to 40% more than in the run at c706ce5. A slower host could therefore take CI close to its hour.
+
+The CI run at fab1b13 took 364 s more than the one at 1820728, although each of its decks costs less or about 5% more. The host ran slower that day. After that run, the strikex decks of 1820728 and of fab1b13 ran at tt on its extracted cell on the same two cores, two at a time, each deck's two forms one after the other, and took 142.1 and 149.3 s in all (a scratch script, not committed), where the strikex decks of 1820728 had taken 114.9 s a corner in its own CI run. A sign-off run of a clone of 1820728 on cores 4 to 7 earlier the same day had taken 114.8 s at tt.
 
 What each lever gave
 --------------------

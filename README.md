@@ -114,7 +114,7 @@ The same campaign runs from Python as virsel.strikerun.campaign(cell, node, char
 
 ## Status
 
-The figures below are from the sign-off run at c706ce5, from which the datasheet (doc/datasheet.rst) was rendered. signoff 1.6c measured them on the extracted cell at all 11 corners and, for the rows ending in _mc, on 40 mismatch samples at tt. Its verdict was OPEN. The CI run at 1820728, whose code and configuration are those of c706ce5 (it changed only the README, the datasheet and the design review), took 2,478 s on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: the tests 309 s, signoff's spec check 1,804 s and its faults check 354 s. doc/run_times.rst gives the times of every CI run.
+The figures below are from the sign-off run within the CI run at fab1b13, from which the datasheet (doc/datasheet.rst) was rendered. signoff 1.6c measured them on the extracted cell at all 11 corners and, for the rows ending in _mc, on 40 mismatch samples at tt. Its verdict was OPEN. That CI run took 2,842 s on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: the tests 318 s, signoff's spec check 2,065 s and its faults check 449 s. doc/run_times.rst gives the times of every CI run, and why this one took longer than the one at 1820728.
 
 | block | state |
 | --- | --- |
@@ -129,17 +129,17 @@ The figures below are from the sign-off run at c706ce5, from which the datasheet
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
 | strike_flips, strike_flips_mc | at most 0 | 0 | every corner, every sample | met |
-| restore_error | at most 10% | 9.668% | ss_hot | met |
-| restore_error_mc | at most 10% | 9.3153% | tt, sample 23 | met |
-| write0_delay, write1_delay | at most 500 ps | 155.31 ps, 148.81 ps | ss_cold | met |
-| write0_delay_mc, write1_delay_mc | at most 500 ps | 115.75 ps, 120.41 ps | tt, samples 18 and 19 | met |
+| restore_error | at most 10% | 9.648% | ss_hot | met |
+| restore_error_mc | at most 10% | 9.2997% | tt, sample 23 | met |
+| write0_delay, write1_delay | at most 500 ps | 155.30 ps, 148.81 ps | ss_cold | met |
+| write0_delay_mc, write1_delay_mc | at most 500 ps | 115.68 ps, 120.33 ps | tt, samples 18 and 19 | met |
 | read_swing | at least 100 mV | 1198.4 mV | ff_hot | met |
 | read_swing_mc | at least 100 mV | 1201 mV | tt, sample 26 | met |
 | read_errors, read_errors_mc | at most 0 | 0 | every corner, every sample | met |
 | halfselect_errors, halfselect_float_errors | at most 0 | 0 | every corner | met |
 | write_unaccessed_errors, halfselect_unaccessed_errors, read_unaccessed_errors | at most 0 | 0 | every corner | met |
 | strike_flips_near_refresh, strike_flips_after_write, strike_flips_write_column, strike_flips_write_row | at most 0 | 0 | every corner | met |
-| restore_error_after_write | at most 10% | 9.6006% | ss_hot | met |
+| restore_error_after_write | at most 10% | 9.6002% | ss_hot | met |
 | area | at most 25 um2 | 32.244 um2 | bounding box | missed, a tool item (boundary 24.63 um2) |
 | strike_6t_flips | at least 1 | | | 6T peer not built |
 | leakage, retention_flips | | | | leak bench not built |
@@ -147,7 +147,7 @@ The figures below are from the sign-off run at c706ce5, from which the datasheet
 | vpp_level, vnn_level, vpp_level_max, vnn_level_max, boost_startup | | | | boost block not built |
 | device_stress | at least 0 mV | | | stress bench not built |
 
-strike.margin_mv, which gates nothing, was at least 75.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. The stretch rows leakage_85c and pdp_vs_dice were not measured. refresh_step1 joined the configuration after that run, and the refresh rows stay in signoff/pending until the refresh bench exists.
+strike.margin_mv, which gates nothing, was at least 76.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. The stretch rows leakage_85c and pdp_vs_dice were not measured, and the refresh rows, refresh_step1 among them, stay in signoff/pending until the refresh bench exists.
 
 ## Planned cells
 
