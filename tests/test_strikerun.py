@@ -386,8 +386,10 @@ def test_extracted_netlist_of_the_cell_is_taken(tmp_path):
     (".subckt hard11t BL WL WLB RF RFB WCT VDD VSS\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n",
      "has no .ends"),
     (".subckt hard11t BL WL WLB RF RFB WCT VDD VSS\nC0 a b 1f\n.ends\n", "holds no device of the kit"),
+    (".subckt hard11t BL WL WLB RF RFB WCT VDD VSS\nC0 a b 1f\n.ends\n.subckt other a\nX0 a a a a sg13_lv_nmos\n.ends\n",
+     "holds no device of the kit"),
     ("\x00\x01 gds \xff", "holds no .subckt"),
-], ids=["missing", "another cell", "other ports", "cut off", "no devices", "garbled"])
+], ids=["missing", "another cell", "other ports", "cut off", "no devices", "devices in another cell", "garbled"])
 def test_extracted_netlist_that_is_not_the_cell_is_refused(tmp_path, text, message):
     path = tmp_path / "cell.spice" if text is None else netlist_file(tmp_path, text)
     with pytest.raises(strike.StrikeError, match=re.escape(message)):

@@ -382,10 +382,11 @@ def extracted_netlist(cell, path=None):
         raise strike.StrikeError(f"{path} holds no subcircuit {cell} (it holds {', '.join(found)})")
     if found[cell] != PORTS[cell].split():
         raise strike.StrikeError(f"{path}: {cell} has the ports {' '.join(found[cell])}, not {PORTS[cell]}")
-    body = text.split(f".subckt {cell}", 1)[1] if f".subckt {cell}" in text else text
-    if not re.search(r"^\.ends\b", body, flags=re.MULTILINE | re.IGNORECASE):
+    head = re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, flags=re.MULTILINE | re.IGNORECASE)
+    ends = re.compile(r"^\.ends\b", flags=re.MULTILINE | re.IGNORECASE).search(text, head.end())
+    if not ends:
         raise strike.StrikeError(f"{path}: the subcircuit {cell} has no .ends")
-    if not KIT_DEVICES.search(body.split(".ends", 1)[0]):
+    if not KIT_DEVICES.search(text, head.end(), ends.start()):
         raise strike.StrikeError(f"{path}: the subcircuit {cell} holds no device of the kit")
     return path
 
