@@ -188,12 +188,34 @@ Every CI run in the table ran on a clean clone with the command above. The other
      -
      -
      -
+   * - 37c5116, CI on cores 0 and 1, beside the next run on cores 2 and 3
+     - the code of fab1b13 with a stricter check of an extracted netlist in ``virsel strike``
+     - 352
+     - 2,440
+     - 522
+     - 3,325
+     - 38.0
+     - 164.2
+     -
+     -
+     -
+   * - 1820728 again, CI on cores 2 and 3, beside the run above
+     - nothing, run again to compare with 37c5116 on the same host at the same time
+     - 356
+     - 2,511
+     - 521
+     - 3,397
+     - 41.3
+     - 165.2
+     -
+     -
+     -
 
 The runs at ebd5c6b and 042db53 are over the hour. Commits 2c1d3be and 6cc8936 lie on the branch strikex-config, which is not part of main. The 212 s a corner of strikex with four decks was measured in the sign-off run on the tree of 6cc8936, and not in the CI run at 2c1d3be, which gives only the CI steps. That CI run was 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stayed out of the configuration until the split by onset.
 
 The same decks can take very different times from one run to the next on this machine. The runs at c706ce5 and 1820728 have the same code and took 2,848 and 2,478 s. In an earlier CI run of the work that led to c706ce5, stopped before its end, the strike bench's hold deck took 14.4 s and its read decks about 8.7 s, up to 40% more than in the run at c706ce5. A slower host could therefore take CI close to its hour.
 
-The CI run at fab1b13 took 364 s more than the one at 1820728, although each of its decks costs less or about 5% more. The host ran slower that day. After that run, the strikex decks of 1820728 and of fab1b13 ran at tt on its extracted cell on the same two cores, two at a time, each deck's two forms one after the other, and took 142.1 and 149.3 s in all (a scratch script, not committed), where the strikex decks of 1820728 had taken 114.9 s a corner in its own CI run. A sign-off run of a clone of 1820728 on cores 4 to 7 earlier the same day had taken 114.8 s at tt.
+The CI run at fab1b13 took 364 s more than the one at 1820728, although each of its decks costs less or about 5% more. The host ran slower that day. After that run, the strikex decks of 1820728 and of fab1b13 ran at tt on its extracted cell on the same two cores, two at a time, each deck's two forms one after the other, and took 142.1 and 149.3 s in all (a scratch script, not committed), where the strikex decks of 1820728 had taken 114.9 s a corner in its own CI run. A sign-off run of a clone of 1820728 on cores 4 to 7 earlier the same day had taken 114.8 s at tt. To compare the two on equal terms, clean clones of 37c5116 (whose decks are those of fab1b13) and of 1820728 then ran CI at the same time, on cores 0 and 1 and on cores 2 and 3. Both passed and printed the same figures as their earlier runs. 37c5116 took 3,325 s against 3,397 s, 72 s less: the tests took 352 against 356 s, the spec check 2,440 against 2,511 s and the faults check 522 against 521 s. The two runs slowed each other, so both took far longer than either alone, and 37c5116 stayed inside the hour.
 
 What each lever gave
 --------------------
