@@ -429,7 +429,7 @@ Before the refresh generator, the boost block and the tile are drawn, their plan
      - medium
      - The tile's share books the pattern and the masked-write bench twice, for its row and for the tile's fault, about 134 ns of 8x8 simulation a corner, and the masked cycles are no longer repeated inside the pattern. The cell benches' savings are measured before the tile, because the tile's share is what they leave. A repair issue takes the tmax lever and leaner tests first.
      - The 2-core CI time on a clean clone in the closing note of every issue.
-     - Open. Issue 33 is the repair issue that gains the time back, and doc/run_times.rst gives its CI time beside every earlier run. The CI run at 1820728 took 2,478 s.
+     - Open. Issue 33 took the strike read decks to 40 ps and spread the tests over the cores, but the full-column gate loads of P2 cost 3% to 8% of each strike deck, and the strikex decks stayed at 20 ps because their comparison cost the tests what the step saved. Run side by side on the same host, CI took 3,325 s at 37c5116 against 3,397 s at 1820728, 72 s less (doc/run_times.rst). The time that the tile and the benches still to come need is not found yet.
    * - P5
      - The reservoirs were sized on the full swing, 16 x 47 fF x 2.6 V / 0.2 V, or about 10 pF on VPP. With the two-step drive a reservoir supplies only the second step, from VDD to VPP, which needs 16 x 47 fF x 1.4 V / 0.2 V = 5.3 pF, and from VSS to VNN, which needs 16 x 29 fF x 1.7 V / 0.2 V = 3.9 pF. Either the reservoirs are twice too large, about 5,100 um2 of MIM too many and close to the area of a 16x16 array, or the pump's halved charge depends on a first step that has finished, which no row checks.
      - medium
