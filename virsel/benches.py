@@ -460,8 +460,9 @@ GATE_DEVICES = ("M1", "M2", "M5", "M6", "M7", "M8", "M11")
 
 
 def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path="sizes/default.json",
-                  tmax=0.02, hold_tmax=HOLD_TMAX, note=None):
-    plan = strike_bench(cases, ends, full)
+                  tmax=0.02, hold_tmax=HOLD_TMAX, note=None, plan=None):
+    """The strike deck of the cases, or of a plan from strike_bench whose strike times a study has moved."""
+    plan = strike_bench(cases, ends, full) if plan is None else plan
     sources = {}
 
     def source(kind, wave):
@@ -506,9 +507,10 @@ def render_strike(cases=None, ends=tuple(strike.WINDOW), full=False, sizes_path=
 
 
 def render_strikex(name, cases=None, ends=tuple(strike.WINDOW), sizes_path="sizes/default.json", tmax=0.02,
-                   note=None):
-    """The strikex deck of one review set, its columns reduced as in the strike bench."""
-    plan = strikex_bench(name, cases, ends)
+                   note=None, plan=None):
+    """The strikex deck of one review set, its columns reduced as in the strike bench, or of a plan
+    from strikex_bench whose strike times a study has moved."""
+    plan = strikex_bench(name, cases, ends) if plan is None else plan
     group = plan["groups"][name]
     sources = {}
     group["rows"] = {}
@@ -661,7 +663,7 @@ def with_saves(text):
 STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
                                               for onset in strike.ONSETS}
 STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset[:3])}": onset[:3] for onset in strike.review_onsets()}
-DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS)
+DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS) + ["strike6t"]
 
 
 @dataclass(frozen=True)
@@ -760,6 +762,9 @@ def render(name, sizes_path="sizes/default.json"):
                               note=step_note(name), **deck_steps(name))
     if name in WRITE_DECKS:
         return render_write([name], WRITE_DECKS[name], sizes_path)
+    if name == "strike6t":
+        from . import strike6t
+        return strike6t.render()
     if name != "read":
         raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
     plan = read_bench()

@@ -89,8 +89,8 @@ def check_log(log, where):
         raise SimError(f"ngspice reported an error in {where}: {match.group(0).strip()}")
 
 
-def prepare(deck, netlist, corner, folder, params=None):
-    """Copy of the deck for one corner, with the kit's corner sections and the given cell netlist.
+def prepare(deck, netlist, corner, folder, params=None, cell="hard11t"):
+    """Copy of the deck for one corner, with the kit's corner sections and the given netlist of the cell.
 
     params replaces some of the corner's parameters from the specification, such as q_strike."""
     if corner not in CORNERS:
@@ -103,7 +103,7 @@ def prepare(deck, netlist, corner, folder, params=None):
         if line.startswith(".lib cornerMOSlv.lib") or line.startswith(".lib cornerMOShv.lib"):
             line = f"{line.rsplit(' ', 1)[0]} mos_{process}"
             found["libs"] += 1
-        elif line.startswith(".include ") and line.endswith("hard11t.spice"):
+        elif line.startswith(".include ") and line.endswith(f"{cell}.spice"):
             line = f".include {Path(netlist).resolve()}"
             found["include"] += 1
         if line.startswith(".param vdd="):
@@ -120,7 +120,7 @@ def prepare(deck, netlist, corner, folder, params=None):
             continue
         lines.append(line)
     if found != {"libs": 2, "include": 1, "vdd": 1}:
-        raise SimError(f"{deck} needs the two kit .lib lines, one .include of hard11t.spice and one "
+        raise SimError(f"{deck} needs the two kit .lib lines, one .include of {cell}.spice and one "
                        f".param vdd= line, and has {found['libs']}, {found['include']} and {found['vdd']}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
@@ -129,11 +129,12 @@ def prepare(deck, netlist, corner, folder, params=None):
     return folder / "deck.sp"
 
 
-def run(deck, names, corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/run", params=None):
+def run(deck, names, corner="tt", netlist="signoff/hard11t.spice", folder="build/sim/run", params=None,
+        cell="hard11t"):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    path = prepare(deck, netlist, corner, folder, params)
+    path = prepare(deck, netlist, corner, folder, params, cell)
     environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
