@@ -3,19 +3,20 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.stamp
 SIZES := sizes/default.json
+SIZES_6T := sizes/sram6t.json
 CONFIGS := signoff/hard11t.toml
 
 export PDK_ROOT ?= /opt/pdk
 
 KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
-NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/hard11t.spice.j2
-LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py virsel/cells/hard11t.py
-BENCH_SOURCES := $(SIZES) virsel/benches.py virsel/strike.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
+NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/cell.spice.j2
+LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py
+BENCH_SOURCES := $(SIZES) $(SIZES_6T) virsel/benches.py virsel/strike.py virsel/strike6t.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
 
 .PHONY: all schematic schematic-check benches benches-check klvs datasheet test signoff clean
 .DELETE_ON_ERROR:
 
-all: build/hard11t.gds build/hard11t.spice schematic-check benches-check
+all: build/hard11t.gds build/sram6t.gds build/hard11t.spice build/sram6t.spice schematic-check benches-check
 
 # virtual environment
 $(STAMP): pyproject.toml
@@ -24,24 +25,35 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install -e '.[test]'
 	touch $@
 
-# layout
-build/hard11t.gds: $(STAMP) $(SIZES) $(LAYOUT_SOURCES)
+# layouts
+build/hard11t.gds: $(STAMP) $(SIZES) $(LAYOUT_SOURCES) virsel/cells/hard11t.py
 	@mkdir -p $(@D)
 	$(PY) -m virsel.cells.hard11t --sizes $(SIZES) --out $@
 
-# netlist
+build/sram6t.gds: $(STAMP) $(SIZES_6T) $(LAYOUT_SOURCES) virsel/cells/sram6t.py
+	@mkdir -p $(@D)
+	$(PY) -m virsel.cells.sram6t --sizes $(SIZES_6T) --out $@
+
+# netlists
 build/hard11t.spice: $(STAMP) $(SIZES) $(NETLIST_SOURCES)
 	@mkdir -p $(@D)
-	$(PY) -m virsel.netlist --sizes $(SIZES) --out $@
+	$(PY) -m virsel.netlist --cell hard11t --sizes $(SIZES) --out $@
 
-schematic-check: build/hard11t.spice
-	@cmp -s build/hard11t.spice signoff/hard11t.spice || { \
-	  echo "make: signoff/hard11t.spice is missing or differs from the netlist rendered from $(SIZES)." >&2; \
-	  echo "make: run 'make schematic' to rewrite it, then commit it." >&2; \
-	  exit 1; }
+build/sram6t.spice: $(STAMP) $(SIZES_6T) $(NETLIST_SOURCES)
+	@mkdir -p $(@D)
+	$(PY) -m virsel.netlist --cell sram6t --sizes $(SIZES_6T) --out $@
+
+schematic-check: build/hard11t.spice build/sram6t.spice
+	@for cell in hard11t sram6t; do \
+	  cmp -s build/$$cell.spice signoff/$$cell.spice || { \
+	    echo "make: signoff/$$cell.spice is missing or differs from the netlist rendered from its sizes." >&2; \
+	    echo "make: run 'make schematic' to rewrite it, then commit it." >&2; \
+	    exit 1; }; \
+	done
 
 schematic: $(STAMP)
-	$(PY) -m virsel.netlist --sizes $(SIZES) --out signoff/hard11t.spice
+	$(PY) -m virsel.netlist --cell hard11t --sizes $(SIZES) --out signoff/hard11t.spice
+	$(PY) -m virsel.netlist --cell sram6t --sizes $(SIZES_6T) --out signoff/sram6t.spice
 
 # benches: every deck that virsel.benches renders, and no other, is committed
 build/benches/.stamp: $(STAMP) $(BENCH_SOURCES)
@@ -64,7 +76,7 @@ benches: $(STAMP)
 	$(PY) -m virsel.benches --out benches
 
 # kit LVS
-klvs: $(STAMP) build/hard11t.gds
+klvs: $(STAMP) build/hard11t.gds build/sram6t.gds
 	$(PY) -m virsel.klvs --all
 
 # datasheet from the last sign-off run

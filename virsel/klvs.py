@@ -13,6 +13,7 @@ from . import kit, prims
 # every drawn layout and its schematic, from the project root
 DRAWN = {
     "hard11t": ("build/hard11t.gds", "signoff/hard11t.spice"),
+    "sram6t": ("build/sram6t.gds", "signoff/sram6t.spice"),
 }
 RUNS = Path("build/klvs")
 
