@@ -41,9 +41,9 @@ def test_committed_schematic():
 def test_sizes_are_the_peers_own():
     devices = sizes.load(SIZES, "sram6t")
     assert list(devices) == list(sizes.SRAM6T)
-    # read stability and writability: pull-down over access 1.5, pull-up under access
+    # read stability: pull-down over access 1.5; writability: the pull-up at the access width and longer
     assert devices["M4"]["w"] / devices["M1"]["w"] == pytest.approx(1.5)
-    assert devices["M3"]["w"] < devices["M1"]["w"]
+    assert devices["M3"]["w"] == devices["M1"]["w"] and devices["M3"]["l"] > devices["M1"]["l"]
 
 
 @pytest.mark.parametrize("path, cell, message", [
@@ -94,6 +94,8 @@ def test_layout_boundary(drawn):
 @pytest.mark.parametrize("case, message", [
     ("sram6t_wide_pullup", "M3: 0.4 um is outside the 0.3 um"),
     ("sram6t_unequal_access", "M1 and M2: the access devices"),
+    ("sram6t_long_pullup", "M3 and M5: length 0.3 um is outside the 0.13 to 0.26 um"),
+    ("sram6t_narrow_access", "M1: 0.2 um is outside the 0.3 to 0.6 um"),
 ])
 def test_layout_refuses(tmp_path, case, message):
     out = tmp_path / "sram6t.gds"

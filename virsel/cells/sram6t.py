@@ -25,6 +25,8 @@ PMOS_Y = 2.325
 NWELL_Y = 1.83
 
 THIN_L = 0.13
+# the pull-up gates are longer than the nmos gates below them, and their poly steps across
+PULL_UP_L_MAX = 0.26
 
 
 class LayoutError(ValueError):
@@ -34,22 +36,29 @@ class LayoutError(ValueError):
 def check(devices):
     """Refuse sizes that this floorplan can't draw, before anything is drawn."""
     for name, device in devices.items():
-        if abs(device["l"] - THIN_L) > 1e-9:
-            raise LayoutError(f"{name}: the floorplan aligns the gates for l = {THIN_L:g} um, not {device['l']:g}")
+        if name not in ("M3", "M5") and abs(device["l"] - THIN_L) > 1e-9:
+            raise LayoutError(f"{name}: the floorplan aligns the nmos gates for l = {THIN_L:g} um, "
+                              f"not {device['l']:g}")
         if device["fingers"] != 1:
             raise LayoutError(f"{name} is drawn with one finger, not {device['fingers']}")
     for pair, what in ((("M1", "M2"), "access devices"), (("M4", "M6"), "pull-down devices"),
                        (("M3", "M5"), "pull-up devices")):
-        first, second = (devices[name]["w"] for name in pair)
-        if abs(first - second) > 1e-9:
+        first, second = ((devices[name]["w"], devices[name]["l"]) for name in pair)
+        if abs(first[0] - second[0]) > 1e-9 or abs(first[1] - second[1]) > 1e-9:
             raise LayoutError(f"{pair[0]} and {pair[1]}: the {what} share one PCell or mirror each other, so their "
-                              f"widths must be equal, not {first:g} and {second:g} um")
+                              f"sizes must be equal, not {first[0]:g}/{first[1]:g} and {second[0]:g}/{second[1]:g} um")
+    # the kit's PCells draw devices narrower than 0.3 um with a widened contact end, which this
+    # floorplan has no room for
     limits = {"M1": (0.30, 0.60), "M4": (0.30, 0.60), "M3": (0.30, 0.30)}
     for name, (low, high) in limits.items():
         width = devices[name]["w"]
         if not low - 1e-9 <= width <= high + 1e-9:
             span = f"{low:g} um" if low == high else f"{low:g} to {high:g} um"
             raise LayoutError(f"{name}: {width:g} um is outside the {span} that the floorplan holds")
+    length = devices["M3"]["l"]
+    if not THIN_L - 1e-9 <= length <= PULL_UP_L_MAX + 1e-9:
+        raise LayoutError(f"M3 and M5: length {length:g} um is outside the {THIN_L:g} to {PULL_UP_L_MAX:g} um "
+                          "that the floorplan holds")
 
 
 def draw(devices, name="sram6t"):
@@ -95,20 +104,24 @@ def draw(devices, name="sram6t"):
     # d and db: the access device's inner side joins the drains on a Metal1 bar, and a Metal2
     # line takes them up to the pull-up's drain
     gates = {"db": pull_down.gates[0], "d": pull_down.gates[1]}
+    y_top = pull_up.y1 + (pull_up.y2 - pull_up.y1) / 2
     for node, inner, column in (("d", access_left.sd[1], 0), ("db", access_right.sd[0], 2)):
-        x = pull_down.sd[column]
+        x, x_up = pull_down.sd[column], pull_up.sd[column]
         c.rect("Metal1", min(inner, x) - 0.08, BAR_Y - 0.105, max(inner, x) + 0.08, BAR_Y + 0.105)
         c.via1(x, DRAIN_VIA_Y)
-        y_top = pull_up.y1 + (pull_up.y2 - pull_up.y1) / 2
         # the pull-up's narrow drain needs a wider pad for the least Metal1 area
-        c.via1(x, y_top, m1=(0.45, 0.21))
+        c.via1(x_up, y_top, m1=(0.45, 0.21))
         c.rect("Metal2", x - 0.1, DRAIN_VIA_Y, x + 0.1, y_top)
+        c.rect("Metal2", min(x, x_up) - 0.1, y_top - 0.105, max(x, x_up) + 0.1, y_top + 0.105)
         c.label(node, "Metal2", x, (DRAIN_VIA_Y + y_top) / 2)
 
     # gates: each poly runs from the pull-down to the pull-up, with its pad between them, and
-    # crosses over to the other inverter's drain line
-    for gate in gates.values():
-        c.poly(gate[0], pull_down.y2, gate[1], pull_up.y1)
+    # crosses over to the other inverter's drain line. The step onto the longer pull-up gate is
+    # taken on the gate's end below the pull-up, clear of its contacts.
+    step_top = pull_up.y1 - 0.12
+    for gate, upper in zip(gates.values(), pull_up.gates):
+        c.poly(gate[0], pull_down.y2, gate[1], step_top)
+        c.poly(min(gate[0], upper[0]), step_top - 0.13, max(gate[1], upper[1]), step_top)
     for node, y, target in (("db", DB_GATE_Y, pull_down.sd[2]), ("d", D_GATE_Y, pull_down.sd[0])):
         xc, _ = c.gate_contact(gates[node], y)
         c.rect("Metal1", min(xc, target) - 0.145, y - 0.105, max(xc, target) + 0.145, y + 0.105)
