@@ -149,10 +149,10 @@ def run(deck, names, corner="tt", netlist="signoff/hard11t.spice", folder="build
     return Run(corner, parse_figures(log, names), folder, log)
 
 
-def sweep(deck, names, corners, netlist="signoff/hard11t.spice", folder="build/sim", workers=2):
+def sweep(deck, names, corners, netlist="signoff/hard11t.spice", folder="build/sim", workers=2, cell="hard11t"):
     """One run per corner, at most workers at a time."""
     def one(corner):
-        return run(deck, names, corner, netlist, Path(folder) / corner)
+        return run(deck, names, corner, netlist, Path(folder) / corner, cell=cell)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, corners))
