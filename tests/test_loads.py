@@ -1,12 +1,14 @@
 """Every line that a buffer or a stimulus drives carries the gates of full columns, reduced or not."""
 
 import re
+from pathlib import Path
 from collections import Counter, defaultdict
 
 import pytest
 
-from virsel import benches
+from virsel import benches, sizes
 
+ROOT = Path(__file__).resolve().parents[1]
 ROWS = benches.ROWS
 SUPPLIES = {"0", "vdd"}
 
@@ -14,6 +16,10 @@ SUPPLIES = {"0", "vdd"}
 def width(name):
     devices = benches.access_load(names=benches.GATE_DEVICES)
     return devices[name]["w"]
+
+
+def width_6t(name):
+    return sizes.load(ROOT / "sizes" / "sram6t.json", "sram6t")[name]["w"]
 
 
 def loads(deck):
@@ -34,6 +40,15 @@ def loads(deck):
                                       (wct, "sg13_lv_nmos", "M11")):
                 gates[(net, kind)] += width(device)
                 columns[net].add(bitline)
+        elif words[-1] == "sram6t":
+            bitline, _, wordline = words[1:4]
+            gates[(wordline, "sg13_lv_nmos")] += width_6t("M1") + width_6t("M2")
+            columns[wordline].add(bitline)
+        elif len(words) == 10 and words[8] == "strike6t_access":
+            rows = int(words[9].removeprefix("rows="))
+            bitline, _, wordline = words[1:4]
+            gates[(wordline, "sg13_lv_nmos")] += rows * (width_6t("M1") + width_6t("M2"))
+            columns[wordline].add(bitline)
         elif len(words) == 9 and words[7] in ("strike_access", "bench_access"):
             rows = int(words[8].removeprefix("rows="))
             bitline, wordline, complement = words[1:4]
@@ -53,13 +68,16 @@ def loads(deck):
 def shortfalls(deck):
     """Driven nets whose gate width differs from that of the full columns that share them."""
     gates, columns, scales = loads(deck)
-    per_column = {
-        "rf": {"sg13_hv_nmos": ROWS * width("M8")},
-        "rfb": {"sg13_hv_pmos": ROWS * width("M5")},
-        "wct": {"sg13_lv_nmos": ROWS * width("M11")},
-        "wl": {"sg13_lv_nmos": width("M1") + width("M7")},
-        "wlb": {"sg13_lv_pmos": width("M2") + width("M6")},
-    }
+    if " sram6t" in deck:
+        per_column = {"wl": {"sg13_lv_nmos": width_6t("M1") + width_6t("M2")}}
+    else:
+        per_column = {
+            "rf": {"sg13_hv_nmos": ROWS * width("M8")},
+            "rfb": {"sg13_hv_pmos": ROWS * width("M5")},
+            "wct": {"sg13_lv_nmos": ROWS * width("M11")},
+            "wl": {"sg13_lv_nmos": width("M1") + width("M7")},
+            "wlb": {"sg13_lv_pmos": width("M2") + width("M6")},
+        }
     found = []
     for net, bitlines in columns.items():
         if net in SUPPLIES:

@@ -81,6 +81,9 @@ FIGURES = {
                "restore_pct_late", "excursion_v", "excursion_ns", "charge_error_pct", "hold_compare_mv", "margin_mv",
                "stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps", "stim_hold_after_ns",
                "stim_lead_ps", "stim_hold_ps"],
+    "strike6t": ["flips", "flips_hold", "flips_read", "charge_error_pct", "margin_mv", "held_cases", "unstruck_flips",
+                 "unstruck_margin_mv", "stim_onset_1p0_ps", "stim_onset_0p5_ps", "stim_onset_0p2_ps",
+                 "stim_hold_after_ns", "stim_hold_before_ns"],
 }
 # the strikex bench: flips of each review set at the worse window end and at each end, the least
 # margin of each set, the restore error after a write, and the onsets against their events
@@ -752,9 +755,13 @@ def render_write(parts, measured, sizes_path="sizes/default.json"):
                                       write_check=WRITE_CHECK))
 
 
-def render(name, sizes_path="sizes/default.json"):
+def render(name, sizes_path=None):
     """A deck; the strike decks and the reduced columns take the widths of their access loads from
-    the sizes."""
+    the sizes, by default the deck's cell's own."""
+    if name == "strike6t":
+        from . import strike6t
+        return strike6t.render(sizes_path=sizes_path or "sizes/sram6t.json")
+    sizes_path = sizes_path or "sizes/default.json"
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)
     if name in STRIKEX_DECKS:
@@ -762,9 +769,6 @@ def render(name, sizes_path="sizes/default.json"):
                               note=step_note(name), **deck_steps(name))
     if name in WRITE_DECKS:
         return render_write([name], WRITE_DECKS[name], sizes_path)
-    if name == "strike6t":
-        from . import strike6t
-        return strike6t.render()
     if name != "read":
         raise BenchError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
     plan = read_bench()
