@@ -226,6 +226,30 @@ The written column's RF and RFB follow the generator's contract in the plan (Ref
    * - strikex.restore_pct_late, strikex.excursion_v, strikex.excursion_ns, strikex.charge_error_pct
      - as in the strike bench, the greatest over every set
 
+Strike6t bench
+--------------
+
+The strike6t bench strikes the unhardened 6T peer, sram6t, which row 1 asks to flip under the strike that hard11t holds. The peer is drawn from the same primitives as hard11t, with its own tap strips, and sized as the narrowest contacted 6T that the kit's PCells draw in our floorplan: access devices M1 and M2 at 0.3/0.13 um, pull-downs M4 and M6 at 0.45/0.13 um, and pull-ups M3 and M5 at 0.3/0.2 um. The pull-up's longer gate keeps it weaker than the access device, as is usual in an SRAM cell. With pull-ups at 0.3/0.13 um (and access devices at 0.4 um, pull-downs at 0.6 um) a 20 fC strike on the node held by a pull-up did not flip the cell in hold at ff -40 C and ff 125 C, where d came down only to 0.71 and 0.61 V (scratch probes of single cells on the schematic, not committed).
+
+The bench is one deck, benches/strike6t.sp, rendered by virsel.strike6t from virsel/templates/strike6t.sp.j2, which signoff runs directly at every corner. It has 32 cases: d and db, each struck with either sign in both stored states, in hold and 1.0, 0.5 and 0.2 ns before the read's wordline 50% rise. Each case has a reduced 16-cell column of its own, with the access devices of rows 1 to 15 on BL and BLB, as in the strike bench, and the wordlines come from the strike bench's kit-device buffer scaled to the 34 columns. Every column is written across its data, then row 1 is read, then row 0. The hold strikes come 5 ns after row 1's wordline falls and the read of row 0 starts 5 ns after them, because a 6T has no refresh and a flip has settled long before. Two more columns are written and read in the same way with no strike, and the own row strike6t_unstruck_errors holds their data changes to zero, so a write or read that fails can't count as a flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - figure
+     - definition
+   * - strike6t.flips
+     - flips over the 32 cases, at least 1 (row strike_6t_flips)
+   * - strike6t.flips_hold, strike6t.flips_read
+     - the same over the 8 hold cases and the 24 cases before a read
+   * - strike6t.margin_mv
+     - the least margin of d over the cases that held, as in the strike bench
+   * - strike6t.unstruck_flips, strike6t.unstruck_margin_mv
+     - data changes and the least margin of d in the two columns that are not struck
+   * - strike6t.charge_error_pct, strike6t.stim_onset_*_ps
+     - the strike charge against q_strike, and the onsets that the deck achieved
+
 Checks of the reduced decks
 ---------------------------
 

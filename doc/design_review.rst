@@ -438,3 +438,25 @@ Before the refresh generator, the boost block and the tile are drawn, their plan
      - refresh.step1_pct and the row refresh_step1 (at least 90%) are in the configuration since issue 33 and stay pending until the refresh bench exists (issue 26). The reservoirs are sized on the second step in issue 27, under virsel:cell:boost.
 
 One probe of the review found no fault. With the post-write refresh moved from 592 to 992 ps after WCT's rise in the after-write deck at ss_cold, every after-write case came out the same (least margin 31.9 mV), so the window of 500 to 1000 ps in refresh_lead_after_write holds for that set.
+
+Findings of the strike study
+----------------------------
+
+The strike study of issue 25 (doc/strike_study.rst) scanned the onsets around a read and a periodic refresh in 50 ps steps on the extracted cell of d5d5d18 at tt and ss_hot. It found one case that no row covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 19 15
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - shown by
+     - status
+   * - W1
+     - -20 fC on a2 of a stored 0 flips the cell at ss_hot when it is struck from 0.10 ns before to 0.10 ns after the read's wordline 50% rise (8 flips over 5 onsets and both window ends). Row 1's latest locked onset, 0.2 ns before the rise, holds with 200.5 mV at the low end, and at tt the least margin of the scan is 149.2 mV at the rise. The refresh has joined a2 to db through M8 and the wordline joins it through M7 as the strike peaks, so db and a2 are pulled down together while the bitline raises d through M1 and M2 against a pull-down that a2 has turned off. It is S2 moved later.
+     - high
+     - Not fixed. A stronger db inverter (M9, already at the floorplan's limit) or a stronger pull-down path (M4 and M11) would carry the strike current, weighed against the write delays and the area. No row, onset or limit changes.
+     - tests/test_window.py at ss_hot on the schematic, where the same case flips at 0.05 ns before the rise at both window ends, and the study's access scan at ss_hot.
+     - Open, listed as virsel:miss:strike_window_a2n_s0.

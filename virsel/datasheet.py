@@ -17,7 +17,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit, netlist, ngspice, sizes
+from . import kit, netlist, ngspice, sizes, strike
 
 NAME = "hard11t"
 CONFIG = "signoff/hard11t.toml"
@@ -137,6 +137,16 @@ Widths are the total over all fingers of a device.
      - {{ device.fingers }}
      - {{ device.use }}
 {% endfor %}
+
+Refresh interval
+----------------
+
+Every column must take a refresh at least every t_ref = {{ t_ref }} ns, from an access or from the
+periodic strobe, and the strike benches wait a full t_ref between a hold strike and the read. A
+strike that pulls a2 of a cell storing 0 below ground turns M4 off, and the bitline then leaks
+into d until a refresh restores a2. With no refresh at all, the strike study found the shortest
+time from such a strike to a flip at sf 125 C, about 13 times t_ref, and no flip within 50 us at
+the other corners (doc/strike_study.rst gives the figures and the run).
 
 Measured rows
 -------------
@@ -683,6 +693,7 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         commit=commit,
         ports=PORTS,
         devices=devices,
+        t_ref=f"{strike.T_REF:g}",
         version=report["version"],
         command=f"signoff run {Path(config_path).as_posix()}",
         verdict=report["verdict"],

@@ -15,7 +15,9 @@ RESTORED_ONSETS = (1.0,)
 # hold: the strike comes this long after the release of a refresh for another row (ns)
 HOLD_AFTER_REFRESH = 5.0
 
-# refresh interval until the strike study sets it (ns)
+# refresh interval (ns): with no refresh at all, the shortest time from a hold strike to a flip was
+# 1350.5 ns (a2n_s0 at sf 125 C on the extracted cell of d5d5d18, doc/strike_study.rst), and every
+# other corner held for 50 us
 T_REF = 100.0
 
 # ends of the boost window (V)

@@ -2,7 +2,7 @@
 
 virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist and testbench is rendered from a Jinja2 template, and every bench runs in batch ngspice at each corner under the sign-off tool, signoff.
 
-The hard11t cell is built. It has a netlist, a layout and five benches, all in the sign-off configuration signoff/hard11t.toml: writes and reads on 16-cell columns (the write, halfselect and read benches), the strikes of rows 1 and 2 (the strike bench) and the strikes of the reviews' four case sets (the strikex bench). signoff runs them on the extracted cell at all 11 corners, and the write, read and strike benches also on 40 mismatch samples. The halfselect and strikex benches run at every corner but not for the samples, because their rows have none. The leakage, refresh, boost and stress benches are not built yet.
+The hard11t cell is built. It has a netlist, a layout and five benches, all in the sign-off configuration signoff/hard11t.toml: writes and reads on 16-cell columns (the write, halfselect and read benches), the strikes of rows 1 and 2 (the strike bench) and the strikes of the reviews' four case sets (the strikex bench). signoff runs them on the extracted cell at all 11 corners, and the write, read and strike benches also on 40 mismatch samples. The halfselect and strikex benches run at every corner but not for the samples, because their rows have none. Its unhardened 6T peer, sram6t, is built with the strike bench that row 1 asks of it (strike6t), and the strike study (doc/strike_study.rst) gives the critical charges, the onset windows and the refresh interval t_ref of 100 ns. The leakage, refresh, boost and stress benches are not built yet.
 
 ## The hard11t cell
 
@@ -34,6 +34,8 @@ The ports are in this order in every netlist. Device sizes are kept in sizes/def
 | M8 | sg13_hv_nmos | 1.0 | 0.45 |
 | M5 | sg13_hv_pmos | 0.6 | 0.40 |
 
+Every column must take a refresh at least every t_ref = 100 ns, from an access or from the periodic strobe. With no refresh at all, the shortest time from a 20 fC hold strike to a flip was 1,350.5 ns (a2 struck below ground in a cell storing 0, at sf 125 C), and no other corner flipped within 50 us (doc/strike_study.rst).
+
 ## Layout
 
 The cell is drawn by virsel/cells/hard11t.py from the kit's SG13_dev PCells. The thin nmos devices lie in one row above the substrate tap strip and the thin pmos devices in one row below the n-well tap strip. M8 and M5 stand one above the other in a thick-oxide column at the right edge, with M5 turned by 90 degrees so that its n-well and thick-oxide margins run along the column. BL, WCT, RF and RFB cross the cell on Metal3 along the column, WL and WLB on Metal2 along the row, and VDD and VSS run on Metal1 over the tap strips.
@@ -52,6 +54,18 @@ The floorplan holds these sizes, and the recipe refuses any other with a message
 | M5 (sg13_hv_pmos), turned | 0.30 to 0.60 | 0.40 |
 
 Devices that meet at a node share diffusion (M4, M11, M10 and M7 in one strip, M2 with M3, and M9 with M6), which is why their fingers must be equal. M8's length is held to 0.50 um, because a longer M8 would push the boundary out, and the m8_narrow faults need that much. tests/test_layout.py draws its array at the default sizes, at both ends of every range, at the first design's sizes, at mixed ends and at odd 5 nm steps. A one-off run of signoff's drc and lvs on one cell of each of these sizings, from a configuration written in a scratch copy of commit 50ddc91 and not committed, passed both and gave a bounding-box area of 32.24 um2 for each.
+
+## The sram6t peer
+
+sram6t is the unhardened 6T cell that row 1 compares with hard11t: two cross-coupled inverters with nmos access devices, drawn by virsel/cells/sram6t.py from the same PCells with tap strips of its own, and sized in sizes/sram6t.json. Its ports are BL, BLB, WL, VDD and VSS in that order, and d and db are labelled for probes. It is the narrowest contacted 6T that the floorplan draws, because the kit's PCells under 0.3 um widen their contact ends. The pull-ups are longer than the access devices, so that the access devices win a write and a 20 fC strike on the node held by a pull-up flips the cell at every corner. With pull-ups at 0.3/0.13 um the fast corners held that strike.
+
+| devices | model | width (um) | length (um) |
+| --- | --- | --- | --- |
+| M1, M2 (access, BL to d and BLB to db) | sg13_lv_nmos | 0.3 | 0.13 |
+| M4, M6 (pull-downs of d and db) | sg13_lv_nmos | 0.45 | 0.13 |
+| M3, M5 (pull-ups of d and db) | sg13_lv_pmos | 0.3 | 0.2 |
+
+The boundary is 3.86 um by 3.30 um (12.74 um2), and signoff gives its bounding box as 16.80 um2. The pull-downs share one two-finger PCell with VSS in the middle, the pull-ups another above them with VDD in the middle, and the access devices stand at either side in the nmos row. BL and BLB run on Metal3, WL on Metal2.
 
 ## Using it
 
@@ -110,11 +124,11 @@ The same campaign runs from Python as virsel.strikerun.campaign(cell, node, char
 
     .venv/bin/python -m virsel.sim write --sizes sizes/default.json --corners all --workers 2
 
-`python -m virsel.sim BENCH` runs one bench (write, halfselect, read, strike or strikex) on the schematic of a sizing at the given corners, one ngspice per run folder under build/sim/, and prints its figures per corner. The strike and strikex benches run their decks one after the other and merge their figures as under signoff. It is the quick way to try a sizing, and it gives no mismatch samples and no verdict. The benches, their columns and their figures are described in doc/benches.rst.
+`python -m virsel.sim BENCH` runs one bench (write, halfselect, read, strike, strikex or strike6t) on the schematic of a sizing at the given corners, one ngspice per run folder under build/sim/, and prints its figures per corner. The strike and strikex benches run their decks one after the other and merge their figures as under signoff. It is the quick way to try a sizing, and it gives no mismatch samples and no verdict. The benches, their columns and their figures are described in doc/benches.rst.
 
 ## Status
 
-The figures below are from the sign-off run within the CI run at fab1b13, from which the datasheet (doc/datasheet.rst) was rendered. signoff 1.6c measured them on the extracted cell at all 11 corners and, for the rows ending in _mc, on 40 mismatch samples at tt. Its verdict was OPEN. That CI run took 2,842 s on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: the tests 318 s, signoff's spec check 2,065 s and its faults check 449 s. doc/run_times.rst gives the times of every CI run, and why this one took longer than the one at 1820728.
+The figures below are from the sign-off run within the CI run at fab1b13, from which the datasheet (doc/datasheet.rst) was rendered. signoff 1.6c measured them on the extracted cell at all 11 corners and, for the rows ending in _mc, on 40 mismatch samples at tt. Its verdict was OPEN. That CI run took 2,842 s on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: the tests 318 s, signoff's spec check 2,065 s and its faults check 449 s. doc/run_times.rst gives the times of every CI run, and why this one took longer than the one at 1820728. The sign-off run at d5d5d18, which added sram6t and its bench, ran outside CI on four cores of the same host (spec check 1,234 s, faults check 448 s). It gave every hard11t value of the fab1b13 run again, to every digit in signoff's values.csv, and the sram6t rows below.
 
 | block | state |
 | --- | --- |
@@ -124,7 +138,8 @@ The figures below are from the sign-off run within the CI run at fab1b13, from w
 | strikex bench (the reviews' four case sets, 228 cases at both window ends, 16 decks) | built and in the configuration since 40cf3d3, at every corner, not per mismatch sample |
 | faults d_db_short, m8_narrow_flips, m8_narrow_restore and wct_stuck_on | in the configuration's faults check |
 | leakage, retention, refresh, boost and stress benches | not built |
-| sram6t, dice12t, refresh_gen, boost and tile8x8 | not drawn (Planned cells below) |
+| sram6t netlist, layout and strike6t bench | built, 3.86 x 3.30 um boundary, in the configuration since d5d5d18 |
+| dice12t, refresh_gen, boost and tile8x8 | not drawn (Planned cells below) |
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
@@ -141,21 +156,21 @@ The figures below are from the sign-off run within the CI run at fab1b13, from w
 | strike_flips_near_refresh, strike_flips_after_write, strike_flips_write_column, strike_flips_write_row | at most 0 | 0 | every corner | met |
 | restore_error_after_write | at most 10% | 9.6002% | ss_hot | met |
 | area | at most 25 um2 | 32.244 um2 | bounding box | missed, a tool item (boundary 24.63 um2) |
-| strike_6t_flips | at least 1 | | | 6T peer not built |
+| strike_6t_flips | at least 1 | 8 | every corner | met |
+| strike6t_unstruck_errors | at most 0 | 0 | every corner | met |
 | leakage, retention_flips | | | | leak bench not built |
 | refresh_lead, refresh_hold, refresh_step1 and the refresh rows after a write and of the periodic refresh | | | | refresh generator and bench not built |
 | vpp_level, vnn_level, vpp_level_max, vnn_level_max, boost_startup | | | | boost block not built |
 | device_stress | at least 0 mV | | | stress bench not built |
 
-strike.margin_mv, which gates nothing, was at least 76.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. The stretch rows leakage_85c and pdp_vs_dice were not measured, and the refresh rows, refresh_step1 among them, stay in signoff/pending until the refresh bench exists.
+strike.margin_mv, which gates nothing, was at least 76.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. The strike study found one weakness that no row covers: -20 fC on a2 of a stored 0, struck between 0.1 ns before and 0.1 ns after the read's wordline rise, flips hard11t at ss 125 C, where the locked 0.2 ns onset holds. It is listed in signoff/pending as virsel:miss:strike_window_a2n_s0. The stretch rows leakage_85c and pdp_vs_dice were not measured, and the refresh rows, refresh_step1 among them, stay in signoff/pending until the refresh bench exists.
 
 ## Planned cells
 
-Only hard11t is drawn so far. The cells below are planned, and signoff/pending lists each of them as not built yet.
+hard11t and sram6t are drawn. The cells below are planned, and signoff/pending lists each of them as not built yet.
 
 | cell | what it will be |
 | --- | --- |
-| sram6t | a 6T peer, drawn from the same primitives under ordinary logic rules, with in-cell ties like the bitcell, and struck with the same charge |
 | dice12t | a DICE peer with the same total device width as the 11T cell |
 | refresh_gen | the refresh generator at the foot of each column, which drives RF from 0 to VPP and RFB from VDD to VNN, in two steps, for an access (ACCESS), a periodic refresh (PERIODIC) and the refresh after a write (its column's WCT) |
 | boost | the block that makes VPP and VNN and holds them in their window (VPP from 2.4 to 2.6 V, VNN from -1.7 to -1.5 V) |
@@ -169,6 +184,7 @@ The tile's pattern bench is to run 16 cycles, each a write of a full row followe
 | --- | --- |
 | doc/datasheet.rst | the cell's ports, sizes and measured rows, rendered from a sign-off run |
 | doc/benches.rst | the benches, their columns, timing and figures, and their schematic and sign-off results |
+| doc/strike_study.rst | critical charges, onset windows, restore error and margin against onset and charge, the hold strike to flip time and t_ref, and the campaign's time, with their tables under doc/study |
 | doc/run_times.rst | the time of every CI run, and what each saving gave |
 | doc/design_review.rst | the design as it stands, and every review's findings with their fixes and status |
 | doc/sizing.rst | the sizing record, its trials and the floorplan attempts |
