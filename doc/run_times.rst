@@ -413,3 +413,10 @@ The seconds below are from two runs. On the schematic at tt the decks of 8bd98f5
      - 118.0, 123.3, 103.8
 
 The gate loads of the full columns cost 3% to 8% of each deck's time, and 40 ps saved 16% to 25% of the read decks and 15% to 16% of the strikex decks on the extracted cell. Together they take about 3 s from each strike run and about 15 s from each strikex corner. The comparison costs the tests the three read decks at 20 ps (18 core-seconds, since their runs at 40 ps are shared with the strike tests) against about 3 s saved in each of the 51 strike runs of the spec check and in each strike run of the m8_narrow faults, so the read decks' step is a clear gain. For the strikex decks it costs the 16 decks at both steps, about 200 core-seconds on the schematic, against about 216 core-seconds that 40 ps saves the strikex bench over 11 corners. With both, ``taskset -c 0,1 make test`` took 389.6 s (one pytest worker on each core, at 1d63ce3 with the worker groups of b826745). The strikex comparison adds about 100 s to the tests on 2 cores and the step takes about as much from the spec check, so in CI it gains nothing, while the plan's budget for the tests (5 minutes on one core) is already spent several times over. The strikex decks therefore stay at 20 ps, and their comparison at 40 ps is recorded here for the day a cheaper comparison or a slower bench makes the step pay.
+
+The 6T peer and the strike study
+--------------------------------
+
+Issue 25 added sram6t to the configuration and its strike6t bench, one deck of 34 columns that signoff runs directly at each of the 11 corners. In the sign-off run at d5d5d18, on cores 0 to 3 of this host while the strike study ran on cores 4 to 7, the deck's runs took 11 to 15 s, about 135 core-seconds over the corners (from the times of each run's files). signoff's drc, lvs and pex of sram6t took a few seconds. The run's spec check took 1,234 s on four cores and its faults check 448 s, and the mismatch samples do not run the 6T bench, because its row has none.
+
+The tests gained tests/test_sram6t.py, tests/test_strike6t.py (one tt run of the full deck, 11.6 s, and short decks), tests/test_study.py (one 6T probe at two charges, the rest with fakes), tests/test_qcrit_hand.py (a bisection of one 6T case at tt, about 10 s) and tests/test_window.py (one access-scan deck at ss_hot, about 8 s). With them, ``pytest -n 4 --dist loadgroup tests`` took 218 s on cores 4 to 7 while signoff ran on cores 0 to 3 (657 passed, 2 expected failures, at 187205f). The strike study itself runs outside CI.

@@ -123,7 +123,7 @@ t_ref stays at 100 ns (virsel.strike.T_REF), 13.5 times below that shortest time
 The campaign's time
 -------------------
 
-``python -m virsel.study timing`` runs the strike bench once as signoff does, four decks one after the other, and once the naive way, with each of its 48 cases at each window end rendered alone and run as its own ngspice process, one after the other, on the same core (core 7, doc/study/timing_tt.txt). On the extracted cell at tt the four decks took 35.8 s and the 96 processes 72.1 s, a ratio of 2.02. Both gave the same flips, and restore errors within 1% of VDD in every case line. On the schematic the helper run gave 35.0 s against 68.9 s (1.97). The batched decks gain less than their column count suggests, because the solver steps through every strike of a deck in all of its columns, which is why the bench has one deck for each onset (doc/run_times.rst).
+``python -m virsel.study timing`` runs the strike bench once as signoff does, four decks one after the other, and once the naive way, with each of its 48 cases at each window end rendered alone and run as its own ngspice process, one after the other, on the same core (core 7, doc/study/timing_tt.txt). On the extracted cell at tt the four decks took 35.8 s and the 96 processes 72.1 s, a ratio of 2.02. Both gave the same flips, and restore errors within 1% of VDD in every case line. On the schematic an earlier run of the same command, with the study code of f47fd8f on core 0, gave 35.0 s against 68.9 s (1.97). The batched decks gain less than their column count suggests, because the solver steps through every strike of a deck in all of its columns, which is why the bench has one deck for each onset (doc/run_times.rst).
 
 What was not run
 ----------------
