@@ -131,7 +131,7 @@ Each column is written across its data in the first cycle, because its cell star
      - 5 ns after the release of the second cycle's refresh, at 8.8 ns
      - its refresh starts t_ref after the strike
 
-The buffers' 93 ps is the strike bench's stim_lead_ps (393 ps) less the 300 ps lead, in the tt run on the schematic at commit 0ea5655 (doc/run_times.rst), where the three onsets came out at 1000.06, 500.06 and 200.06 ps (the stim_onset\_ figures). t_ref is 100 ns until the strike study sets it.
+The buffers' 93 ps is the strike bench's stim_lead_ps (393 ps) less the 300 ps lead, in the tt run on the schematic at commit 0ea5655 (doc/run_times.rst), where the three onsets came out at 1000.06, 500.06 and 200.06 ps (the stim_onset\_ figures). t_ref is 100 ns (virsel.strike.T_REF), set by the strike study (doc/strike_study.rst) well below the shortest time from a hold strike to a flip with no refresh, 1,350.5 ns at sf 125 C on the extracted cell of d5d5d18.
 
 The strike is a behavioural current into the node,
 

@@ -135,7 +135,7 @@ First review
      - tile8x8:spec:pattern_errors*
    * - O1
      - The refresh also fires periodically, and the hold case waits a full t_ref before its read.
-     - The 12 hold cases of the strike bench are struck 5 ns after another row's refresh and wait 100 ns, the refresh interval that the bench takes until the strike study sets t_ref, for their read. strike.hold_flip_ns and the strike study are not built.
+     - The 12 hold cases of the strike bench are struck 5 ns after another row's refresh and wait t_ref, 100 ns, for their read. The strike study (doc/strike_study.rst) measured strike.hold_flip_ns on the extracted cell of d5d5d18 at both window ends and all 11 corners: the only flip within 50 us was a2n_s0 at sf 125 C, 1,350.5 ns after the strike, and t_ref stays at 100 ns. The mismatch samples were not run.
      - virsel:cell:refresh_gen (the hold cases held in the sign-off run at ebd5c6b)
    * - O2
      - The refresh overlaps the wordline rise, M9 and M10 are sized for the strike current, and the late onsets count in row 1.
