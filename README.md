@@ -126,6 +126,12 @@ The same campaign runs from Python as virsel.strikerun.campaign(cell, node, char
 
 `python -m virsel.sim BENCH` runs one bench (write, halfselect, read, strike, strikex or strike6t) on the schematic of a sizing at the given corners, one ngspice per run folder under build/sim/, and prints its figures per corner. The strike and strikex benches run their decks one after the other and merge their figures as under signoff. It is the quick way to try a sizing, and it gives no mismatch samples and no verdict. The benches, their columns and their figures are described in doc/benches.rst.
 
+### The strike study
+
+    .venv/bin/python -m virsel.study window --corner ss_hot --workers 2 --out doc/study/window_ss_hot.txt
+
+`python -m virsel.study` runs one part of the strike study (qcrit, window, margins, holdflip or timing) at one corner and writes its table. It runs on the extracted netlist of the last sign-off run unless `--netlist` names another, and qcrit also takes `--cell sram6t`. An unknown corner or cell, or a missing netlist, is refused with exit status 2 before anything runs, and a failed run exits with 1. doc/strike_study.rst gives what each part measures and the results.
+
 ## Status
 
 The figures below are from the sign-off run within the CI run at fab1b13, from which the datasheet (doc/datasheet.rst) was rendered. signoff 1.6c measured them on the extracted cell at all 11 corners and, for the rows ending in _mc, on 40 mismatch samples at tt. Its verdict was OPEN. That CI run took 2,842 s on a clean clone with `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: the tests 318 s, signoff's spec check 2,065 s and its faults check 449 s. doc/run_times.rst gives the times of every CI run, and why this one took longer than the one at 1820728. The sign-off run at d5d5d18, which added sram6t and its bench, ran outside CI on four cores of the same host (spec check 1,234 s, faults check 448 s). It gave every hard11t value of the fab1b13 run again, to every digit in signoff's values.csv, and the sram6t rows below.
