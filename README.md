@@ -130,7 +130,7 @@ The same campaign runs from Python as virsel.strikerun.campaign(cell, node, char
 
     .venv/bin/python -m virsel.study window --corner ss_hot --workers 2 --out doc/study/window_ss_hot.txt
 
-`python -m virsel.study` runs one part of the strike study (qcrit, window, margins, holdflip or timing) at one corner and writes its table. It runs on the extracted netlist of the last sign-off run unless `--netlist` names another, and qcrit also takes `--cell sram6t`. An unknown corner or cell, or a missing netlist, is refused with exit status 2 before anything runs, and a failed run exits with 1. doc/strike_study.rst gives what each part measures and the results.
+`python -m virsel.study` runs one part of the strike study (qcrit, window, margins, holdflip or timing) at one corner and writes its table. qcrit also takes `--cell sram6t`. The hard11t parts run on the extracted netlist of the last sign-off run and the sram6t search on the 6T's schematic, unless `--netlist` names another. An unknown corner or cell, or a missing netlist, is refused with exit status 2 before anything runs, and a failed run exits with 1. doc/strike_study.rst gives what each part measures and the results.
 
 ## Status
 
