@@ -118,7 +118,7 @@ strike.hold_flip_ns is the shortest time from a hold strike to a flip when no re
 
 Only one case flips within 50 us at any corner: -20 fC on a2 of a stored 0 at sf 125 C, 1350.5 ns after the strike at the low end of the window and 1351.0 ns at the high end. The strike turns M4 off, a1 keeps M3 off, and the bitline leaks into d through M1 and M2 until it crosses VDD/2. At every other corner d stays below VDD/2 until a2 has come back, and we take sf 125 C to be the worst because its fast pmos M2 leaks the most while its slow nmos M7 and M8 bring a2 back the slowest. The study did not split the two.
 
-t_ref stays at 100 ns (virsel.strike.T_REF), 13.5 times below that shortest time. The strike benches' hold cases already wait 100 ns between the strike and the read's refresh, The plan's earlier probe with guess sizes gave 0.72 us at sf 125 C (design review O1). The mismatch samples were not run in this study, so the margin of 13.5 also covers their spread, which the study has not measured.
+t_ref stays at 100 ns (virsel.strike.T_REF), 13.5 times below that shortest time. The strike benches' hold cases already wait 100 ns between the strike and the read's refresh. The plan's earlier probe with guess sizes gave 0.72 us at sf 125 C (design review O1). The mismatch samples were not run in this study, so it is not known how much of the factor of 13.5 their spread takes.
 
 The campaign's time
 -------------------
