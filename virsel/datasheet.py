@@ -145,8 +145,9 @@ Every column must take a refresh at least every t_ref = {{ t_ref }} ns, from an 
 periodic strobe, and the strike benches wait a full t_ref between a hold strike and the read. A
 strike that pulls a2 of a cell storing 0 below ground turns M4 off, and the bitline then leaks
 into d until a refresh restores a2. With no refresh at all, the strike study found the shortest
-time from such a strike to a flip at sf 125 C, about 13 times t_ref, and no flip within 50 us at
-the other corners (doc/strike_study.rst gives the figures and the run).
+time from such a strike to a flip to be 1350.5 ns, at sf 125 C on the cell extracted at commit
+d5d5d18, and no flip within 50 us at the other corners (doc/strike_study.rst gives the figures and
+the run).
 
 Measured rows
 -------------
