@@ -210,6 +210,39 @@ Every CI run in the table ran on a clean clone with the command above. The other
      -
      -
      -
+   * - 10d5197, CI on cores 0 and 1, from its 3,680th second beside the next two runs on cores 2 to 5
+     - the 6T peer's strike6t bench in the configuration, the strike study's tests
+     - 529
+     - 3,798
+     - 837
+     - 5,187
+     - 61.0
+     - 299.0
+     - 11.6
+     - 21.6
+     - 8.3
+   * - 10d5197 again, CI on cores 2 and 3, beside the next run
+     - nothing, run again beside 5762345 to measure what issue 25 adds
+     - 643
+     - 4,031
+     - 763
+     - 5,467
+     - 84.2
+     - 315.0
+     - 10.4
+     - 23.1
+     - 6.9
+   * - 5762345, CI on cores 4 and 5, beside the run above
+     - the last commit of issue 33, before the 6T peer
+     - 619
+     - 3,858
+     - 796
+     - 5,291
+     - 73.1
+     - 294.2
+     - 10.3
+     - 21.3
+     - 6.9
 
 The runs at ebd5c6b and 042db53 are over the hour. Commits 2c1d3be and 6cc8936 lie on the branch strikex-config, which is not part of main. The 212 s a corner of strikex with four decks was measured in the sign-off run on the tree of 6cc8936, and not in the CI run at 2c1d3be, which gives only the CI steps. That CI run was 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stayed out of the configuration until the split by onset.
 
@@ -420,3 +453,5 @@ The 6T peer and the strike study
 Issue 25 added sram6t to the configuration and its strike6t bench, one deck of 34 columns that signoff runs directly at each of the 11 corners. In the sign-off run at d5d5d18, on cores 0 to 3 of this host while the strike study ran on cores 4 to 7, the deck's runs took 11 to 15 s, about 135 core-seconds over the corners (from the times of each run's files). signoff's drc, lvs and pex of sram6t took a few seconds. The run's spec check took 1,234 s on four cores and its faults check 448 s, and the mismatch samples do not run the 6T bench, because its row has none.
 
 The tests gained tests/test_sram6t.py, tests/test_strike6t.py (one tt run of the full deck, 11.6 s, and short decks), tests/test_study.py (one 6T probe at two charges, the rest with fakes), tests/test_qcrit_hand.py (a bisection of one 6T case at tt, about 10 s) and tests/test_window.py (one access-scan deck at ss_hot, about 8 s). With them, ``pytest -n 4 --dist loadgroup tests`` took 218 s on cores 4 to 7 while signoff ran on cores 0 to 3 (657 passed, 2 expected failures, at 187205f). The strike study itself runs outside CI.
+
+The three CI runs of 10d5197 and 5762345 in the table ran on this host on the night of 24 December, after the sign-off run at 206a66c, and all three passed but took more than the hour. The host ran far slower than on the day of the earlier rows. In the first run, alone on the host until its 3,680th second, a strike run at tt took 61.0 s and the strikex decks at tt 299.0 s, against 31.8 and 114.9 s in the CI run at 1820728. The strike6t deck of that run at tt, run again on core 6 beside it, took 18.4 s against 11.6 s in the tests at 187205f. To measure what issue 25 adds on equal terms, 10d5197 and 5762345 then ran side by side on cores 2 and 3 and cores 4 and 5. The 6T peer added 24 s to the tests and 173 s to the spec check, 176 s in all (5,467 against 5,291 s), with the faults check 33 s faster in the later run. Scaled to the 2,478 s of the CI run at 1820728, the same share would be about 80 s. The first attempt at starting the two side by side failed in its first step, because the two apt-get runs of the install step took the same lock, so the run of 5762345 was started again 64 s after the other.
