@@ -243,6 +243,17 @@ Every CI run in the table ran on a clean clone with the command above. The other
      - 10.3
      - 21.3
      - 6.9
+   * - ce32eeb, CI on cores 0 and 1, alone on the host
+     - nothing since 10d5197 but documents
+     - 322
+     - 2,304
+     - 438
+     - 3,078
+     - 31.6
+     - 142.4
+     - 9.0
+     - 11.0
+     - 5.7
 
 The runs at ebd5c6b and 042db53 are over the hour. Commits 2c1d3be and 6cc8936 lie on the branch strikex-config, which is not part of main. The 212 s a corner of strikex with four decks was measured in the sign-off run on the tree of 6cc8936, and not in the CI run at 2c1d3be, which gives only the CI steps. That CI run was 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stayed out of the configuration until the split by onset.
 
@@ -455,3 +466,5 @@ Issue 25 added sram6t to the configuration and its strike6t bench, one deck of 3
 The tests gained tests/test_sram6t.py, tests/test_strike6t.py (one tt run of the full deck, 11.6 s, and short decks), tests/test_study.py (one 6T probe at two charges, the rest with fakes), tests/test_qcrit_hand.py (a bisection of one 6T case at tt, about 10 s) and tests/test_window.py (one access-scan deck at ss_hot, about 8 s). With them, ``pytest -n 4 --dist loadgroup tests`` took 218 s on cores 4 to 7 while signoff ran on cores 0 to 3 (657 passed, 2 expected failures, at 187205f). The strike study itself runs outside CI.
 
 The three CI runs of 10d5197 and 5762345 in the table ran on this host on the night of 24 December, after the sign-off run at 206a66c, and all three passed but took more than the hour. The host ran far slower than on the day of the earlier rows. In the first run, alone on the host until its 3,680th second, a strike run at tt took 61.0 s and the strikex decks at tt 299.0 s, against 31.8 and 114.9 s in the CI run at 1820728. The strike6t deck of that run at tt, run again on core 6 beside it, took 18.4 s against 11.6 s in the tests at 187205f. To measure what issue 25 adds on equal terms, 10d5197 and 5762345 then ran side by side on cores 2 and 3 and cores 4 and 5. The 6T peer added 24 s to the tests and 173 s to the spec check, 176 s in all (5,467 against 5,291 s), with the faults check 33 s faster in the later run. Scaled to the 2,478 s of the CI run at 1820728, the same share would be about 80 s. The first attempt at starting the two side by side failed in its first step, because the two apt-get runs of the install step took the same lock, so the run of 5762345 was started again 64 s after the other.
+
+The run at ce32eeb, on a clean clone of 25 December with nothing else on the host, passed in 3,078 s, inside the hour. Its strike run at tt took 31.6 s against 31.8 s at 1820728, but its strikex decks at tt took 142.4 s against 114.9 s, and its spec check 2,304 s against 1,804 s, of which the 6T bench accounts for about 170 s. The host was therefore still slower than on the day of the run at 1820728, though far faster than on the night before. The 6T deck took 14.3 s at tt in that run.
