@@ -467,4 +467,4 @@ The tests gained tests/test_sram6t.py, tests/test_strike6t.py (one tt run of the
 
 The three CI runs of 10d5197 and 5762345 in the table ran on this host on the night of 24 December, after the sign-off run at 206a66c, and all three passed but took more than the hour. The host ran far slower than on the day of the earlier rows. In the first run, alone on the host until its 3,680th second, a strike run at tt took 61.0 s and the strikex decks at tt 299.0 s, against 31.8 and 114.9 s in the CI run at 1820728. The strike6t deck of that run at tt, run again on core 6 beside it, took 18.4 s against 11.6 s in the tests at 187205f. To measure what issue 25 adds on equal terms, 10d5197 and 5762345 then ran side by side on cores 2 and 3 and cores 4 and 5. The 6T peer added 24 s to the tests and 173 s to the spec check, 176 s in all (5,467 against 5,291 s), with the faults check 33 s faster in the later run. Scaled to the 2,478 s of the CI run at 1820728, the same share would be about 80 s. The first attempt at starting the two side by side failed in its first step, because the two apt-get runs of the install step took the same lock, so the run of 5762345 was started again 64 s after the other.
 
-The run at ce32eeb, on a clean clone of 25 December with nothing else on the host, passed in 3,078 s, inside the hour. Its strike run at tt took 31.6 s against 31.8 s at 1820728, but its strikex decks at tt took 142.4 s against 114.9 s, and its spec check 2,304 s against 1,804 s, of which the 6T bench accounts for about 170 s. The host was therefore still slower than on the day of the run at 1820728, though far faster than on the night before. The 6T deck took 14.3 s at tt in that run.
+The run at ce32eeb, on a clean clone of 25 December with nothing else on the host, passed in 3,078 s, inside the hour. Its strike run at tt took 31.6 s against 31.8 s at 1820728, but its strikex decks at tt took 142.4 s against 114.9 s, and its spec check 2,304 s against 1,804 s. The host was therefore still slower than on the day of the run at 1820728, though far faster than on the night before. In that run the 6T deck took 9.8 to 15.1 s a corner (14.3 s at tt), 136.5 core-seconds over the 11 corners or about 68 s of the spec check on its two cores (from the times of each run's files).
