@@ -157,6 +157,54 @@ def prim(args):
     return 0
 
 
+RING_KINDS = ("both", "n", "p")
+
+
+def _around(path):
+    """The layout at path and its one top cell, or a CommandError that says what is wrong."""
+    from klayout import db
+
+    if not path.exists():
+        raise CommandError(f"--around {path}: no such file")
+    if not path.is_file():
+        raise CommandError(f"--around {path}: not a file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except (OSError, RuntimeError) as error:
+        reason = getattr(error, "strerror", None) or str(error).split(" in Layout.read")[0].split(":")[0]
+        raise CommandError(f"--around {path}: not a layout that KLayout can read ({reason})") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CommandError(f"--around {path}: the layout has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CommandError(f"--around {path}: the layout has {len(tops)} top cells ({names}); give it exactly one")
+    return layout, tops[0]
+
+
+def tapring_command(args):
+    if args.ring not in RING_KINDS:
+        raise CommandError(f"--kind '{args.ring}': the kinds are {', '.join(RING_KINDS)}")
+    source = Path(args.around)
+
+    # the layout owns the cell, so it is held until the ring is drawn
+    layout, top = _around(source)
+    name = f"{top.name}_tapring"
+    if Path(name).name != name or name.startswith("."):
+        raise CommandError(f"--around {source}: the top cell name '{top.name}' can't name a file")
+    folder = Path(args.out) if args.out is not None else source.parent
+    _check_out(folder)
+    if (folder / f"{name}.gds").resolve() == source.resolve():
+        raise CommandError(f"--around {source}: {name}.gds would be written over the input")
+
+    prims = importlib.import_module("virsel.prims")
+    ring = prims.tapring(top, args.ring)
+    for path in _write(ring, folder):
+        print(path)
+    return 0
+
+
 def project_root():
     for folder in (Path.cwd(), *Path.cwd().parents):
         if (folder / "Makefile").is_file() and (folder / "signoff").is_dir():
@@ -264,6 +312,12 @@ def parser():
     for kind in (device, tgate, split, stack):
         kind.add_argument("--out", default=PRIMS_OUT, help=f"folder to write into (default {PRIMS_OUT})")
         kind.set_defaults(action=prim)
+
+    ring = kinds.add_parser("tapring", help="a layout's top cell inside tap rings, as NAME_tapring.gds")
+    ring.add_argument("--around", required=True, metavar="PATH", help="GDS file with one top cell")
+    ring.add_argument("--kind", dest="ring", default="both", metavar="KIND", help="both, n or p (default both)")
+    ring.add_argument("--out", metavar="FOLDER", help="folder to write into (default the input's folder)")
+    ring.set_defaults(action=tapring_command)
 
     # signoff
     check = commands.add_parser("signoff", help="build, then run signoff on a configuration")

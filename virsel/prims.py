@@ -442,3 +442,199 @@ def stack(model, ws, l="0.13"):
     ]
     pins = [f"N{index}" for index in range(count + 1)] + [f"G{index + 1}" for index in range(count)] + [body]
     return Prim(canvas, pins, rows)
+
+
+# tap rings, in um from the kit's layout rules
+RING_KINDS = ("both", "n", "p")
+STRIP = 0.30  # Activ and Metal1 of a ring: one contact and the 0.07 of Cnt.c round it
+CONT_PITCH = 0.36
+NWELL_OVER_NTAP = 0.24  # NW.e
+PSD_OVER_PTAP = 0.03  # pSD.c1
+NWELL_TO_PTAP = 0.24  # NW.f
+NWELL_WIDTH = 0.62  # NW.a
+# The n ring's NWell keeps 0.62 from the cell's bounding box. That is NW.d1 and NW.f1 for
+# thick-oxide taps and devices, and NW.b for the notch left where the cell's n-well has merged.
+NWELL_CLEAR = 0.62
+# an n-well of the cell that the ring can't merge with stays a net of its own (NW.b1)
+NWELL_APART = 1.80
+# A p ring alone keeps its pSD 0.40 from the cell's bounding box, which is pSD.j1 to a thick-oxide
+# nmos gate and more than pSD.b (0.31) to the cell's pSD. Its Activ then lies well outside the
+# cell's ThickGateOx (TGO.b, 0.27) and n-wells (NW.f, 0.24).
+PTAP_CLEAR = 0.40 + PSD_OVER_PTAP
+
+
+class Tapring:
+    """A cell placed unchanged inside tap rings, as a top cell of its own; its ports are the rings'."""
+
+    def __init__(self, canvas, kind, inner):
+        self.canvas = canvas
+        self.name = canvas.name
+        self.kind = kind
+        self.inner = inner  # the wrapped cell's bounding box in um, out on the 5 nm grid
+        self.ports = dict(canvas.ports)
+
+    @property
+    def cell(self):
+        return self.canvas.cell
+
+    def write(self, folder):
+        return (self.canvas.write(Path(folder) / f"{self.name}.gds"),)
+
+
+def _snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def _grown(box, sides):
+    """box (x1, y1, x2, y2) grown by sides (left, bottom, right, top), or by one amount all round."""
+    if not isinstance(sides, (tuple, list)):
+        sides = (sides,) * 4
+    return (round(box[0] - sides[0], 6), round(box[1] - sides[1], 6),
+            round(box[2] + sides[2], 6), round(box[3] + sides[3], 6))
+
+
+def _frame(canvas, layer, hole, width):
+    """A closed frame of the given width round hole, as four rectangles overlapping at the corners."""
+    x1, y1, x2, y2 = hole
+    canvas.rect(layer, x1 - width, y1 - width, x2 + width, y1)
+    canvas.rect(layer, x1 - width, y2, x2 + width, y2 + width)
+    canvas.rect(layer, x1 - width, y1, x1, y2)
+    canvas.rect(layer, x2, y1, x2 + width, y2)
+
+
+def _ring(canvas, kind, hole, port):
+    """A tap ring whose Activ and Metal1 frame hole, with contacts all round: 'n' in its own NWell,
+    'p' in pSD. Returns the outer edge of its well or implant."""
+    _frame(canvas, "Activ", hole, STRIP)
+    _frame(canvas, "Metal1", hole, STRIP)
+    if kind == "n":
+        well = NWELL_OVER_NTAP
+        _frame(canvas, "NWell", _grown(hole, -well), STRIP + 2 * well)
+    else:
+        well = PSD_OVER_PTAP
+        _frame(canvas, "pSD", _grown(hole, -well), STRIP + 2 * well)
+
+    # contacts on the strip's centre line, each side from its first corner
+    x1, y1, x2, y2 = _grown(hole, STRIP / 2)
+    corners = [(x1, y1), (x2, y1), (x2, y2), (x1, y2)]
+    for (ax, ay), (bx, by) in zip(corners, corners[1:] + corners[:1]):
+        count = max(int(math.floor((abs(bx - ax) + abs(by - ay)) / CONT_PITCH + 1e-6)), 1)
+        for index in range(count):
+            share = index / count
+            canvas.square("Cont", _snap(ax + (bx - ax) * share), _snap(ay + (by - ay) * share), CONT)
+
+    x1, y1, x2, y2 = _grown(hole, STRIP)
+    canvas.port(port, "Metal1", x1, y1, x2, hole[1])
+    return _grown(hole, STRIP + well)
+
+
+def _wrapped(around):
+    canvas = getattr(around, "canvas", around)
+    cell = getattr(canvas, "cell", canvas)
+    if not isinstance(cell, db.Cell):
+        raise kit.KitError(f"tapring: can't wrap a {type(around).__name__}; "
+                           "give a KLayout cell, a Canvas or a primitive")
+    return cell
+
+
+def _region(cell, name):
+    index = cell.layout().find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _nwell_runs(nwell, edge):
+    """The stretches of the cell's n-well, at least NW.a long, that lie on each side of its bounding
+    box edge, in dbu."""
+    least = _dbu(NWELL_WIDTH)
+    runs = {"left": [], "bottom": [], "right": [], "top": []}
+    for stretch in nwell.edges().each():
+        x1, x2 = sorted((stretch.x1, stretch.x2))
+        y1, y2 = sorted((stretch.y1, stretch.y2))
+        if x1 == x2 and x1 in (edge.left, edge.right) and y2 - y1 >= least:
+            runs["left" if x1 == edge.left else "right"].append((y1, y2))
+        elif y1 == y2 and y1 in (edge.bottom, edge.top) and x2 - x1 >= least:
+            runs["bottom" if y1 == edge.bottom else "top"].append((x1, x2))
+    return runs
+
+
+def _nwell_bridges(runs, edge, hole):
+    """NWell from each run out to the ring's NWell hole, and the corner square where the runs of two
+    sides meet at a corner, so that no PWell is left enclosed there."""
+    left, bottom, right, top = edge.left, edge.bottom, edge.right, edge.top
+    bridges = db.Region()
+    for y1, y2 in runs["left"]:
+        bridges.insert(db.Box(hole.left, y1, left, y2))
+    for y1, y2 in runs["right"]:
+        bridges.insert(db.Box(right, y1, hole.right, y2))
+    for x1, x2 in runs["bottom"]:
+        bridges.insert(db.Box(x1, hole.bottom, x2, bottom))
+    for x1, x2 in runs["top"]:
+        bridges.insert(db.Box(x1, top, x2, hole.top))
+
+    corners = (
+        ("left", bottom, "bottom", left, db.Box(hole.left, hole.bottom, left, bottom)),
+        ("right", bottom, "bottom", right, db.Box(right, hole.bottom, hole.right, bottom)),
+        ("left", top, "top", left, db.Box(hole.left, top, left, hole.top)),
+        ("right", top, "top", right, db.Box(right, top, hole.right, hole.top)),
+    )
+    for upright, y, level, x, square in corners:
+        if any(y in ends for ends in runs[upright]) and any(x in ends for ends in runs[level]):
+            bridges.insert(square)
+    return bridges.merged()
+
+
+def tapring(around, kind="both", gap=0.0):
+    """around (a KLayout cell, a Canvas or a primitive) placed unchanged in a new top cell
+    NAME_tapring inside tap rings: 'n' an n-well ring tied to VDD, 'p' a substrate ring tied to
+    VSS, 'both' the n ring next to the cell and the p ring outside it. The cell's n-wells that
+    reach its bounding box are joined to the n ring's NWell. gap (um) widens the space between
+    the cell's bounding box and the inner ring beyond the rules' least."""
+    if kind not in RING_KINDS:
+        raise kit.KitError(f"tapring: unknown kind '{kind}'; kinds: {', '.join(RING_KINDS)}")
+    gap = kit.parse_um(gap, "tapring gap")
+    if gap < 0:
+        raise kit.KitError(f"tapring gap: {gap:g} um is negative")
+    if abs(gap / GRID - round(gap / GRID)) > 1e-6:
+        raise kit.KitError(f"tapring gap: {gap:g} um is off the kit's 5 nm grid")
+    source = _wrapped(around)
+    if source.bbox().empty():
+        raise kit.KitError(f"tapring: {source.name} holds no shapes to wrap")
+
+    canvas = Canvas(f"{source.name}_tapring")
+    placed = canvas.layout.create_cell(source.name)
+    placed.copy_tree(source)
+    canvas.cell.insert(db.CellInstArray(placed.cell_index(), db.Trans()))
+
+    # the cell's bounding box, moved out onto the 5 nm grid
+    edge = placed.bbox()
+    step = _dbu(GRID)
+    snapped = db.Box(math.floor(edge.left / step) * step, math.floor(edge.bottom / step) * step,
+                     math.ceil(edge.right / step) * step, math.ceil(edge.top / step) * step)
+    inner = (snapped.left * DBU, snapped.bottom * DBU, snapped.right * DBU, snapped.top * DBU)
+    inner = tuple(round(value, 6) for value in inner)
+
+    if kind in ("both", "n"):
+        nwell = _region(placed, "NWell")
+        runs = _nwell_runs(nwell, edge)
+        clear = [NWELL_CLEAR + gap] * 4
+
+        # keep a well that stays a net of its own NW.b1 away from every side
+        least = db.Box(*(_dbu(value) for value in _grown(inner, clear)))
+        for alone in nwell.not_interacting(_nwell_bridges(runs, edge, least)).each():
+            box = alone.bbox()
+            distances = (box.left - snapped.left, box.bottom - snapped.bottom,
+                         snapped.right - box.right, snapped.top - box.top)
+            for side, distance in enumerate(distances):
+                clear[side] = max(clear[side], round(NWELL_APART - distance * DBU + gap, 6))
+
+        hole = db.Box(*(_dbu(value) for value in _grown(inner, clear)))
+        canvas.cell.shapes(canvas.layer("NWell")).insert(_nwell_bridges(runs, edge, hole))
+        outer = _ring(canvas, "n", _grown(inner, [value + NWELL_OVER_NTAP for value in clear]), "VDD")
+
+    if kind == "p":
+        outer = _ring(canvas, "p", _grown(inner, PTAP_CLEAR + gap), "VSS")
+    elif kind == "both":
+        outer = _ring(canvas, "p", _grown(outer, NWELL_TO_PTAP), "VSS")
+
+    canvas.boundary(*outer)
+    return Tapring(canvas, kind, inner)
