@@ -11,12 +11,12 @@ export PDK_ROOT ?= /opt/pdk
 KIT_SOURCES := virsel/__init__.py virsel/kit.py virsel/sizes.py
 NETLIST_SOURCES := $(KIT_SOURCES) virsel/netlist.py virsel/templates/cell.spice.j2
 LAYOUT_SOURCES := $(KIT_SOURCES) virsel/prims.py
-BENCH_SOURCES := $(SIZES) $(SIZES_6T) virsel/benches.py virsel/strike.py virsel/strike6t.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
+BENCH_SOURCES := $(SIZES) $(SIZES_6T) virsel/benches.py virsel/refreshbench.py virsel/strike.py virsel/strike6t.py virsel/netlist.py virsel/kit.py virsel/sizes.py $(wildcard virsel/templates/*.j2)
 
 .PHONY: all schematic schematic-check benches benches-check klvs datasheet test signoff clean
 .DELETE_ON_ERROR:
 
-all: build/hard11t.gds build/sram6t.gds build/hard11t.spice build/sram6t.spice schematic-check benches-check
+all: build/hard11t.gds build/sram6t.gds build/refresh_gen.gds build/hard11t.spice build/sram6t.spice build/refresh_gen.spice schematic-check benches-check
 
 # virtual environment
 $(STAMP): pyproject.toml
@@ -29,6 +29,10 @@ $(STAMP): pyproject.toml
 build/hard11t.gds: $(STAMP) $(SIZES) $(LAYOUT_SOURCES) virsel/cells/hard11t.py
 	@mkdir -p $(@D)
 	$(PY) -m virsel.cells.hard11t --sizes $(SIZES) --out $@
+
+build/refresh_gen.gds: $(STAMP) sizes/refresh_gen.json virsel/refresh_gen.py $(LAYOUT_SOURCES) virsel/cells/refresh_gen.py
+	@mkdir -p $(@D)
+	$(PY) -m virsel.cells.refresh_gen --sizes sizes/refresh_gen.json --out $@
 
 build/sram6t.gds: $(STAMP) $(SIZES_6T) $(LAYOUT_SOURCES) virsel/cells/sram6t.py
 	@mkdir -p $(@D)
@@ -43,8 +47,12 @@ build/sram6t.spice: $(STAMP) $(SIZES_6T) $(NETLIST_SOURCES)
 	@mkdir -p $(@D)
 	$(PY) -m virsel.netlist --cell sram6t --sizes $(SIZES_6T) --out $@
 
-schematic-check: build/hard11t.spice build/sram6t.spice
-	@for cell in hard11t sram6t; do \
+build/refresh_gen.spice: $(STAMP) sizes/refresh_gen.json virsel/refresh_gen.py $(KIT_SOURCES)
+	@mkdir -p $(@D)
+	$(PY) -m virsel.refresh_gen --sizes sizes/refresh_gen.json --out $@
+
+schematic-check: build/hard11t.spice build/sram6t.spice build/refresh_gen.spice
+	@for cell in hard11t sram6t refresh_gen; do \
 	  cmp -s build/$$cell.spice signoff/$$cell.spice || { \
 	    echo "make: signoff/$$cell.spice is missing or differs from the netlist rendered from its sizes." >&2; \
 	    echo "make: run 'make schematic' to rewrite it, then commit it." >&2; \
@@ -54,6 +62,7 @@ schematic-check: build/hard11t.spice build/sram6t.spice
 schematic: $(STAMP)
 	$(PY) -m virsel.netlist --cell hard11t --sizes $(SIZES) --out signoff/hard11t.spice
 	$(PY) -m virsel.netlist --cell sram6t --sizes $(SIZES_6T) --out signoff/sram6t.spice
+	$(PY) -m virsel.refresh_gen --sizes sizes/refresh_gen.json --out signoff/refresh_gen.spice
 
 # benches: every deck that virsel.benches renders, and no other, is committed
 build/benches/.stamp: $(STAMP) $(BENCH_SOURCES)

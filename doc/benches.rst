@@ -352,3 +352,36 @@ Since fab1b13 the decks carry the gate loads of full columns and the strike read
      - 115.68, 120.33 ps
 
 The write bench's figures at the corners moved by at most 0.009 ps, and its mismatch figures by up to 0.13 ps. The write deck has four more kit devices (the gate loads of its reduced columns), and we take the larger move of the samples to come from mismatch draws that follow the devices of the deck, which we did not check further. The read and halfselect figures did not move. The sign-off run on the tree of 1d63ce3, whose strikex decks ran at 40 ps, had moved the strikex margins by up to 3.0 mV (a2n_s0_wr_wl0p2, low end, ss_hot) and the least after-write margin from 26.1 to 25.0 mV.
+
+Refresh bench
+-------------
+
+benches/refresh.sp, rendered by ``python -m virsel.refreshbench render`` (and by ``python -m virsel.benches``), runs the refresh generator on nine columns in one transient of 18 ns. Column main_low has 16 hard11t cells at the low end of the boost window, and main_high the gates of the column's 16 M8 and M5 on RF and RFB at the high end. Both take ACCESS at 0.2 ns and the read's wordline at 3.7 ns, a write of row 0 with WCT low from 6.5 to 7.5 ns and its wordline high from 6.8 to 11.0 ns, and a PERIODIC of 2 ns from 13.0 ns. The drawn generator takes 2.0 to 3.7 ns from ACCESS to both lines at 90%, so the 3.5 ns from ACCESS to the wordline leaves the lead short at ss_cold and ss_hot. The other seven columns have the gate loads at the low end and the same cycles, with PERIODIC from WCT's fall, inside the write (400 ps), from WCT's rise and from 250 ps after it, with a second ACCESS from 100 ps before WCT falls, with an ACCESS pulse of 100 ps, and with PERIODIC held high from before the read to after the write. WLSENSE is the column's wordline, and WL and WCT come through buffers of kit devices. Every generator has supply sources of its own, so its charge can be read.
+
+The deck writes its waveforms with wrdata, and ``python3 -m virsel.refreshbench measure``, the bench's post script, reads them in the run folder and prints the figures. RF is judged against 90% and 50% of its swing from 0 to VPP, and RFB of its swing from VDD to VNN. A refresh is at 90% when both lines are, and its first release edge is the earlier of RF falling or RFB rising through 90%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken as
+   * - lead_ps
+     - read wordline at 50% less the access refresh at 90%, the least of the two main columns
+   * - hold_ps
+     - the access refresh's first release edge less the read wordline at 90%
+   * - step1_pct
+     - RF over VDD, and VDD less RFB over VDD, when the gate of each line's second-step device passes the middle of its swing, the least over the three refreshes of both main columns
+   * - after_write_ps
+     - WCT's rise at 50% to the post-write refresh at 50%, the main column's value nearest to either end of 500 to 1000 ps
+   * - after_write_wl_ps
+     - the written wordline's fall at 50% less the post-write refresh at 90%
+   * - periodic_release_ps, periodic_width_ps
+     - PERIODIC's fall to the periodic refresh's first release edge, and that edge less the refresh at 90%
+   * - standby_pa
+     - the charge from VDD, VPP and VNN from PERIODIC's rise to the end, VPP's and VNN's counted three times for an ideal two-stage pump, per cell at t_ref of 100 ns
+   * - gate_errors
+     - columns in which RF or RFB passes 50% into a refresh while WCT is low or within 500 ps of its rise, or stands beyond 90% 500 ps after WCT falls
+   * - release_errors
+     - columns whose access refresh is released before the wordline is at 90%, or whose write is followed by other than one refresh (counted at 90%) before its wordline falls, or by a release before that fall
+
+At the low end the 50% point of RF is VDD, where the first step ends, so a start is counted at 90%. A refresh edge that never comes gives the run's length in the failing sense (a lead or hold of minus the run, a delay of the run, a width or share of zero), so a generator that misses its timing fails its rows, as a failed write gives a long delay; a missing stimulus edge, file or vector stops the script with a message and a non-zero status. tests/test_refreshbench.py draws waveforms with known edges and checks each figure just inside and just outside its row's limit, a refresh that never reaches 90%, and garbled and missing files. The deck took about 45 s a corner on one core with the extracted generator and cell (signoff sim, 25 December).

@@ -170,11 +170,11 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 1
      - While a column is written, WCT has cut the pull-down of all its cells, and the refresh closes their loops. A strike on d of an unaccessed cell storing 0 is then copied into a1 and a2.
      - case1.sp flips the cell with the plan's timing (``case1.write.flip = 1``, d at 1.20 V at the end). The same strike before a read of row 0 in place of the write does not (``case1.read.flip = 0``), and neither does a write whose refresh comes after WCT has returned high (``case1.moved.flip = 0``, d back at 0.00 V 0.1 ns after WCT rises).
-     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none of the 72 flipped, so strike_flips_write_column is met at every corner, and d came back from -1267.0 mV (ss_cold, dp_s0_wc_wl0). The strikes take PWL refresh lines that follow the plan's timing, so the fix itself, the generator that gates RF and RFB with WCT, is still open under virsel:cell:refresh_gen.
+     - A written column is not refreshed while its WCT is low or for 500 ps after it rises. It gets one refresh from 500 to 1000 ps after WCT is back high, which starts while the written row's wordline is still high (V1 below). The other columns keep their refresh before the wordline. The refresh generator takes its column's WCT and gates its outputs with it (V2 below). The strikex bench strikes an unaccessed cell of the written column at WCT's fall, 0.2 ns before the write's wordline rise and at that rise, each once with a PERIODIC inside the write, which is 72 cases. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped; d of a cell struck on the written column crosses VDD/2 and comes back when WCT returns (least margin -1301.7 mV, ss_cold). With PWL refresh the cases with a PERIODIC see the same RF and RFB as those without. In the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none of the 72 flipped, so strike_flips_write_column is met at every corner, and d came back from -1267.0 mV (ss_cold, dp_s0_wc_wl0). The strikes take PWL refresh lines that follow the plan's timing, so the fix itself, the generator that gates RF and RFB with WCT, is still open under virsel:cell:refresh_gen. The generator is drawn (virsel/cells/refresh_gen.py, clean in DRC and LVS inside its tap ring) and gates its outputs with WCT, and the refresh bench's columns with PERIODIC at WCT's fall, inside the write, at WCT's rise and 250 ps after it, and with ACCESS 100 ps before WCT falls cover this case in the refresh bench's runs on the extracted generator at every corner on 25 December (doc/refresh_study.rst, The generator). No column started a refresh while WCT was low or within 500 ps of its rise, but a refresh running when WCT falls (PERIODIC held high) was still at 90% 500 ps later at every corner, so the own row refresh_lead_write_gate is unmet.
    * - 2
      - A write releases the refresh before d has settled, so a1 of a freshly written 1 stays high, and a strike before the next read flips the cell. Every strike case starts after a full access, which hides this.
      - case2.sp: after the write a1 holds 0.70 V (``case2.next.a1_after_write_v``), and the strike 1.0 ns before the next read flips the cell (``case2.next.flip = 1``, restore error 95%). After one full access a1 is at 0.29 V and the cell holds (``case2.accessed.flip = 0``). With the refresh after the write of case 1, a1 is at 0.24 V and the cell holds (``case2.refreshed.flip = 0``, restore error 5.9%).
-     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, the least margin was 26.1 mV (ss_cold, dn_s1_aw_wctr0) and the restore error at most 9.60% (ss_hot), so strike_flips_after_write and restore_error_after_write are met at every corner. The post-write refresh comes from PWL lines with the plan's timing, so the generator that makes it is still open under virsel:cell:refresh_gen.
+     - The refresh after the write of case 1 also restores the written cell. The strikex bench strikes the cell just written, read next with no access between, at WCT's rise, 0.2 ns before the post-write refresh, at the wordline's fall, and 1.0, 0.5 and 0.2 ns before the next read's wordline, which is 72 cases. The restore error of the 1.0 ns onset is its own row. The strikex bench (doc/benches.rst, Strikex bench) ran on the schematic at all 11 corners and both window ends (virsel.sim at 27a69c4): none of the 72 flipped, the least margin was 12.5 mV (ss_hot) and the restore error at most 7.15% (tt_hot); in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) none flipped, the least margin was 26.1 mV (ss_cold, dn_s1_aw_wctr0) and the restore error at most 9.60% (ss_hot), so strike_flips_after_write and restore_error_after_write are met at every corner. The post-write refresh comes from PWL lines with the plan's timing, so the generator that makes it is still open under virsel:cell:refresh_gen. The generator's post-write refresh is measured by refresh.after_write_ps in the refresh bench's runs on the extracted generator at every corner on 25 December (doc/refresh_study.rst, The generator): it came 2,222 to 3,872 ps after WCT's rise against 500 to 1000 ps, so hard11t:spec:refresh_lead* stays open.
    * - 3
      - A cell whose wordline stays low is refreshed with its loop open, and no strike case puts a strike just before such a refresh.
      - case3.sp: a cell storing 1, written over a 0 and read, holds a1 at 0.29 V. A negative strike on d 0.2 ns before a periodic refresh flips it (``case3.d_neg.flip = 1``). Strikes on a2 (negative) and db (both signs) at that onset, and on d at the refresh's 50% rise, do not flip it. Only tt and the stored 1 were run.
@@ -182,7 +182,7 @@ The second review (issue 9) found six cases by reading the plan. We probed cases
    * - 4
      - One STROBE input serves both the access refresh and the periodic refresh, and neither natural release is right for both.
      - not built yet
-     - The refresh generator has separate ACCESS and PERIODIC inputs in place of STROBE, and it also takes WLSENSE and its column's WCT. An access refresh is released when WLSENSE shows the wordline above 90% of VDD. A periodic refresh is released on the falling edge of PERIODIC, which is at least 400 ps wide. On the columns that are not written, a PERIODIC that overlaps an ACCESS is released by WLSENSE and not by its own falling edge (V2 below). The refresh bench checks every release. Not built yet, under virsel:cell:refresh_gen and hard11t:spec:refresh_hold*.
+     - The refresh generator has separate ACCESS and PERIODIC inputs in place of STROBE, and it also takes WLSENSE and its column's WCT. An access refresh is released when WLSENSE shows the wordline above 90% of VDD. A periodic refresh is released on the falling edge of PERIODIC, which is at least 400 ps wide. On the columns that are not written, a PERIODIC that overlaps an ACCESS is released by WLSENSE and not by its own falling edge (V2 below). The refresh bench checks every release. The drawn generator has these inputs, and the refresh bench's read, short-ACCESS and PERIODIC columns cover this case in the refresh bench's runs on the extracted generator at every corner on 25 December (doc/refresh_study.rst, The generator). The access refresh was released after the wordline's 90% point at every corner (hold at least 1,049 ps), but the periodic release took 753 ps or more, or never came, against 500 ps, so hard11t:spec:refresh_hold* stays open with virsel:cell:refresh_gen.
    * - 5
      - The benches use the boost block's weakest levels (then 2.0 V and -1.05 V), but an unregulated pump rises towards 2.4 V when idle. The case estimates 1.51 V across M4 after the stronger release kick.
      - not built yet
@@ -286,13 +286,13 @@ After the plan took the fixes above, one reviewer read its revised parts against
      - high
      - The post-write refresh starts 500 to 1000 ps after WCT rises, while the written row's wordline is still high, and the wordline falls only after RF and RFB have passed 90% of their swing. The refresh is released after the wordline has fallen, which left a1 at 0.22 to 0.24 V in the review's run. The after-write case set gains onsets at WCT's rise, 0.2 ns before the post-write refresh and at the wordline's fall.
      - The after-write cases of the strikex bench at every corner, refresh_lead_after_write (500 to 1000 ps) and refresh_hold_after_write (above zero).
-     - The after-write cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends): none of the 72 flipped, the least margin was 26.1 mV (ss_cold) and the restore error 9.60% (ss_hot). doc/probes/v1.sp rebuilds the review's deck, and tests/test_strikex.py::test_after_write_cases_flip_as_the_v1_probe runs the bench's after-write deck with V1's timing and levels, which gives the probe's flips. The refresh rows and the generator are not built yet, under hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen.
+     - The after-write cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends): none of the 72 flipped, the least margin was 26.1 mV (ss_cold) and the restore error 9.60% (ss_hot). doc/probes/v1.sp rebuilds the review's deck, and tests/test_strikex.py::test_after_write_cases_flip_as_the_v1_probe runs the bench's after-write deck with V1's timing and levels, which gives the probe's flips. The generator's post-write refresh is covered by refresh.after_write_ps and refresh.after_write_wl_ps in the refresh bench's runs on the extracted generator at every corner on 25 December (doc/refresh_study.rst, The generator). The written row's wordline fell after the refresh was at 90% at nine corners and before it at ss_cold and ss_hot, and the refresh came 2,222 to 3,872 ps after WCT's rise, so hard11t:spec:refresh_lead*, hard11t:spec:refresh_hold* and virsel:cell:refresh_gen stay open.
    * - V2
      - The generator of the second review ignored ACCESS while WCT was low, but not PERIODIC. A 400 ps periodic pulse inside the write, with +20 fC on d 0.2 ns before it, flipped an unaccessed cell storing 0 at both size sets that the review tried. A refresh already running when WCT falls does the same.
      - high
      - The generator gates its outputs and not its inputs. RF stays at 0 and RFB at VDD while WCT is low and for 500 ps after it rises, a refresh that is running when WCT falls is ended, and the post-write refresh serves any request that came in the meantime. On the other columns a PERIODIC that overlaps an ACCESS is released by WLSENSE.
      - The refresh bench with PERIODIC at WCT's fall, inside the write, at WCT's rise and 250 ps after it, and with ACCESS 100 ps before WCT falls. The write-column cases of the strikex bench, each run once with a PERIODIC inside the write.
-     - The write-column cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) (none of the 72 flipped). With PWL refresh lines the 36 with a PERIODIC inside the write see the same stimuli as their twins and are decided by their twins' columns, so they test V2 only once the generator drives the lines. The generator and the refresh bench are not built yet, under virsel:cell:refresh_gen and hard11t:spec:refresh_hold*.
+     - The write-column cases are met in the sign-off run within the CI run at c706ce5 (extracted cell, 11 corners, both window ends) (none of the 72 flipped). With PWL refresh lines the 36 with a PERIODIC inside the write see the same stimuli as their twins and are decided by their twins' columns, so they test V2 only once the generator drives the lines. The generator gates its outputs with WCT, and the refresh bench's columns with PERIODIC round the write and with ACCESS 100 ps before WCT falls cover V2 in the refresh bench's runs on the extracted generator at every corner on 25 December (doc/refresh_study.rst, The generator): no refresh started while WCT was low, but a running refresh took longer than 500 ps to release and at ss_hot 9 columns misordered their releases (refresh_hold_release_order), so V2 stays open under virsel:cell:refresh_gen, hard11t:spec:refresh_lead* and hard11t:spec:refresh_hold*. The strikex cases still run on PWL lines.
    * - V3
      - Every column refreshes at once, faster than the pump can refill, so the reservoir alone supplies the pulse. Sixteen refresh lines of about 22 fF hold 352 fF. Shared with a 1 pF reservoir, VPP falls from 2.0 V to 2.0 x 1 / 1.352 = 1.48 V, and VNN rises from -1.05 V to (-1.05 + 0.352 x 1.2) / 1.352 = -0.46 V, because each RFB line starts at VDD. The cell benches take ideal sources, so no bench would have shown it.
      - high

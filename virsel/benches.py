@@ -666,7 +666,7 @@ def with_saves(text):
 STRIKE_DECKS = {"strike_hold": strike.HOLD} | {f"strike_read_{('%.1f' % onset).replace('.', 'p')}": onset
                                               for onset in strike.ONSETS}
 STRIKEX_DECKS = {f"strikex_{strike.onset_label(*onset[:3])}": onset[:3] for onset in strike.review_onsets()}
-DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS) + ["strike6t"]
+DECKS = ["write", "halfselect", "read"] + list(STRIKE_DECKS) + list(STRIKEX_DECKS) + ["strike6t", "refresh"]
 
 
 @dataclass(frozen=True)
@@ -761,6 +761,9 @@ def render(name, sizes_path=None):
     if name == "strike6t":
         from . import strike6t
         return strike6t.render(sizes_path=sizes_path or "sizes/sram6t.json")
+    if name == "refresh":
+        from . import refreshbench
+        return refreshbench.render(sizes_path or refreshbench.ROOT / "sizes" / "default.json")
     sizes_path = sizes_path or "sizes/default.json"
     if name in STRIKE_DECKS:
         return render_strike_deck(name, sizes_path)

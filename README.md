@@ -2,7 +2,7 @@
 
 virsel is a soft-error-hardened SRAM cell for the IHP SG13G2 open PDK. It is to be joined by the peers it is measured against, its column periphery and an 8x8 tile. Every layout is drawn by our own Python from the kit's PCells, every netlist and testbench is rendered from a Jinja2 template, and every bench runs in batch ngspice at each corner under the sign-off tool, signoff.
 
-The hard11t cell is built. It has a netlist, a layout and five benches, all in the sign-off configuration signoff/hard11t.toml: writes and reads on 16-cell columns (the write, halfselect and read benches), the strikes of rows 1 and 2 (the strike bench) and the strikes of the reviews' four case sets (the strikex bench). signoff runs them on the extracted cell at all 11 corners, and the write, read and strike benches also on 40 mismatch samples. The halfselect and strikex benches run at every corner but not for the samples, because their rows have none. Its unhardened 6T peer, sram6t, is built with the strike bench that row 1 asks of it (strike6t), and the strike study (doc/strike_study.rst) gives the critical charges, the onset windows and the refresh interval t_ref of 100 ns. The leakage, refresh, boost and stress benches are not built yet.
+The hard11t cell is built. It has a netlist, a layout and five benches, all in the sign-off configuration signoff/hard11t.toml: writes and reads on 16-cell columns (the write, halfselect and read benches), the strikes of rows 1 and 2 (the strike bench) and the strikes of the reviews' four case sets (the strikex bench). signoff runs them on the extracted cell at all 11 corners, and the write, read and strike benches also on 40 mismatch samples. The halfselect and strikex benches run at every corner but not for the samples, because their rows have none. Its unhardened 6T peer, sram6t, is built with the strike bench that row 1 asks of it (strike6t), and the strike study (doc/strike_study.rst) gives the critical charges, the onset windows and the refresh interval t_ref of 100 ns. The refresh generator, refresh_gen, is drawn inside its tap ring with its refresh bench, whose timing rows it does not meet yet (doc/refresh_study.rst), and the refresh study records the three attempts at the refresh levels. The leakage, boost and stress benches are not built yet.
 
 ## The hard11t cell
 
@@ -97,12 +97,13 @@ The virsel command is installed in .venv/bin:
     virsel prim device --model sg13_hv_nmos --w 0.3 --l 0.45
     virsel prim split_inverter --wn 0.6 --wp 0.9
     virsel prim stack --ws 0.9,0.9
+    virsel prim tapring --around build/hard11t.gds
     virsel signoff hard11t
     virsel strike hard11t --node a2 --charge 20f --corner slow
 
 | subcommand | what it does |
 | --- | --- |
-| prim | writes one primitive's GDS and netlist under build/prims/ (or --out) |
+| prim | writes one primitive's GDS and netlist under build/prims/ (or --out); tapring writes the given layout wrapped in a closed n-well ring and a closed substrate ring beside it, as NAME_tapring.gds |
 | signoff | builds, then runs signoff on the named configuration, and passes its output and exit status through unchanged |
 | strike | strikes one node of a cell in both stored states at the named corners and prints a table of the cases |
 | size, array | planned and not built yet, so they print that and exit with status 2, whatever follows them |
@@ -145,7 +146,8 @@ The figures below are from the sign-off run within the CI run at fab1b13, from w
 | faults d_db_short, m8_narrow_flips, m8_narrow_restore and wct_stuck_on | in the configuration's faults check |
 | leakage, retention, refresh, boost and stress benches | not built |
 | sram6t netlist, layout and strike6t bench | built, 3.86 x 3.30 um boundary, in the configuration since d5d5d18 |
-| dice12t, refresh_gen, boost and tile8x8 | not drawn (Planned cells below) |
+| refresh_gen netlist, layout and refresh bench | drawn inside its tap ring, clean in DRC and LVS, 2,796 um2 by signoff's bounding box; misses most of its timing rows (doc/refresh_study.rst) |
+| dice12t, boost and tile8x8 | not drawn (Planned cells below) |
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
