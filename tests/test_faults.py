@@ -28,7 +28,7 @@ def applies(patch, root):
 
 
 def test_the_configuration_plants_patches():
-    assert len(patches()) == 3
+    assert len(patches()) == 4
 
 
 @pytest.mark.parametrize("name", patches())

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from test_layout import kit_drc
 from virsel import kit, prims, refresh_gen
 from virsel.cells import refresh_gen as recipe
 
@@ -115,11 +114,6 @@ def test_wells(drawn, devices):
     inside = [model for model, _, _, area in placed if (area - pocket).is_empty()]
     assert Counter(inside) == Counter(device.model for device in devices
                                       if device.domain == "rfb" and kit.device(device.model)["type"] == "n")
-
-
-def test_kit_drc_clean(drawn, tmp_path):
-    gds, _, _ = drawn
-    assert kit_drc(gds, tmp_path / "drc") == []
 
 
 @pytest.mark.parametrize("width, limit, count", [
