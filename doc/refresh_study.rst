@@ -6,7 +6,7 @@ The refresh devices M5 and M8 copy db into a1 and a2 before every wordline rise,
 Three attempts
 --------------
 
-Each attempt runs the strike bench's four decks (the 48 main cases, each at the window's two ends where the attempt has a window) on the schematic at all 11 corners, with PWL refresh lines. The restore error is strike.restore_pct, the worst over the 24 hold and 1.0 ns cases, and the flips are counted over all 48 cases at the worse end of each corner. The tables are doc/study/refresh_attempt1.txt to refresh_attempt3.txt and their summary doc/study/refresh_attempts.txt, written by ``python -m virsel.refresh_study attempts --corners all --out doc/study`` (323 s with two ngspice at a time).
+Each attempt runs the strike bench's four decks (the 48 main cases, each at the window's two ends where the attempt has a window) on the schematic at all 11 corners, with PWL refresh lines. The restore error is strike.restore_pct, the worst over the 24 hold and 1.0 ns cases, and the flips are counted over all 48 cases at the worse end of each corner. The tables are doc/study/refresh_attempt1.txt to refresh_attempt3.txt and their summary doc/study/refresh_attempts.txt, written by ``python -m virsel.refresh_study attempts --corners all --out doc/study`` (335 s with two ngspice at a time).
 
 .. list-table::
    :header-rows: 1
@@ -32,14 +32,14 @@ Each attempt runs the strike bench's four decks (the 48 main cases, each at the 
      - 7.22% (ff_hot, a1p_s0_1)
      - 0
 
-An error near 100% means that the case flipped, so a1 and a2 stood at the other rail at the read. The thin-oxide refresh at rail levels leaves a2 a threshold below VDD and a1 a threshold above 0 V, and the db inverter then loses the struck node's charge to the half-restored loop. Attempt 2 takes RF to 1.5 V, the thin oxide's limit, and RFB to -0.3 V, 1.5 V below VDD, which is our reading of "RF at 1.5 V" for both lines. It cuts the flips from 27 to 6 but still flips a struck d at ss_cold. Only the thick-oxide devices with their gates well beyond the rails meet row 2, so the design keeps attempt 3.
+An error near 100% means that the case flipped, so a1 and a2 stood at the other rail at the read. Among the cases that held, the worst were on the a1 side (a1p_s1_1): 55.2% in attempt 1 and 33.5% in attempt 2, against the plan's estimates of about 40% and 17%. A thin-oxide M8 passes a 1 to a2 only up to a threshold below its gate, and a thin M5 passes a 0 to a1 only down to a threshold above its gate, so at rail levels neither node gets near its rail. Attempt 2 takes RF to 1.5 V, the thin oxide's limit, and RFB to -0.3 V, 1.5 V below VDD, which is our reading of "RF at 1.5 V" for both lines. It cuts the flips from 27 to 6 but still flips a struck d at ss_cold. Only the thick-oxide devices with their gates well beyond the rails meet row 2, so the design keeps attempt 3.
 
 Levels that row 2 needs
 -----------------------
 
 M5 sits in the n-well at VDD. As it pulls a1 down towards 0 V, its source-to-body voltage approaches 1.2 V and its threshold rises with it, so a1 settles towards VNN plus that raised threshold, and the tail of a strike current slows it further. RFB must therefore go well below 0 V, by more than the plain threshold. M8 has the same limit towards VDD with its body at VSS.
 
-At ss_hot, the worst corner of the last sign-off run, ``python -m virsel.refresh_study levels --corner ss_hot --out doc/study`` swept one level at a time on the schematic (doc/study/refresh_levels_ss_hot.txt, 95 s).
+At ss_hot, the worst corner of the last sign-off run, ``python -m virsel.refresh_study levels --corner ss_hot --out doc/study`` swept one level at a time on the schematic (doc/study/refresh_levels_ss_hot.txt, 88 s).
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ refresh_gen (signoff/refresh_gen.spice, rendered by ``python -m virsel.refresh_g
 
 A request starts step 1 on both lines. RF is raised to VDD by a thick nmos whose gate goes to VPP, and RFB is pulled to VSS by a thick pmos whose gate goes to VNN. A sense gate in the VPP domain, enabled only while RF's first-step gate is high, sees RF near VDD and sets a latch that ends step 1 and starts step 2 on both lines: a pmos in the VPP well takes RF to VPP, and an nmos in the isolated p-well at VNN takes RFB to VNN. The lines are released to VSS and VDD by slow thick devices once the request ends. Each gate of the boost domains is driven through a current-mirror level shifter of thick-oxide devices. No device sees VPP against VNN, and no n+ diffusion in the substrate sees a negative level.
 
-The layout (virsel/cells/refresh_gen.py) places the devices in five bands from the device list: the RFB domain at the bottom with its nmos in the kit's isolbox, three bands of logic, and the RF domain at the top with its pmos in a VPP well. It is wrapped in prims.tapring with both rings, which tie the substrate and the VDD n-wells. The VPP well and the isolated p-well carry their own taps. The cell is 35 um wide at most, so every device stays within the 20 um latch-up reach of a ring tap (LU.a, LU.b), and that limit set the widths of the thick devices. It is clean in signoff's DRC and LVS (``signoff run signoff/hard11t.toml --only drc,lvs``, 25 December), and signoff's bounding box gives refresh_gen.area_um2 of 2,796 um2, about seven times a 16-cell column of about 400 um2.
+The layout (virsel/cells/refresh_gen.py) places the devices in bands from the device list: the RFB domain at the bottom with its nmos in the kit's isolbox, five bands of logic, and the RF domain at the top with its pmos in a VPP well. The RF and RFB domains each take more bands when one band would make the cell too wide; each RFB band then has an isolbox of its own, and two RF bands share a VPP well. It is wrapped in prims.tapring with both rings, which tie the substrate and the VDD n-wells. The VPP well and the isolated p-well carry their own taps. The core is 35 um wide at most (34.26 by 69.26 um today, 38.20 by 73.20 um with its ring), so every device stays within the 20 um latch-up reach of a ring tap (LU.a, LU.b), and that limit set the widths of the thick devices. It is clean in signoff's DRC and LVS (``signoff run signoff/hard11t.toml --only drc,lvs``, 25 December), and signoff's bounding box gives refresh_gen.area_um2 of 2,796 um2, about seven times a 16-cell column of about 400 um2.
 
 We drew the generator three ways and ran the refresh bench on each at the corners named (``signoff sim signoff/hard11t.toml refresh --corner C``, 25 December).
 

@@ -1,4 +1,5 @@
 import dataclasses
+import fnmatch
 import json
 from collections import Counter
 from pathlib import Path
@@ -13,7 +14,19 @@ SIZES = ROOT / "sizes" / "refresh_gen.json"
 PCELLS = {info["pcell"]: model for model, info in kit.DEVICES.items()}
 METAL_TEXT = {prims.LAYERS[f"Metal{n}.text"] for n in (1, 2, 3)}
 LAYERS = dict(prims.LAYERS, nBuLay=(32, 0))
+THICK_GROUPS = ("rf_out", "rfb_out", "shifter_*", "driver_*", "sense_rf")
 db = prims.db
+
+
+def scaled(patterns, factor):
+    """today's device list with every width in the matching groups multiplied by factor"""
+    sizes = refresh_gen.load(SIZES)
+    for name, group in sizes.items():
+        if any(fnmatch.fnmatch(name, pattern) for pattern in patterns):
+            for key in group:
+                if key.startswith("w"):
+                    group[key] = round(group[key] * factor, 6)
+    return refresh_gen.devices(sizes)
 
 
 @pytest.fixture(scope="module")
@@ -22,14 +35,30 @@ def devices():
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("refresh_gen") / "refresh_gen.gds"
-    recipe.build(SIZES, out)
+def doubled():
+    return scaled(THICK_GROUPS, 2)
+
+
+# today's list as planned, the doubled thick groups as planned, and today's list in two isolboxes
+# and three rf bands, which puts two rails on VNN and on VPP
+DRAWINGS = {"today": (False, {}), "doubled": (True, {}), "split": (False, {"rf_bands": 3, "rfb_bands": 2})}
+
+
+@pytest.fixture(scope="module", params=list(DRAWINGS))
+def drawn(request, tmp_path_factory):
+    thick, counts = DRAWINGS[request.param]
+    devices = scaled(THICK_GROUPS, 2) if thick else refresh_gen.devices(refresh_gen.load(SIZES))
+    out = tmp_path_factory.mktemp(request.param) / "refresh_gen.gds"
+    if not thick and not counts:
+        recipe.build(SIZES, out)
+    else:
+        ring, _ = recipe.draw(devices, **counts)
+        ring.canvas.layout.write(str(out))
     layout = db.Layout()
     layout.read(str(out))
     tops = layout.top_cells()
     assert [cell.name for cell in tops] == ["refresh_gen"]
-    return out, layout, tops[0]
+    return devices, layout, tops[0]
 
 
 def region(layout, cell, name):
@@ -65,8 +94,8 @@ def texts(layout, cell):
     return found
 
 
-def test_every_device_drawn_once(drawn, devices):
-    _, layout, top = drawn
+def test_every_device_drawn_once(drawn):
+    devices, layout, top = drawn
     found = Counter((model, w, l) for model, w, l, _ in transistors(layout, top))
     wanted = Counter((device.model, device.w, device.l) for device in devices)
     assert found == wanted
@@ -96,22 +125,23 @@ def well_at(wells, point):
     return db.Region(hits[0])
 
 
-def test_wells(drawn, devices):
-    """VPP's well holds exactly the rf pmos and none of VDD's; the isolated p-well exactly the rfb nmos."""
-    _, layout, top = drawn
+def test_wells(drawn):
+    """The n-wells apart from the rings' VDD well hold exactly the rf pmos, and the isolated p-wells
+    exactly the rfb nmos."""
+    devices, layout, top = drawn
     found = texts(layout, top)
     wells = region(layout, top, "NWell")
-    vpp = well_at(wells, found["VPP"][1])
     vdd = well_at(wells, found["VDD"][1])
-    assert (vpp & vdd).is_empty()
+    others = wells - vdd
+    well_at(others, found["VPP"][1])
     placed = transistors(layout, top)
-    inside = [model for model, _, _, area in placed if (area - vpp).is_empty()]
+    inside = [model for model, _, _, area in placed if (area - others).is_empty()]
     assert Counter(inside) == Counter(device.model for device in devices
                                       if device.domain == "rf" and kit.device(device.model)["type"] == "p")
 
-    isolated = region(layout, top, "nBuLay") - wells
-    pocket = well_at(isolated, found["VNN"][1])
-    inside = [model for model, _, _, area in placed if (area - pocket).is_empty()]
+    pockets = region(layout, top, "nBuLay") - wells
+    well_at(pockets, found["VNN"][1])
+    inside = [model for model, _, _, area in placed if (area - pockets).is_empty()]
     assert Counter(inside) == Counter(device.model for device in devices
                                       if device.domain == "rfb" and kit.device(device.model)["type"] == "n")
 
@@ -151,25 +181,76 @@ def test_refuses(devices, name, changes, message):
         recipe.plan(swap(devices, name, **changes))
 
 
+def bands(found):
+    return Counter(band.domain for band in found.bands)
+
+
 def test_width_limit(devices, monkeypatch):
-    # the narrowest plan over every band count the planner may try
-    narrowest = float("inf")
-    for count in range(1, 200, 2):
-        try:
-            narrowest = min(narrowest, recipe._plan(devices, count).width)
-        except recipe.LayoutError:
-            break
-    monkeypatch.setattr(recipe, "MAX_WIDTH", narrowest)
-    assert recipe.plan(devices).width == narrowest
-    monkeypatch.setattr(recipe, "MAX_WIDTH", round(narrowest - 0.005, 6))
+    # today's plan at exactly its width, then just under it with its band counts held
+    today = recipe.plan(devices)
+    counts = bands(today)
+    held = {"logic_bands": counts["logic"], "rf_bands": counts["rf"], "rfb_bands": counts["rfb"]}
+    monkeypatch.setattr(recipe, "MAX_WIDTH", today.width)
+    found = recipe.plan(devices)
+    assert found.width == today.width and bands(found) == counts
+    monkeypatch.setattr(recipe, "MAX_WIDTH", round(today.width - 0.005, 6))
+    with pytest.raises(recipe.LayoutError, match="beyond"):
+        recipe.plan(devices, **held)
+
+    # left free, the rf domain, which is the widest, takes a second band
+    found = recipe.plan(devices)
+    assert found.width <= recipe.MAX_WIDTH
+    assert bands(found) == dict(counts, rf=2)
+
+
+def test_widest_domain_split():
+    # wider rfb devices leave the rfb domain the widest, so it takes the second band
+    found = recipe.plan(scaled(("rfb_out", "shifter_down*", "driver_down"), 2.5))
+    assert found.width <= recipe.MAX_WIDTH
+    assert bands(found)["rfb"] == 2 and bands(found)["rf"] == 1
+
+
+def test_doubled_thick_devices_fit(doubled):
+    with pytest.raises(recipe.LayoutError, match="beyond"):
+        recipe.plan(doubled, rf_bands=1, rfb_bands=1)
+    found = recipe.plan(doubled)
+    assert found.width <= recipe.MAX_WIDTH
+    assert bands(found)["rf"] > 1 or bands(found)["rfb"] > 1
+
+
+def test_nothing_fits(devices, monkeypatch):
+    monkeypatch.setattr(recipe, "MAX_WIDTH", 10.0)
     with pytest.raises(recipe.LayoutError, match="beyond"):
         recipe.plan(devices)
 
 
-@pytest.mark.parametrize("count", [2, 99])
-def test_band_count_refused(devices, count):
-    with pytest.raises(recipe.LayoutError, match="logic bands"):
-        recipe.plan(devices, logic_bands=count)
+def test_rails_joined(devices):
+    found = recipe.plan(devices, rf_bands=3, rfb_bands=2)
+    assert len(found.pockets) == 2
+    for net in ("VNN", "VPP"):
+        rails = [y for y, name in found.rails if name == net]
+        assert len(rails) == 2, net
+        assert sorted(found.spines[net][2]) == rails, net
+
+
+@pytest.mark.parametrize("counts, message", [
+    ({"logic_bands": 2}, "logic bands"),
+    ({"logic_bands": 99}, "logic bands"),
+    ({"rf_bands": 0}, "0 rf bands"),
+    ({"rfb_bands": 99}, "99 rfb bands"),
+    # the rfback group holds only an nmos among the rf devices
+    ({"rf_bands": 6}, "each hold an nmos and a pmos"),
+])
+def test_band_count_refused(devices, counts, message):
+    with pytest.raises(recipe.LayoutError, match=message):
+        recipe.plan(devices, **counts)
+
+
+def test_split_keeps_whole_bands():
+    widths = {"a": 1.0, "b": 5.0, "c": 1.0}
+    assert recipe._split(list(widths), widths, 2) == [["a"], ["b", "c"]]
+    assert recipe._split(list(widths), widths, 2, lambda start, end: start != 1) == [["a", "b"], ["c"]]
+    assert recipe._split(list(widths), widths, 3, lambda start, end: end - start > 1) is None
 
 
 def test_logic_bands_balanced(devices):

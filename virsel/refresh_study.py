@@ -418,7 +418,8 @@ def least_level(points, limit, deeper):
     """The weakest level of a sweep at which the worst restore error is still within limit, where
     every stronger level of the sweep also holds it. points are (level, restore_pct) pairs; the
     stronger level is the more negative when deeper, else the higher. Returns that level (None when
-    the strongest level fails) and the weaker levels that held out of that run."""
+    the strongest level fails) and the weaker levels that met the limit below a stronger one that
+    missed it."""
     if not points:
         raise StudyError("a sweep needs at least one level")
     levels = [level for level, _ in points]

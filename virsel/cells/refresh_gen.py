@@ -39,6 +39,8 @@ KINDS = {
 }
 # nets that go below 0 V, which n+ diffusion in the plain substrate must never touch
 BELOW_GROUND = ("VNN", "RFB")
+# rails that draw() straps to the tap rings
+RING_NETS = ("VDD", "VSS")
 
 # floorplan, in um
 RAIL = 0.30
@@ -198,8 +200,7 @@ class Plan:
     rails: list  # (y, net)
     width: float
     height: float
-    iso_top: float
-    vpp_top: float
+    pockets: list  # (bottom, top) of each isolbox
 
 
 def _rows(devices):
@@ -251,8 +252,9 @@ def _place(band, groups):
         cursor = max(ends)
 
 
-def _split(groups, widths, count):
-    """groups in order, cut into count bands with the least longest band"""
+def _split(groups, widths, count, whole=lambda start, end: True):
+    """groups in order, cut into count bands with the least longest band, each band's groups
+    groups[start:end] passing whole; None when no such cut exists"""
     total = [0.0]
     for group in groups:
         total.append(total[-1] + widths[group])
@@ -264,9 +266,13 @@ def _split(groups, widths, count):
     for bands in range(1, count + 1):
         for end in range(bands, size + 1):
             for start in range(bands - 1, end):
+                if not whole(start, end):
+                    continue
                 longest = max(best[bands - 1][start], total[end] - total[start])
                 if longest < best[bands][end]:
                     best[bands][end], cut[bands][end] = longest, start
+    if best[count][size] == math.inf:
+        return None
     parts, end = [], size
     for bands in range(count, 0, -1):
         start = cut[bands][end]
@@ -321,47 +327,85 @@ def _stack_y(band, previous):
     return band.rail_n
 
 
-def plan(devices, logic_bands=None):
-    """Rows, tracks and spines for the device list, with the fewest logic bands that keep the cell
-    narrow enough for the tap ring's latch-up reach."""
+def _length(band):
+    return max(row.right for row in (band.n, band.p) if row.devices)
+
+
+def plan(devices, logic_bands=None, rf_bands=None, rfb_bands=None):
+    """Rows, tracks and spines for the device list, with the fewest bands that keep the cell narrow
+    enough for the tap ring's latch-up reach. A domain gets more bands only while its longest band
+    sets the cell's width; a count that is given stays as given."""
     rows = _rows(devices)
-    groups = len(_groups(rows[("logic", "n")] + rows[("logic", "p")]))
-    if not groups:
+    if not (rows[("logic", "n")] or rows[("logic", "p")]):
         raise LayoutError("the device list holds no logic devices")
-    counts = [logic_bands] if logic_bands else range(1, groups + 1, 2)
-    widest = None
-    for count in counts:
-        drawn = _plan(devices, count)
-        if drawn.width <= MAX_WIDTH:
-            return drawn
-        widest = drawn
-    raise LayoutError(f"the generator is {widest.width:g} um wide with {count} logic bands, beyond the "
-                      f"{MAX_WIDTH:g} um that keeps every device within 20 um of a ring tap")
+    given = {"logic": logic_bands, "rf": rf_bands, "rfb": rfb_bands}
+    counts = {domain: 1 if count is None else count for domain, count in given.items()}
+    drawn = _plan(devices, counts["logic"], counts["rf"], counts["rfb"])
+    while drawn.width > MAX_WIDTH:
+        widest = max(drawn.bands, key=_length).domain
+        groups = len(_groups(rows[(widest, "n")] + rows[(widest, "p")]))
+        step = 2 if widest == "logic" else 1
+        narrower = None
+        if given[widest] is None:
+            for count in range(counts[widest] + step, groups + 1, step):
+                try:
+                    narrower = _plan(devices, **dict(counts, **{widest: count}))
+                except LayoutError:
+                    continue
+                counts[widest] = count
+                break
+        if narrower is None:
+            found = ", ".join(f"{counts[domain]} {domain}" for domain in ("rfb", "logic", "rf"))
+            raise LayoutError(f"the generator is {drawn.width:g} um wide with {found} bands, beyond the "
+                              f"{MAX_WIDTH:g} um that keeps every device within 20 um of a ring tap")
+        drawn = narrower
+    return drawn
 
 
-def _plan(devices, count):
+def _parts(devices, rows, domain, count):
+    """The domain's groups in list order, cut into count bands that each hold an nmos and a pmos."""
+    placed = sorted(rows[(domain, "n")] + rows[(domain, "p")], key=lambda item: devices.index(item.device))
+    order = _groups(placed)
+    widths = {group: _group_width(group, (rows[(domain, "n")], rows[(domain, "p")])) for group in order}
+    kinds = {group: {item.kind.polarity for item in placed if item.device.group == group} for group in order}
+
+    def whole(start, end):
+        return set().union(*(kinds[group] for group in order[start:end])) == {"n", "p"}
+
+    if count < 1 or count > len(order):
+        raise LayoutError(f"{count} {domain} bands: give at least one and at most the {len(order)} "
+                          f"{domain} groups")
+    parts = _split(order, widths, count, whole)
+    if parts is None:
+        raise LayoutError(f"the {domain} groups can't be cut into {count} bands that each hold an nmos "
+                          "and a pmos")
+    return parts
+
+
+def _plan(devices, logic, rf=1, rfb=1):
     rows = _rows(devices)
     for key, row in rows.items():
         if key[0] != "logic" and not row:
             raise LayoutError(f"the {key[0]} domain has no {key[1]}mos; the floorplan needs both rows")
 
-    def band(domain, flipped=False, members=None):
-        n = [item for item in rows[(domain, "n")] if members is None or item.device.group in members]
-        p = [item for item in rows[(domain, "p")] if members is None or item.device.group in members]
+    def band(domain, flipped, members):
+        n = [item for item in rows[(domain, "n")] if item.device.group in members]
+        p = [item for item in rows[(domain, "p")] if item.device.group in members]
         made = Band(domain, Row(KINDS[(domain, "n")], n), Row(KINDS[(domain, "p")], p), flipped)
         _place(made, _groups(sorted(n + p, key=lambda item: devices.index(item.device))))
         return made
 
-    order = _groups(sorted(rows[("logic", "n")] + rows[("logic", "p")],
-                           key=lambda item: devices.index(item.device)))
-    widths = {group: _group_width(group, (rows[("logic", "n")], rows[("logic", "p")])) for group in order}
     # the rails alternate VDD and VSS only with an odd number of logic bands between rfb and rf
-    if count % 2 == 0 or count > len(order):
-        raise LayoutError(f"{count} logic bands: give an odd number, at most the {len(order)} logic groups")
-    parts = _split(order, widths, count)
-    bands = [band("rfb")]
-    bands += [band("logic", index % 2 == 0, part) for index, part in enumerate(parts)]
-    bands.append(band("rf"))
+    groups = len(_groups(rows[("logic", "n")] + rows[("logic", "p")]))
+    if logic % 2 == 0 or logic > groups:
+        raise LayoutError(f"{logic} logic bands: give an odd number, at most the {groups} logic groups")
+
+    # Every rfb band has an isolbox of its own with its pmos above it, and the rf bands share their
+    # rails in turn, VPP above the first and VSS above the second.
+    bands = [band("rfb", False, part) for part in _parts(devices, rows, "rfb", rfb)]
+    for domain, count, first in (("logic", logic, True), ("rf", rf, False)):
+        parts = _parts(devices, rows, domain, count)
+        bands += [band(domain, (index % 2 == 0) == first, part) for index, part in enumerate(parts)]
 
     # nets in more than one channel, or on a rail's net, run on to a spine
     places = {}
@@ -373,40 +417,55 @@ def _plan(devices, count):
     for made in bands:
         _tracks(made, wide)
 
-    # heights, from the isolbox's outer edge up
-    rfb = bands[0]
-    rfb.rail_n = ISO_WELL + ISO_TAP_GAP + RAIL / 2
-    rfb.n.side, rfb.p.side = 1, -1
-    rfb.n.edge = round(rfb.rail_n + RAIL / 2 + RAIL_TO_ACTIV[True] + rfb.n.height, 6)
-    rfb.track_y0 = round(rfb.n.edge + FIRST_TRACK, 6)
-    iso_top = round(rfb.track_y(rfb.count - 1) + ISO_TOP_GAP + ISO_WELL, 6)
-    rfb.p.edge = round(iso_top + ISO_TO_PMOS, 6)
-    rfb.rail_p = round(rfb.p.edge + rfb.p.height + RAIL_TO_ACTIV[True] + RAIL / 2, 6)
-    rail = rfb.rail_p
-    for made in bands[1:]:
-        rail = _stack_y(made, rail)
-    vpp_top = round(bands[-1].rail_p + RAIL / 2 + TAP_NWELL, 6)
-    height = round(vpp_top + TOP_MARGIN, 6)
+    # heights, from the first isolbox's outer edge up
+    pockets, base, rail = [], 0.0, 0.0
+    for made in bands:
+        if made.domain != "rfb":
+            rail = _stack_y(made, rail)
+            continue
+        made.rail_n = round(base + ISO_WELL + ISO_TAP_GAP + RAIL / 2, 6)
+        made.n.side, made.p.side = 1, -1
+        made.n.edge = round(made.rail_n + RAIL / 2 + RAIL_TO_ACTIV[True] + made.n.height, 6)
+        made.track_y0 = round(made.n.edge + FIRST_TRACK, 6)
+        top = round(made.track_y(made.count - 1) + ISO_TOP_GAP + ISO_WELL, 6)
+        pockets.append((base, top))
+        made.p.edge = round(top + ISO_TO_PMOS, 6)
+        made.rail_p = round(made.p.edge + made.p.height + RAIL_TO_ACTIV[True] + RAIL / 2, 6)
+        rail = made.rail_p
+        # The next isolbox keeps the same distance from this pmos row's well as the one below it,
+        # for the same NBL.b reason.
+        base = made.p.far(ISO_TO_PMOS)
+    last = bands[-1]
+    if last.flipped:
+        # a VSS rail on top, which the ring's n-well clears on its own
+        height = last.rail_n + RAIL / 2
+    else:
+        height = last.rail_p + RAIL / 2 + TAP_NWELL + TOP_MARGIN
 
     rails = sorted({(made.rail_n, made.n.kind.rail) for made in bands}
                    | {(made.rail_p, made.p.kind.rail) for made in bands})
 
-    # spines, packed into columns by their vertical spans; a rail's net also stops on its nearest rail
+    # Spines, packed into columns by their vertical spans. A net that the rings tie stops on its
+    # nearest rail; the rails of any other net are joined by its spine, which stops on each of them.
     stops, rail_stops = {}, {}
     for made in bands:
         for net, index in made.tracks.items():
             if net in wide:
                 stops.setdefault(net, []).append(made.track_y(index))
-    for net, found in stops.items():
-        if net in rail_nets:
-            own = [y for y, name in rails if name == net]
-            middle = sum(found) / len(found)
-            rail_stops[net] = min(own, key=lambda y: abs(y - middle))
-    start = max(row.right for made in bands for row in (made.n, made.p) if row.devices) + SPINE_MARGIN
+    for net in rail_nets:
+        own = [y for y, name in rails if name == net]
+        if net in RING_NETS or len(own) < 2:
+            if net in stops:
+                middle = sum(stops[net]) / len(stops[net])
+                rail_stops[net] = [min(own, key=lambda y: abs(y - middle))]
+        else:
+            stops.setdefault(net, [])
+            rail_stops[net] = own
+    start = max(_length(made) for made in bands) + SPINE_MARGIN
     columns, spines = [], {}
 
     def span(net):
-        ys = stops[net] + ([rail_stops[net]] if net in rail_stops else [])
+        ys = stops[net] + rail_stops.get(net, [])
         return min(ys), max(ys)
 
     for net in sorted(stops, key=lambda name: (span(name), name)):
@@ -418,9 +477,9 @@ def _plan(devices, count):
         else:
             columns.append(high)
             index = len(columns) - 1
-        spines[net] = (round(start + index * SPINE_PITCH, 6), sorted(stops[net]), rail_stops.get(net))
+        spines[net] = (round(start + index * SPINE_PITCH, 6), sorted(stops[net]), rail_stops.get(net, []))
     width = prims.on_grid(start + max(len(columns) - 1, 0) * SPINE_PITCH + RIGHT_MARGIN + 0.004)
-    return Plan(bands, spines, rails, width, prims.on_grid(height + 0.004), iso_top, vpp_top)
+    return Plan(bands, spines, rails, width, prims.on_grid(height + 0.004), pockets)
 
 
 def _stack(canvas, x, y):
@@ -484,10 +543,15 @@ def _tracks_drawn(canvas, band, spines):
     return drawn
 
 
+def _well_edges(rows):
+    return [y for row in rows for y in (row.edge + row.side * NWELL_OVER[row.kind.thick],
+                                        row.far(NWELL_OVER[row.kind.thick]))]
+
+
 def _well(canvas, rows, width):
     """The n-well of the pmos rows on one VDD rail, across the whole width so that it merges with the
     ring's."""
-    edges = [row.edge + row.side * NWELL_OVER[row.kind.thick] for row in rows]
+    edges = _well_edges(rows)
     canvas.rect("NWell", 0.0, min(edges), width, max(edges))
 
 
@@ -502,23 +566,25 @@ def _box(row, over_x, over_y, channel=None):
     return (row.left - over_x, min(ys), _activ_right(row) + over_x, max(ys))
 
 
-def _isolbox(canvas, width, top):
-    """The kit's isolbox from the cell's foot to top, with contacts and Metal1 all round its n ring."""
+def _isolbox(canvas, width, bottom, top):
+    """The kit's isolbox from bottom to top across the cell, with contacts and Metal1 all round its
+    n ring."""
     lib = prims.library()
     declaration = lib.layout().pcell_declaration("isolbox")
     values = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
-    values.update({"l": f"{width:g}u", "w": f"{top:g}u", "wellwidth": f"{ISO_WELL:g}u"})
+    values.update({"l": f"{width:g}u", "w": f"{round(top - bottom, 6):g}u", "wellwidth": f"{ISO_WELL:g}u"})
     cell = canvas.layout.create_cell("isolbox", "SG13_dev", values)
     if cell is None:
         raise kit.KitError("the SG13_dev PCell isolbox could not be made")
-    trans = db.Trans(prims._dbu(ISO_WELL), prims._dbu(ISO_WELL))
+    trans = db.Trans(prims._dbu(ISO_WELL), prims._dbu(bottom + ISO_WELL))
     canvas.cell.insert(db.CellInstArray(cell.cell_index(), trans))
 
     middle = (ISO_ACTIV[0] + ISO_ACTIV[1]) / 2
-    hole = (middle + prims.STRIP / 2, middle + prims.STRIP / 2, width - middle - prims.STRIP / 2,
-            top - middle - prims.STRIP / 2)
+    low, high = bottom + middle, top - middle
+    hole = (middle + prims.STRIP / 2, low + prims.STRIP / 2, width - middle - prims.STRIP / 2,
+            high - prims.STRIP / 2)
     prims._frame(canvas, "Metal1", hole, prims.STRIP)
-    corners = [(middle, middle), (width - middle, middle), (width - middle, top - middle), (middle, top - middle)]
+    corners = [(middle, low), (width - middle, low), (width - middle, high), (middle, high)]
     for (ax, ay), (bx, by) in zip(corners, corners[1:] + corners[:1]):
         count = max(int((abs(bx - ax) + abs(by - ay)) // prims.CONT_PITCH), 1)
         for index in range(count):
@@ -529,7 +595,10 @@ def _isolbox(canvas, width, top):
 def draw_core(plan):
     canvas = prims.Canvas(CORE)
     width, height = plan.width, plan.height
-    rfb, rf = plan.bands[0], plan.bands[-1]
+    rf = [band for band in plan.bands if band.domain == "rf"]
+
+    def vpp_rows(y):
+        return [band.p for band in rf if band.rail_p == y]
 
     # devices and their wires
     for band in plan.bands:
@@ -538,13 +607,13 @@ def draw_core(plan):
     tracks = [_tracks_drawn(canvas, band, plan.spines) for band in plan.bands]
 
     # spines
-    for net, (x, ys, rail) in plan.spines.items():
-        ends = ys + ([rail] if rail is not None else [])
+    for net, (x, ys, rails) in plan.spines.items():
+        ends = ys + rails
         _vertical(canvas, "Metal3", x, min(ends), max(ends))
         for y in ys:
             canvas.square("Via2", x, y, prims.VIA)
-        if rail is not None:
-            _stack(canvas, x, rail)
+        for y in rails:
+            _stack(canvas, x, y)
 
     # rails; VNN and VPP are taps of their own wells
     for y, net in plan.rails:
@@ -552,9 +621,11 @@ def draw_core(plan):
             inner = ISO_WELL + ISO_TAP_GAP
             prims._tap(canvas, "p", inner, width - inner, y)
         elif net == "VPP":
-            prims._tap(canvas, "n", rf.p.left, _activ_right(rf.p), y)
+            rows = vpp_rows(y)
+            left = min(row.left for row in rows)
+            prims._tap(canvas, "n", left, max(_activ_right(row) for row in rows), y)
             if net in plan.spines:
-                canvas.rect("Metal1", rf.p.left, y - RAIL / 2, plan.spines[net][0] + 0.225, y + RAIL / 2)
+                canvas.rect("Metal1", left, y - RAIL / 2, plan.spines[net][0] + 0.225, y + RAIL / 2)
         else:
             canvas.rect("Metal1", 0.0, y - RAIL / 2, width, y + RAIL / 2)
 
@@ -563,28 +634,37 @@ def draw_core(plan):
         if net == "VDD":
             rows = [band.p for band in plan.bands if band.rail_p == y]
             _well(canvas, rows, width)
-    x1, y1, x2, y2 = _box(rf.p, NWELL_OVER[True], 0.0, NWELL_OVER[True])
-    canvas.rect("NWell", x1, y1, max(x2, rf.p.right + NWELL_OVER[True]), plan.vpp_top)
-    _isolbox(canvas, width, plan.iso_top)
+        elif net == "VPP":
+            rows = vpp_rows(y)
+            edges = _well_edges(rows) + [y - RAIL / 2 - TAP_NWELL, y + RAIL / 2 + TAP_NWELL]
+            x1 = min(row.left for row in rows) - NWELL_OVER[True]
+            x2 = max(max(_activ_right(row), row.right) for row in rows) + NWELL_OVER[True]
+            canvas.rect("NWell", x1, min(edges), x2, max(edges))
+    for bottom, top in plan.pockets:
+        _isolbox(canvas, width, bottom, top)
 
     # implants and thick oxide
     for band in plan.bands:
         row = band.p
         over_x, over_y = PSD_OVER[row.kind.thick]
         canvas.rect("pSD", *_box(row, over_x, over_y, channel=0.45))
-    rf_box = [_box(rf.n, TGO_OVER["n"], TGO_OVER["n"]), _box(rf.p, TGO_OVER["p"], TGO_OVER["p"])]
+    # one oxide over every rf band, so that their shared rails need no gaps in it
+    rf_box = [_box(row, TGO_OVER[row.kind.polarity], TGO_OVER[row.kind.polarity])
+              for band in rf for row in (band.n, band.p)]
     canvas.rect("ThickGateOx", min(box[0] for box in rf_box), min(box[1] for box in rf_box),
                 max(box[2] for box in rf_box), max(box[3] for box in rf_box))
-    canvas.rect("ThickGateOx", *_box(rfb.n, TGO_OVER["n"], TGO_OVER["n"]))
-    canvas.rect("ThickGateOx", *_box(rfb.p, TGO_OVER["p"], TGO_OVER["p"]))
+    for band in plan.bands:
+        if band.domain == "rfb":
+            for row in (band.n, band.p):
+                canvas.rect("ThickGateOx", *_box(row, TGO_OVER[row.kind.polarity], TGO_OVER[row.kind.polarity]))
 
     canvas.boundary(0.0, 0.0, width, height)
     return canvas, tracks
 
 
-def draw(devices, logic_bands=None):
+def draw(devices, logic_bands=None, rf_bands=None, rfb_bands=None):
     """The generator's top cell: the core inside its tap ring, strapped to the rings, with its ports."""
-    found = plan(devices, logic_bands)
+    found = plan(devices, logic_bands, rf_bands, rfb_bands)
     core, tracks = draw_core(found)
     ring = prims.tapring(core, kind="both")
     top = ring.canvas
@@ -605,24 +685,26 @@ def draw(devices, logic_bands=None):
                 top.via1(outer, y, m1=(0.21, 0.29), m2=(0.29, 0.21))
                 top.rect("Metal2", min(inner, outer) - 0.145, y - 0.105, max(inner, outer) + 0.145, y + 0.105)
 
-    # the isolbox's n ring, tied by metal as well as by its well
+    # each isolbox's n ring, tied by metal as well as by its well
     middle = (ISO_ACTIV[0] + ISO_ACTIV[1]) / 2
-    y = prims.on_grid(found.iso_top / 2)
-    top.rect("Metal1", nx1 + prims.STRIP / 2, y - RAIL / 2, middle, y + RAIL / 2)
-    top.rect("Metal1", width - middle, y - RAIL / 2, nx2 - prims.STRIP / 2, y + RAIL / 2)
+    for bottom, high in found.pockets:
+        y = prims.on_grid((bottom + high) / 2)
+        top.rect("Metal1", nx1 + prims.STRIP / 2, y - RAIL / 2, middle, y + RAIL / 2)
+        top.rect("Metal1", width - middle, y - RAIL / 2, nx2 - prims.STRIP / 2, y + RAIL / 2)
 
     # ports and probes
     where = {}
     for drawn in tracks:
         for net, place in drawn.items():
             where.setdefault(net, place)
-    rails = {net: y for y, net in found.rails}
-    rf = found.bands[-1]
+    rails = {}
+    for y, net in found.rails:
+        rails.setdefault(net, y)
     for net in refresh_gen.PORTS:
         if net in ("VDD", "VSS"):
             continue
         if net == "VPP":
-            x = rf.p.left
+            x = min(band.p.left for band in found.bands if band.domain == "rf" and band.rail_p == rails[net])
             top.port(net, "Metal1", x, rails[net] - RAIL / 2, x + 1.0, rails[net] + RAIL / 2)
         elif net == "VNN":
             x = ISO_WELL + ISO_TAP_GAP
