@@ -143,6 +143,8 @@ Attempt 3 is what the configuration holds. Its figures, worst over both window e
 
 No column started a refresh while WCT was low or within 500 ps of its rise at any corner; the one gate error is a refresh that is still up 500 ps after WCT falls, because the release waits for the second step's level shifter to turn off. At ss_hot the post-write refresh only starts its second step after the written wordline has fallen, and that step stays on for about 1.3 ns after the request has ended, because the mirror shifter holds its output until its diode node recovers; the periodic strobe then finds both lines still at their boost levels. refresh.standby_pa came out at 1.8 to 3.7 uA per cell, almost all of it the current that the mirror shifters draw from VPP and VNN while a refresh is asserted, counted three times for the pump.
 
-Row 2 with the real generator is therefore not judged yet. The cell benches still take PWL refresh lines with the contract's levels, lead and edges, and they move to the generator once it meets its own rows. The kick on a1 and a2 of the 15 unaccessed cells at each release, and the comparison of releasing after the wordline's 90% rise with holding the refresh until the wordline falls, wait for a generator that meets its timing. The refresh bench already writes a1, a2 and d of its 16 cells (kick_main_low.txt in each run folder) for them.
+The release kicks a1 and a2 of the 15 unaccessed cells of the column off their rails, because their loops are open. In the same runs, over the 3 ns after RF leaves 90% at each release of column main_low (16 cells, low end of the window), the largest distance of a1 or a2 of rows 1 to 15 from its rail was 14.0 to 17.7% of VDD after the access refresh (ff_cold worst), 7.8 to 13.5% after the post-write refresh and 12.3 to 13.8% after the periodic one, and a1 peaked at 1.21 to 1.32 V (ss_cold), below the 1.5 V that M3's thin oxide allows. These figures were read from each run's kick_main_low.txt by a scratch script that is not committed, and they come from the slow generator of attempt 3, whose release edges are longer than the 0.5 ns that the plan asks at least.
+
+Row 2 with the real generator is therefore not judged yet. The cell benches still take PWL refresh lines with the contract's levels, lead and edges, and they move to the generator once it meets its own rows. The comparison of releasing after the wordline's 90% rise with holding the refresh until the wordline falls waits for a generator that meets its timing.
 
 What the next attempt needs, from these runs: level shifters that draw no static current and switch in well under 200 ps (the current mirrors take 150 to 300 ps and hold their output during the release), a floorplan that gives the thick pmos of the RFB domain more width than one row inside the ring's reach, and a post-write path whose latency from WCT's rise to step 2 stays within 500 to 1000 ps, which these three designs missed by a factor of two to four.
