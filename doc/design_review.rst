@@ -460,3 +460,9 @@ The strike study of issue 25 (doc/strike_study.rst) scanned the onsets around a 
      - Not fixed. A stronger db inverter (M9, already at the floorplan's limit) or a stronger pull-down path (M4 and M11) would carry the strike current, weighed against the write delays and the area. No row, onset or limit changes.
      - tests/test_window.py at ss_hot on the schematic, where the same case flips at 0.05 ns before the rise at both window ends, and the study's access scan at ss_hot.
      - Open, listed as virsel:miss:strike_window_a2n_s0.
+   * - W2
+     - The documents gave rows 1 and 2 without their onsets or wordline driver, W1 at ss_hot alone, and device_stress only as unbuilt. Later scans flip W1 at ss_cold and sf_hot too.
+     - medium
+     - Documents corrected.
+     - Four window tables.
+     - Fixed

@@ -3,7 +3,7 @@ Strike study
 
 The strike benches answer yes or no at 20 fC. This study gives the numbers behind those answers: how much charge each node of hard11t and of its 6T peer takes to flip, at which onsets around a refresh 20 fC flips hard11t, how the restore error and the margin move with onset and charge, and how long a hold strike takes to flip a cell that is never refreshed, which sets the refresh interval t_ref.
 
-Every figure below was measured with ``python -m virsel.study`` (virsel/study.py) on the netlists that signoff extracted from the layouts of commit d5d5d18, in its run of ``signoff run signoff/hard11t.toml`` on this host. The study read copies of build/signoff/hard11t/netlists/hard11t.spice and sram6t.spice, which the first line of each table names as build/study/netlists. The tables are committed under doc/study, one file per command and corner, each beginning with its command's settings. They are generated files, so a change of the cell is followed by a new run and not by an edit. The runs used two ngspice at a time, each on one thread, on cores 4 to 7 of this host while signoff ran on cores 0 to 3.
+Every figure below was measured with ``python -m virsel.study`` (virsel/study.py) on the netlists that signoff extracted from the layouts of commit d5d5d18, in its run of ``signoff run signoff/hard11t.toml`` on this host. The study read copies of build/signoff/hard11t/netlists/hard11t.spice and sram6t.spice, which the first line of each table names as build/study/netlists. The tables are committed under doc/study, one file per command and corner, each beginning with its command's settings. They are generated files, so a change of the cell is followed by a new run and not by an edit. The runs used two ngspice at a time, each on one thread, on cores 4 to 7 of this host while signoff ran on cores 0 to 3. The window tables of ss -40 C, tt 125 C, sf 125 C and fs 125 C were added later. They ran on the netlist that ``signoff run signoff/hard11t.toml --only drc,lvs,pex`` extracted at commit 6b45d3e, whose hard11t layout sources are those of d5d5d18, with two ngspice each on cores 2 to 7 (six for fs 125 C).
 
 Critical charge in hold
 -----------------------
@@ -61,9 +61,9 @@ The search was compared once with a hand estimate. With the strike taken as a de
 Onset windows at 20 fC
 ----------------------
 
-Each scan strikes every legal pair in both states at both ends of the boost window, with the onset moved in 50 ps steps. The access scan runs from 1.5 ns before the read's wordline 50% rise to 1.0 ns after it, in the strike bench's read group with every strike moved, and the periodic scan runs from 1.5 ns before a periodic refresh's 50% rise to 1.5 ns after it, in the strikex bench's near-refresh set. The study ran them at tt and at ss 125 C, the corner with the least strike margin in the sign-off run (doc/study/window_tt.txt and window_ss_hot.txt, 564 s for ss 125 C).
+Each scan strikes every legal pair in both states at both ends of the boost window, with the onset moved in 50 ps steps. The access scan runs from 1.5 ns before the read's wordline 50% rise to 1.0 ns after it, in the strike bench's read group with every strike moved, and the periodic scan runs from 1.5 ns before a periodic refresh's 50% rise to 1.5 ns after it, in the strikex bench's near-refresh set. The study ran them at tt and at ss 125 C, the corner with the least strike margin in the sign-off run (doc/study/window_tt.txt and window_ss_hot.txt, 564 s for ss 125 C), and later at ss -40 C, tt 125 C, sf 125 C and fs 125 C (window_ss_cold.txt, window_tt_hot.txt, window_sf_hot.txt and window_fs_hot.txt). These are six of the 11 corners. tt -40 C, the ff corners, sf -40 C and fs -40 C were not scanned.
 
-At tt no onset of either scan flips the cell. The least margin of the access scan is 149.2 mV, for -20 fC on a2 of a stored 0 struck at the wordline's rise. At ss 125 C the periodic scan flips nothing, with a least margin of 75.7 mV. The access scan, however, flips the same case, a2n_s0, at every onset from 0.10 ns before the wordline's rise to 0.10 ns after it, at one or both ends of the window (8 flips over 5 onsets). The locked onsets stop at 0.2 ns before the rise, where that case held with 200.5 mV at the low end, so row 1 passes while 20 fC can still flip the cell at ss 125 C. The refresh has joined a2 to db through M8 by then, and the wordline joins it through M7 as the strike's current peaks, so the strike pulls db and a2 down together while the precharged bitline raises d through M1 and M2 against a pull-down that a2 has turned off. It is the mechanism of S2 in the design review, moved 0.1 to 0.3 ns later. The case is written as tests/test_window.py, which flips at ss 125 C on the schematic at 0.05 ns before the rise and stands as the listed miss virsel:miss:strike_window_a2n_s0. A fix in the plan's terms is a stronger db inverter or pull-down path (M9, M4 and M11), which the sizer has to weigh against the write and the area, and no row or onset is changed for it.
+At tt no onset of either scan flips the cell. The least margin of the access scan is 149.2 mV, for -20 fC on a2 of a stored 0 struck at the wordline's rise. At ss 125 C the periodic scan flips nothing, with a least margin of 75.7 mV. The access scan, however, flips the same case, a2n_s0, at every onset from 0.10 ns before the wordline's rise to 0.10 ns after it, at one or both ends of the window (8 flips over 5 onsets). The same case flips at ss -40 C from 0.05 ns before the rise to 0.05 ns after it (5 flips over 3 onsets), and at sf 125 C at 0.05 ns before the rise and at the rise, at the low end (2 flips). It held at every onset at tt 125 C and fs 125 C, whose least access margins near the rise were 94.8 mV and 139.4 mV, both 0.05 ns before it. A probe outside this project reported flips of this case at tt 125 C and fs 125 C as well, 0.05 ns before the rise. Scratch runs of the access scan in 10 ps steps from 0.15 ns before the rise to 0.05 ns after it (not committed) did not reproduce them. With the benches' refresh lead (398 ps at tt 125 C) and with it cut by 100 ps to 298 ps, the case held at both corners, with least margins of 73.1 mV at tt 125 C and 133.9 mV at fs 125 C, both with the shorter lead. The periodic scan flipped nothing at any of the six corners. The locked onsets stop at 0.2 ns before the rise, where that case held with 200.5 mV at the low end at ss 125 C, so row 1 passes while 20 fC can still flip the cell at ss -40 C and at ss and sf 125 C. The refresh has joined a2 to db through M8 by then, and the wordline joins it through M7 as the strike's current peaks, so the strike pulls db and a2 down together while the precharged bitline raises d through M1 and M2 against a pull-down that a2 has turned off. It is the mechanism of S2 in the design review, moved 0.1 to 0.3 ns later. The case is written as tests/test_window.py, which flips at ss 125 C on the schematic at 0.05 ns before the rise and stands as the listed miss virsel:miss:strike_window_a2n_s0. A fix in the plan's terms is a stronger db inverter or pull-down path (M9, M4 and M11), which the sizer has to weigh against the write and the area, and no row or onset is changed for it.
 
 Restore error against onset
 ---------------------------

@@ -80,6 +80,8 @@ def test_page(tree):
     assert "   * - strike.margin_mv\n" in page
     assert "     - none\n     - 288.41 mV\n     - ss_hot\n     - gates nothing\n" in page
     assert page.index("strike.margin_mv") < page.index("write0_delay")
+    # neither strike row was measured, so neither coverage note is given
+    assert "strike_flips and strike_flips_mc count" not in page and "restore_error and restore_error_mc are taken" not in page
 
 
 def test_row_not_pending(tree, capsys):
@@ -207,3 +209,28 @@ def test_margin_follows_the_strike_rows(tree, capsys):
     rows = OUT.read_text().split("Measured rows")[1]
     names = [line.removeprefix("   * - ") for line in rows.splitlines() if line.startswith("   * - ")]
     assert names[1:4] == ["strike_flips", "strike.margin_mv", "write0_delay"]
+    note = rows.index("strike_flips and strike_flips_mc count hold strikes and strikes 1.0, 0.5 and 0.2 ns before a read.")
+    corners = rows.index("The corners of the specification")
+    assert rows.rindex("   * - ", 0, corners) < note < corners
+    assert "restore_error and restore_error_mc are taken" not in rows
+
+
+# what the strike rows cover, under the table
+
+FIGURES = {"strike_flips": {"figure": "strike.flips"}, "strike_flips_mc": {"figure": "strike.flips"},
+           "restore_error": {"figure": "strike.restore_pct"}, "write0_delay": {"figure": "write.write0_delay_ps"}}
+
+
+@pytest.mark.parametrize("names, first", [
+    (["strike_flips", "strike_flips_mc", "restore_error"], "strike.flips"),
+    (["restore_error", "write0_delay", "strike_flips_mc"], "strike.restore_pct"),
+], ids=["flips first", "restore first"])
+def test_coverage_notes_follow_the_rows(names, first):
+    notes = datasheet.coverage_notes([{"name": name} for name in names], FIGURES)
+    second = "strike.restore_pct" if first == "strike.flips" else "strike.flips"
+    assert notes == [datasheet.COVERAGE[first], datasheet.COVERAGE[second]]
+
+
+def test_no_coverage_note_without_its_row():
+    assert datasheet.coverage_notes([{"name": "write0_delay"}], FIGURES) == []
+    assert datasheet.coverage_notes([{"name": "strike.margin_mv"}], FIGURES) == []

@@ -67,6 +67,23 @@ MARGIN_BESIDE = ("strike.flips", "strike.restore_pct")
 MARGIN_ABOUT = ("least distance of d from VDD/2 over the strike cases that held, from the strike to the flip check, "
                 "printed by the strike bench (negative when every case flipped)")
 
+# what a row's figure covers beyond its about text, given once under the table for the first measured
+# row of that figure
+COVERAGE = {
+    "strike.flips": (
+        "strike_flips and strike_flips_mc count hold strikes and strikes 1.0, 0.5 and 0.2 ns before a read. "
+        "-20 fC on a2 of a stored 0 struck later than 0.2 ns before the read's wordline rise flips the cell at "
+        "ss -40 C and at ss and sf 125 C, of the six corners that the strike study scanned (Onset windows at "
+        "20 fC). It is a listed miss (virsel:miss:strike_window_a2n_s0)."),
+    "strike.restore_pct": (
+        "restore_error and restore_error_mc are taken over hold strikes and strikes 1.0 ns before the read's "
+        "wordline 50% rise, whose charge is 99% delivered by then. A strike closer to the rise leaves a1 or a2 "
+        "further off its rail (10.39% at 0.85 ns and 83.39% at 0.2 ns at ss 125 C, in the strike study under "
+        "Restore error against onset). The figure counts a level beyond the rail, so it includes the "
+        "wordline's own kick at the rise (9.31% at ss 125 C when the strike comes after the rise), and it "
+        "holds with WLB driven from WL through an inverter, as in the benches."),
+}
+
 # rows of the specification that have no about text
 DESCRIPTIONS = {
     "write0_delay": "write of 0 over a stored 1 on a 16-cell bitline, wordline 50% rise to the crossing of d and db",
@@ -178,6 +195,10 @@ signoff did not run these checks: {{ not_run }}.
      - {{ row.status }}
 {% endfor %}
 
+{% for note in coverage %}
+{{ note }}
+
+{% endfor %}
 {{ open_rows }}
 
 The corners of the specification are these.
@@ -609,6 +630,16 @@ def place_margin(rows, by_name, margin):
     rows.insert(beside[-1] + 1 if beside else 0, margin)
 
 
+def coverage_notes(rows, by_name):
+    """The coverage note of each figure that has a measured row, in the order of the rows."""
+    notes = []
+    for row in rows:
+        note = COVERAGE.get(by_name[row["name"]]["figure"]) if row["name"] in by_name else None
+        if note and note not in notes:
+            notes.append(note)
+    return notes
+
+
 def _netlists(values, rows):
     sources = sorted({entry["netlist"] for row in rows for entry in values[row["name"]].values()})
     if sources == ["layout"]:
@@ -686,6 +717,7 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
 
     rows.sort(key=lambda row: row.pop("line"))
     netlists = _netlists(values, rows)
+    coverage = coverage_notes(rows, by_name)
     place_margin(rows, by_name, margin_row(margin))
     page = PAGE.render(
         report_dir=report_dir.as_posix(),
@@ -701,6 +733,7 @@ def build(report_dir, out, config_path=CONFIG, sizes_path=SIZES, draft=False):
         not_run=_listing(str(name) for name in report["not_run"]),
         netlists=netlists,
         rows=rows,
+        coverage=coverage,
         open_rows=_open_rows(unmeasured, missed, patterns) + _stretch_rows(stretch),
         corners=[{key: _text(value) if isinstance(value, float) else value for key, value in corner.items()} for corner in config["corners"]],
     )

@@ -169,9 +169,9 @@ The figures below are from the sign-off run within the CI run at fab1b13, from w
 | leakage, retention_flips | | | | leak bench not built |
 | refresh_lead, refresh_hold, refresh_step1 and the refresh rows after a write and of the periodic refresh | | | | refresh generator and bench not built |
 | vpp_level, vnn_level, vpp_level_max, vnn_level_max, boost_startup | | | | boost block not built |
-| device_stress | at least 0 mV | | | stress bench not built |
+| device_stress | at least 0 mV | | | stress bench not built, and the built cell already exceeds 1.5 V across M3's gate in a write of 0 (1.59 V in the design review's probe) and across M4's gate when the wordline rises in a write of 1 |
 
-strike.margin_mv, which gates nothing, was at least 76.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. The strike study found one weakness that no row covers: -20 fC on a2 of a stored 0, struck between 0.1 ns before and 0.1 ns after the read's wordline rise, flips hard11t at ss 125 C, where the locked 0.2 ns onset holds. It is listed in signoff/pending as virsel:miss:strike_window_a2n_s0. The stretch rows leakage_85c and pdp_vs_dice were not measured, and the refresh rows, refresh_step1 among them, stay in signoff/pending until the refresh bench exists.
+strike.margin_mv, which gates nothing, was at least 76.6 mV in the strike bench (ss_hot). The least strikex margin was 26.1 mV after a write (ss_cold). On the written column d crossed VDD/2 and came back (-1267.0 mV, ss_cold), which is expected while WCT has turned M11 off. restore_error and restore_error_mc are taken over hold strikes and strikes 1.0 ns before the read's wordline 50% rise, whose charge is 99% delivered by then. A strike closer to the rise leaves a1 or a2 further off its rail (10.39% at 0.85 ns and 83.39% at 0.2 ns at ss 125 C, strike study). The figure counts a level beyond the rail, so it includes the wordline's own kick at the rise (9.31% at ss 125 C when the strike comes after the rise), and it holds with WLB driven from WL through an inverter, as in the benches. The strike study found one weakness that no row covers: -20 fC on a2 of a stored 0, struck later than the locked 0.2 ns onset and up to 0.1 ns after the read's wordline rise, flips hard11t at ss -40 C and at ss and sf 125 C, while the locked onsets hold. The study scanned six of the 11 corners (tt, ss -40 C, and tt, ss, sf and fs 125 C). A probe outside this project also reported flips at tt and fs 125 C, which the study's scans did not reproduce. It is listed in signoff/pending as virsel:miss:strike_window_a2n_s0. The stretch rows leakage_85c and pdp_vs_dice were not measured, and the refresh rows, refresh_step1 among them, stay in signoff/pending until the refresh bench exists.
 
 ## Planned cells
 
