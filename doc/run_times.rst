@@ -276,6 +276,17 @@ Every CI run in the table ran on a clean clone with the command above. The other
      -
      -
      -
+   * - ae220c7, CI on cores 0 and 1, alone on the host
+     - documents on what rows 1 and 2 cover, the strike window at six corners and the stress of the built cell, the datasheet's notes and their tests; no deck changed
+     - 564
+     - 3,025
+     - 598
+     - 4,206
+     -
+     -
+     -
+     -
+     -
 
 The runs at ebd5c6b and 042db53 are over the hour. Commits 2c1d3be and 6cc8936 lie on the branch strikex-config, which is not part of main. The 212 s a corner of strikex with four decks was measured in the sign-off run on the tree of 6cc8936, and not in the CI run at 2c1d3be, which gives only the CI steps. That CI run was 90 s inside the hour, too close to hold on a slower machine and with no room for the benches still to come, so the bench stayed out of the configuration until the split by onset.
 
@@ -494,3 +505,5 @@ The run at ce32eeb, on a clean clone of 25 December with nothing else on the hos
 The run at 22e080f, on a clean clone of 25 December with nothing else on the host, passed in 3,306 s, 228 s more than the run at ce32eeb and 6 s past the plan's 55 minutes, inside the hour: install 3 s, tools 0 s, tests 428 s, build 5 s, kit LVS 10 s, and signoff 2,860 s (drc 49 s, lvs 4 s, pex 4 s, spec 2,437 s with 26 of 43 items passed and the rest pending, faults 422 s with 6 of 6 caught), exit 0, SIGNOFF OPEN. The refresh deck took 46 to 59 s a corner (52 s at tt), 599 core-seconds over the 11 corners or about 300 s of the spec check on its two cores, from the times of each run's files, against the plan's estimate of about 2 core-minutes. The tests took 106 s more than at ce32eeb, most of it the tap ring's kit DRC run (72 s on one worker when run alone). The spec check took 133 s more than at ce32eeb although the refresh deck alone adds about 300 s to it, so the other benches ran about 170 s faster than in that run, within this host's spread between runs. The plan asks an issue that takes CI past 55 minutes to bring its own saving; this one brings none. The levers named in the plan (a larger tmax on the refresh deck with its comparison test, sharing the kit DRC run of the tests) were not taken.
 
 The run at f0e7bca, a clean clone started as soon as that one had ended, passed in 2,934 s with the same figures and verdict: tests 450 s, build 4 s, kit LVS 8 s, and signoff 2,470 s (drc 35 s, lvs 4 s, pex 4 s, spec 2,062 s, faults 407 s with 6 of 6 caught). Its refresh deck took 44 to 59 s a corner (53 s at tt), 536 core-seconds over the 11 corners. The two runs differ by 372 s, almost all of it in the spec check, on code whose decks are the same, which is this host's spread between runs.
+
+The run at ae220c7, on a clean clone of 25 December with nothing else on the host, passed with exit 0 and SIGNOFF OPEN, but took 4,206 s, past the hour: install 4 s, tools 0 s, tests 564 s, build 5 s, kit LVS 9 s, and signoff 3,624 s (drc 15 s, lvs 5 s, pex 5 s, spec 3,025 s with 26 of 43 items passed and the rest pending, faults 598 s with 6 of 6 caught). The commit changes documents, the datasheet's generator and its tests, and no deck, netlist or configuration, so its sign-off run has the decks of 6b45d3e, whose CI run passed in 3,000 s (tests 397 s, spec 2,209 s, faults 377 s, as the closing note of issue 26 gives them). Against the runs at 22e080f, f0e7bca and 6b45d3e every step took longer: the tests 1.25 to 1.42 times as long, the spec check 1.24 to 1.47 times, the faults check 1.42 to 1.59 times, and the refresh deck 58 to 75 s a corner (61 s at tt, 713 core-seconds over the 11 corners) against 44 to 59 s. The host therefore ran slower than on the day of those runs, as on the night of 24 December. On such a host the configuration does not fit the hour, and the levers named for the run at 22e080f were not taken here.
